@@ -2,7 +2,8 @@
 # their shared reader, on generated files of known answer (tests/cases, from
 # gen_cases.tcl, whose answers.tcl holds the answers). Each test runs a script
 # as a subprocess, as a bench does, and checks its figures, its exit status
-# and its error line: a failing case must print no figure.
+# and its error line. A broken circuit (a dead or latched filter) prints
+# figures that fail their rows; a malformed file prints no figure.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -169,24 +170,28 @@ test settle-1.3 {an output that never leaves the band settles at 0} -body {
     figures [settle $cases/wake_flat_mid.txt] [wake_checks wake_flat_mid]
 } -result ok
 
-test settle-2.1 {a filter that never starts, flat at 0 V, fails (DR10)} -body {
-    set f $cases/wake_dead_0v.txt
-    failure [settle $f] $f {settled level 0.0000 V is not within vdd/2}
+# A filter that never reaches its working level prints a figure that fails
+# wake_settle (at most 150 us): t_settle is the time from en to the file's
+# end, 610 us (design-review findings DR10, DR16). Its other figures are
+# printed too.
+test settle-2.1 {a filter that never starts, flat at 0 V: t_settle at the file's end (DR10, DR16)} -body {
+    figures [settle $cases/wake_dead_0v.txt] [wake_checks wake_dead_0v]
 } -result ok
 
-test settle-2.2 {a filter that never starts, flat at 4 mV, fails (DR10)} -body {
-    set f $cases/wake_dead_4mv.txt
-    failure [settle $f] $f {settled level 0.0040 V is not within vdd/2}
+test settle-2.2 {a filter that never starts, flat at 4 mV: t_settle at the file's end (DR10, DR16)} -body {
+    figures [settle $cases/wake_dead_4mv.txt] [wake_checks wake_dead_4mv]
 } -result ok
 
-test settle-2.3 {an output stuck at 0.70 V fails} -body {
-    set f $cases/wake_stuck_0v7.txt
-    failure [settle $f] $f {not within vdd/2}
+test settle-2.3 {an output stuck at 0.70 V: t_settle at the file's end} -body {
+    figures [settle $cases/wake_stuck_0v7.txt] [wake_checks wake_stuck_0v7]
 } -result ok
 
-test settle-2.4 {a drift of 2 mV fails} -body {
-    set f $cases/wake_drift.txt
-    failure [settle $f] $f {drifts 2.000 mV}
+test settle-2.4 {a drift of 2 mV: t_settle at the file's end} -body {
+    figures [settle $cases/wake_drift.txt] [wake_checks wake_drift]
+} -result ok
+
+test settle-2.9 {a latched, quiet output at 1.2 V: osc 0, t_settle at the file's end (DR22)} -body {
+    figures [settle $cases/wake_latched_1v2.txt] [wake_checks wake_latched_1v2]
 } -result ok
 
 test settle-2.5 {a file that ends 550 us after en fails} -body {
@@ -201,7 +206,8 @@ test settle-2.6 {en at 30 us leaves the file 590 us after en: fails} -body {
 
 test settle-2.7 {the level is checked against the given vdd} -body {
     set f $cases/wake_ok.txt
-    failure [run settle -col v(out) -icol idd -en 10e-6 -vdd 1.62 $f] $f {not within vdd/2 = 0.8100 V}
+    set r [run settle -col v(out) -icol idd -en 10e-6 -vdd 1.62 $f]
+    figures $r [list {t_settle_us 610.0 0.05} {osc_mvpp - -} {idd_ua - -} {level_v - -} {drift_mv - -}]
 } -result ok
 
 test settle-2.8 {a current of the wrong sign fails} -body {

@@ -24,11 +24,46 @@ set answers {
         level_v 0.9
         drift_mv 0.8
     }
+    wake_drift {
+        t_settle_us 610
+        osc_mvpp 4.000000012
+        idd_ua 111
+        level_v 0.9
+        drift_mv 2
+    }
+    wake_dead_0v {
+        t_settle_us 610
+        osc_mvpp 0
+        idd_ua 3
+        level_v 0
+        drift_mv 0
+    }
+    wake_dead_4mv {
+        t_settle_us 610
+        osc_mvpp 0
+        idd_ua 3
+        level_v 0.004
+        drift_mv 0
+    }
+    wake_stuck_0v7 {
+        t_settle_us 610
+        osc_mvpp 0
+        idd_ua 3
+        level_v 0.7
+        drift_mv 0
+    }
     wake_flat_mid {
         t_settle_us 0
         osc_mvpp 0
         idd_ua 3
         level_v 0.9
+        drift_mv 0
+    }
+    wake_latched_1v2 {
+        t_settle_us 610
+        osc_mvpp 0
+        idd_ua 111
+        level_v 1.2
         drift_mv 0
     }
     tone {

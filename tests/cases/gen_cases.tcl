@@ -220,8 +220,20 @@ dict set answers wake_ok [dict create t_settle_us [expr {[last_exit 0.9 20e-6 0.
 write_case wake_drift_small.txt $wnames [wake_rows 620e-6 0.9 20e-6 16.0 1]
 dict set answers wake_drift_small [dict create t_settle_us [expr {[last_exit 0.9 20e-6 16.0] * 1e6}] \
     osc_mvpp [expr {[wake_pp 0.9 20e-6 16.0] * 1e3}] idd_ua 111.0 level_v 0.9 drift_mv 0.8]
-# Drift of 40 V/s: 2 mV between the halves. Must fail.
-write_case wake_drift.txt $wnames [wake_rows 620e-6 0.9 20e-6 40.0 0]
+# Drift of 40 V/s: 2 mV between the halves, on the coarse grid. Not settled:
+# t_settle is the file's end, 610 us after en (DR16). The ripple's peaks are
+# off this grid, so osc is read from the samples in 500..600 us, which are the
+# extremes of the piecewise-linear waveform there.
+set rows [wake_rows 620e-6 0.9 20e-6 40.0 0]
+write_case wake_drift.txt $wnames $rows
+set vw [lmap r $rows {
+    set s [expr {[lindex $r 0] - $ten}]
+    if {$s < 500e-6 - 1e-12 || $s > 600e-6 + 1e-12} continue
+    lindex $r 1
+}]
+dict set answers wake_drift [dict create t_settle_us 610.0 \
+    osc_mvpp [expr {([tcl::mathfunc::max {*}$vw] - [tcl::mathfunc::min {*}$vw]) * 1e3}] \
+    idd_ua 111.0 level_v 0.9 drift_mv 2.0]
 # Ends 550 us after en. Must fail.
 write_case wake_short.txt $wnames [wake_rows 560e-6 0.9 20e-6 0.0 0]
 # Cut in the middle of a row. Must fail.
@@ -247,10 +259,11 @@ foreach r $rows {
     incr i
 }
 close $f
-# Never starts: flat at 0 V, and flat at 4 mV, drawing 3 uA. Must fail (DR10).
-# Stuck at 0.70 V. Must fail. Flat at 0.9 V from the start: never leaves the
-# band, so t_settle is 0 (and the level, idd and osc are exact).
-dict set answers wake_flat_mid [dict create t_settle_us 0.0 osc_mvpp 0.0 idd_ua 3.0 level_v 0.9 drift_mv 0.0]
+# Never starts: flat at 0 V, and flat at 4 mV, drawing 3 uA. Stuck at 0.70 V.
+# None reaches its working level, so each was last outside its band at the
+# file's end: t_settle is 620 - 10 = 610 us after en, which fails the 150 us
+# row (DR10, DR16). Flat at 0.9 V from the start: never leaves the band, so
+# t_settle is 0. Level, idd and osc are exact.
 foreach {name lev} {wake_dead_0v 0.0 wake_dead_4mv 0.004 wake_stuck_0v7 0.70 wake_flat_mid 0.9} {
     set rows {}
     for {set k 0} {$k <= 124} {incr k} {
@@ -258,7 +271,22 @@ foreach {name lev} {wake_dead_0v 0.0 wake_dead_4mv 0.004 wake_stuck_0v7 0.70 wak
         lappend rows [list $t $lev 3e-6]
     }
     write_case $name.txt $wnames $rows
+    set ts [expr {$name eq "wake_flat_mid" ? 0.0 : 610.0}]
+    dict set answers $name [dict create t_settle_us $ts osc_mvpp 0.0 idd_ua 3.0 level_v $lev drift_mv 0.0]
 }
+# Latched and quiet (DR22): the output rises as 1.2 (1 - exp(-s/20 us)) to
+# 1.2 V with vdd 1.8 V and stays there, drawing the current of wake_ok. Over
+# 500..600 us it moves by 1.2 (exp(-25) - exp(-30)) = 1.7e-11 V: osc is 0 to
+# the tolerance, and the level is 1.2 V, 300 mV off vdd/2: t_settle is the
+# file's end, 610 us after en.
+set rows {}
+foreach t [wake_grid 620e-6 1] {
+    set s [expr {$t - $ten}]
+    set v [expr {$s < 0 ? 0.0 : 1.2 * (1.0 - exp(-$s / 20e-6))}]
+    lappend rows [list $t $v [wake_i $s]]
+}
+write_case wake_latched_1v2.txt $wnames $rows
+dict set answers wake_latched_1v2 [dict create t_settle_us 610.0 osc_mvpp 0.0 idd_ua 111.0 level_v 1.2 drift_mv 0.0]
 
 # ---------------------------------------------------------------- tones
 # f0 = 100 kHz; 0.9 V + 100 mV sin, 2nd harmonic at -46 dB and 3rd at -50 dB
