@@ -49,11 +49,11 @@ blocks: netlist
 test-tcl:
 	tclsh tests/all.tcl
 
+# the sequencer's bench in Icarus (scripts/seq.tcl, also signoff's bench seq)
 test-rtl:
 	@mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_lapsyn_seq.vvp rtl/lapsyn_seq.sv rtl/tb_lapsyn_seq.sv
-	vvp -n build/rtl/tb_lapsyn_seq.vvp | tee build/rtl/tb_lapsyn_seq.log
-	@grep -q '^failures = 0$$' build/rtl/tb_lapsyn_seq.log
+	tclsh scripts/seq.tcl | tee build/rtl/seq.out
+	@grep -q '^failures = 0$$' build/rtl/seq.out
 
 signoff: netlist rtl
 	signoff run signoff/lapsyn.toml

@@ -8,6 +8,9 @@
 //   3. en low for 20 us during a wake, with the clock running: the same;
 //   4. en falling with clk stopped (low, after a whole wake; high, mid-wake):
 //      every output low within 50 ns, then a clean wake from zero.
+// From the first reset (en low at power-up) to the end, an unknown (x or z) output
+// counts as one failure each time it appears, seen at every change of the outputs and
+// every clock edge.
 module tb_lapsyn_seq;
 
     localparam realtime TCLK   = 250.0;   // 4 MHz
@@ -28,6 +31,24 @@ module tb_lapsyn_seq;
     always begin
         #(TCLK / 2);
         if (run) clk = ~clk;
+    end
+
+    // Unknown outputs after the first reset, each output apart. (Icarus 13 reads
+    // $isunknown of a concatenation as 1 always: the XOR reduction of a bit is x
+    // for x or z.)
+    bit       armed = 1'b0;
+    bit [3:0] unknown = '0;
+    string    out_names[4] = '{"pd_ref_n", "pd_core_n", "pre", "rdy"};
+    always @(pd_ref_n, pd_core_n, pre, rdy, posedge clk, negedge clk, posedge armed) begin
+        logic [3:0] o;
+        o = {rdy, pre, pd_core_n, pd_ref_n};
+        for (int k = 0; k < 4; k++) begin
+            if (armed && (^o[k]) === 1'bx) begin
+                if (!unknown[k]) fail($sformatf("unknown output: %s = %b", out_names[k], o[k]));
+                unknown[k] = 1'b1;
+            end else
+                unknown[k] = 1'b0;
+        end
     end
 
     // Edge log of the present wake, cleared by start_log.
@@ -138,6 +159,7 @@ module tb_lapsyn_seq;
         en = 1'b0;
         #1;
         check_all_low("power-up with en low");
+        armed = 1'b1;
         #(2000.0);
 
         // 1. normal wake
@@ -183,6 +205,8 @@ module tb_lapsyn_seq;
         check_all_low("clock restarted with en low");
         full_wake("wake after the mid-wake stopped-clock case");
 
+        if ((^{pd_ref_n, pd_core_n, pre, rdy}) === 1'bx && unknown == '0)
+            fail("unknown output at the end of the bench");
         $display("failures = %0d", failures);
         $finish(0);
     end
