@@ -1,11 +1,13 @@
 lapsyn ac: centre frequency, Q and peak gain, in to out
 *op: wake 250e-6
 *post: tclsh $ROOT/scripts/f0q.tcl -col g ac.txt
-* The whole filter at transistor level; the input rides on vmid, the signal ground.
+* The whole filter; the input rides on vmid through a 10 kohm source. Method: doc/benches.md.
 .include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
-vin in vmid dc 0 ac 1
+* the source: 10 kohm, as in the review's overload case
+vin src vmid dc 0 ac 1
+rsrc src in 10k
 .control
 set num_threads=1
 save v(out)

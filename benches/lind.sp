@@ -1,12 +1,7 @@
 lapsyn lind: Q of the synthetic inductor alone at 100 kHz
-* The grounded inductor of lapsyn_core with its capacitor C (the same 10 pF as in
-* spice/lapsyn.spice), its bias, vmid and precharge, without Ct and Rt. An AC current of
-* 1 A into t gives Z = v(t) - v(vmid); ql = Im Z / Re Z at 100 kHz, signed: a negative
-* loss gives a negative ql (design-review findings DR1 to DR3).
-* Without Rt and Ct, t and a settle only through the inductor's own loss (a time constant
-* near C / (1/R2 - 1/R1), about 80 us), and ngspice's operating point falls into the
-* filter's latched state. Two ideal 1 GH inductors hold t and a at vmid at DC only: at
-* 100 kHz each is 6e14 ohm, beside an inductor of about 180 kohm.
+* lapsyn_core with C, bias, vmid and pre, no Ct or Rt; 1 A AC into t: ql = Im Z / Re Z at
+* 100 kHz, signed (DR1 to DR3). 1 GH inductors hold t and a at vmid at DC only. Method:
+* doc/benches.md.
 .include spice/lapsyn_core.spice
 vdd vdd 0 {vdd}
 vpdr pd_ref_n 0 dc {vdd} pwl(0 0 10u 0 10.01u {vdd})

@@ -1,11 +1,14 @@
 lapsyn noise: output noise over 50 to 150 kHz, from .noise
 *op: wake 250e-6
-* The whole filter, input at vmid. onoise is integrated over 50 to 150 kHz; each
-* source's share of the integrated power is printed apart (design-review finding DR8).
+* The whole filter, input at vmid through a 10 kohm source made noiseless (its noise is the
+* driver's); onoise integrated over 50 to 150 kHz, each source's share written to
+* noise_sources.txt (DR8). Method: doc/benches.md.
 .include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
-vin in vmid dc 0 ac 1
+* the source: 10 kohm, as in the review's overload case
+vin src vmid dc 0 ac 1
+rsrc src in 10k noisy=0
 .control
 set num_threads=1
 op

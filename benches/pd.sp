@@ -1,7 +1,7 @@
 lapsyn pd: supply current powered down
-* Every enable low and pre low, the input at vmid: the current drawn from vdd, taken
-* from a transient (an operating point can fail silently into a transient one), as the
-* mean over 20 to 40 us.
+* Every enable and pre low, the input at vmid through a 10 kohm source; the vdd current
+* from a transient, mean over 20 to 40 us (an operating point can fail silently into a
+* transient one).
 .include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 vdd vdd 0 {vdd}
@@ -10,7 +10,9 @@ vpdc pd_core_n 0 0
 vpre pre 0 0
 xdut vdd 0 in out vmid pd_ref_n pd_core_n pre lapsyn
 cload out 0 2p
-vin in vmid 0
+* the source: 10 kohm, as in the review's overload case
+vin src vmid 0
+rsrc src in 10k
 .option method=gear
 .control
 set num_threads=1

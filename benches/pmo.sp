@@ -1,28 +1,9 @@
-lapsyn_obuf: loop gain and phase margin at two probes (pmo)
-* The output buffer alone: inp at vdd/2 from an ideal source, 2 pF on out,
-* an ideal 1 uA from vdd into ib.  The cell holds two loop probes, each a 0 V
-* source in series with the loop and a 0 A current source injecting at its
-* receiving side, all with zero AC:
-*   vprb1/iprb1  first-stage output v1a -> second-stage input v1b; the Miller
-*                loop and the class-AB path both pass it;
-*   vprb2/iprb2  feedback wire, out -> inverting input inm.
-* Each probe is excited twice, by its voltage source and then by its current
-* source (alter of the AC magnitude of a source inside the instance:
-* alter @v.xdut.vprb1[acmag]=1), and the loop gain is formed from the two runs
-* after M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
-* small-signal stability", IEEE Circuits and Devices Magazine, 2001:
-*   voltage run: vb = voltage on the receiving side of the probe,
-*                ia = current through the probe's 0 V source into the driving side;
-*   current run: vc, ic, the same quantities;
-*   X = vb + ic - 2 (vb ic - vc ia),  T = -1 / (1 - 1/X).
-* T is the return ratio (positive and real at low frequency for negative
-* feedback); the margin at a 0 dB crossing is 180 + phase(T).  A reference loop
-* of ideal parts with two poles and loading on both sides of its own probe runs
-* in the same analyses; the deck fails if the formula misses its known return
-* ratio by more than 1e-6.  It also fails, and prints no margin, unless |T|
-* crosses 0 dB exactly once at each probe.
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+lapsyn pmo: loop gain and phase margin of the output buffer at its two probes
+* lapsyn_obuf alone: inp at vdd/2, 2 pF on out, 1 uA into ib. Probes in the cell: 1, first-
+* stage output v1a to second-stage input v1b (Miller and class-AB paths); 2, the feedback
+* wire out to inm. Tian's two runs at each; a reference loop of known return ratio in the
+* same analyses. pm_deg is the worse margin, -180 at a probe whose |T| does not cross 0 dB
+* exactly once. Method: doc/benches.md.
 .include build/netlist/lapsyn_obuf.spice
 vdd vdd 0 {vdd}
 vpd pd_n 0 {vdd}
@@ -202,9 +183,12 @@ print vds_float_mv
 print vos_mv
 print crossings_first
 print crossings_fb
-if ncr_a ne 1 or ncr_b ne 1
-  echo "Error: |T| must cross 0 dB exactly once at each probe; no margin is reported"
-  quit 1
+* a probe whose |T| does not cross 0 dB exactly once has no margin: -180, which fails
+if ncr_a ne 1
+  let pmw_a = -180
+end
+if ncr_b ne 1
+  let pmw_b = -180
 end
 let pm_first_deg = pmw_a
 let pm_fb_deg = pmw_b

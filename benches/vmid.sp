@@ -1,14 +1,10 @@
-* lapsyn_vmid: mid-rail level, load regulation, output impedance, wake-up, current
-* vdd steady; pd_n low for 1 us, rises in 10 ns; the 1 uA reference arrives on ib
-* at the same moment. 20 pF from vmid to vss. Load drawn from vmid: 1 uA from
-* 30 us (the small step whose response shows the loop's damping), 15 uA from
-* 40 us, -15 uA (pushed in) from 60 us, none from 80 us; pd_n falls at 90 us.
-* A second, always-enabled copy takes an AC current into vmid for its impedance.
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+lapsyn vmid: mid-rail level, load regulation, output impedance, wake-up, current
+* pd_n and 1 uA on ib from 1 us; 20 pF on vmid (more than the filter puts there at high
+* frequency: pmv holds the loop margin with the real load); load steps of 1, 15 and -15 uA at 30, 40
+* and 60 us, none from 80 us; pd_n low at 90 us. A second, enabled copy for the impedance.
+* Method: doc/benches.md.
 .include build/netlist/lapsyn_vmid.spice
-* gear integration: trapezoidal leaves a slowly decaying current error in the
-* kit's BSIM4 devices after a step (several % for 10 us)
+* gear: trapezoidal integration leaves a slowly decaying current error after a step
 .option method=gear
 vdd vdd 0 {vdd}
 vpd pd_n 0 pwl(0 0 1u 0 1.01u {vdd} 90u {vdd} 90.01u 0)

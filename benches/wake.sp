@@ -1,22 +1,18 @@
 lapsyn wake: settling, supply current and quiet-input swing after enable
 *seq: benches/lib/seq.sp
 *post: tclsh $ROOT/scripts/settle.tcl -col 'v(out)' -icol idd -en 10e-6 -vdd $VDD wake.txt
-* vdd is steady and en low for 10 us first (design-review finding DR10); en then rises and
-* lapsyn_seq sequences the filter: pd_ref_n and pre, pd_core_n 30 us later, pre low 10 us
-* after that. The edges are those of the RTL itself, run by Icarus through d_cosim in
-* benches/lib/seq.sp just before (scripts/run.tcl writes them into seq.spice). The input
-* is quiet (in at vmid). scripts/settle.tcl takes the settled level as the mean over 500 to 600 us after
-* en, t_settle as the last exit from its +-1 % band, osc_mvpp as the swing over that
-* window and idd_ua as the mean vdd current there; it fails unless the level is vdd/2
-* +- 50 mV and drifts under 1 mV. The sequencer sits on the logic supply vdig, so idd is
-* the filter's own.
+* vdd steady, en low for 10 us, then lapsyn_seq's own edges (Icarus through d_cosim, in
+* seq.spice); the input quiet at vmid through a 10 kohm source. settle.tcl gives t_settle_us,
+* osc_mvpp, idd_ua (the filter's vdd only), level_v, drift_mv. Method: doc/benches.md.
 .include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 vdd vdd 0 {vdd}
 .include seq.spice
 xdut vdd 0 in out vmid pd_ref_n pd_core_n pre lapsyn
 cload out 0 2p
-vin in vmid 0
+* the source: 10 kohm, as in the review's overload case
+vin src vmid 0
+rsrc src in 10k
 .option method=gear
 .control
 set num_threads=1

@@ -118,7 +118,7 @@ C {lab_pin.sym} 470 -230 0 0 {name=l70 lab=vbc}
 T {M20: the follower, 12 x 5/0.5 (22 uA at 0.18 uA/sq). Its own isolated p-well (deep n-well to vdd), body at vmid:} -40 -80 0 0 0.2 0.2 {}
 T {with the body at vss it needs vg of about 1.6 V at ss, -40 C, 1.62 V, beyond the amplifier's reach} -40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=M20 L=0.5 W=5 nf=1 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 20 0 0 {name=l71 lab=vg}
+C {lab_pin.sym} -20 20 0 0 {name=l71 lab=vgp}
 C {lab_pin.sym} 20 -10 0 0 {name=l72 lab=x}
 C {lab_pin.sym} 20 20 0 0 {name=l73 lab=vmid}
 C {lab_pin.sym} 20 50 0 0 {name=l74 lab=vmid}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 470 -10 0 0 {name=l80 lab=y}
 C {lab_pin.sym} 470 20 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 470 50 0 0 {name=l82 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 20 0 0 {name=M21 L=0.5 W=2 nf=1 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 20 0 0 {name=l83 lab=y}
+C {lab_pin.sym} 580 20 0 0 {name=l83 lab=yp}
 C {lab_pin.sym} 620 -10 0 0 {name=l84 lab=vmid}
 C {lab_pin.sym} 620 20 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 620 50 0 0 {name=l86 lab=vss}
@@ -170,3 +170,21 @@ C {lab_pin.sym} 730 200 0 0 {name=l107 lab=pd_n}
 C {lab_pin.sym} 770 170 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 770 200 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 770 230 0 0 {name=l110 lab=ad}
+T {Loop probes (each a 0 V source in series + a 0 A current source, both 0 AC; benches give them an AC magnitude, benches/pmv.sp):} 800 -160 0 0 0.2 0.2 {}
+T {probe g, vg to M20's gate vgp: the outer loop (amplifier, M20; with and without the fold), the inner loop closed;} 800 -140 0 0 0.2 0.2 {}
+T {probe y, y to M21's gate yp: the inner loop (M20, Mc, M21) and the outer loop through the fold, the follower path closed.} 800 -120 0 0 0.2 0.2 {}
+T {No one wire carries every loop: the inner loop enters M20 by its source, the outer one by its gate.} 800 -100 0 0 0.2 0.2 {}
+T {probe g} 800 -60 0 0 0.2 0.2 {}
+C {vsource.sym} 850 20 0 0 {name=Vprbg value=0}
+C {lab_pin.sym} 850 -10 0 0 {name=l111 lab=vgp}
+C {lab_pin.sym} 850 50 0 0 {name=l112 lab=vg}
+C {isource.sym} 1000 20 0 0 {name=Iprbg value=0}
+C {lab_pin.sym} 1000 -10 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 1000 50 0 0 {name=l114 lab=vgp}
+T {probe y} 1150 -60 0 0 0.2 0.2 {}
+C {vsource.sym} 1200 20 0 0 {name=Vprby value=0}
+C {lab_pin.sym} 1200 -10 0 0 {name=l115 lab=yp}
+C {lab_pin.sym} 1200 50 0 0 {name=l116 lab=y}
+C {isource.sym} 1350 20 0 0 {name=Iprby value=0}
+C {lab_pin.sym} 1350 -10 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 1350 50 0 0 {name=l118 lab=yp}

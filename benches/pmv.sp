@@ -1,0 +1,174 @@
+lapsyn pmv: phase margin of the vmid buffer's loops, with the whole filter on vmid
+*op: wake 250e-6
+* Two probes in lapsyn_vmid (no one wire carries every loop of the buffer): g, at M20's
+* gate, and y, at M21's gate. Tian's two runs at each; a reference loop of known return
+* ratio in the same analyses. pm_deg is the worse of the two margins, -180 at a probe whose
+* |T| does not cross 0 dB exactly once. Method: doc/benches.md.
+.include spice/lapsyn_core.spice
+.include spice/lapsyn.spice
+.include benches/lib/filter.spice
+* the input through a 10 kohm source resistance
+vin src vmid dc 0
+rsrc src in 10k
+* reference loop: T = gm1 Z1 gm2 Z2, Z1 = 100k || 10p, Z2 = 10k || 50k || 6p
+gr1 rn1 0 rb 0 1m
+rr1 rn1 0 100k
+cr1 rn1 0 10p
+gr2 0 ra rn1 0 1m
+rr2 ra 0 10k
+cr2 ra 0 5p
+crb rb 0 1p
+rrb rb 0 50k
+vref rb ra 0
+iref 0 rb 0
+.control
+set num_threads=1
+save v(xdut.xvmid.vgp) i(v.xdut.xvmid.vprbg) v(xdut.xvmid.yp) i(v.xdut.xvmid.vprby) v(rb) i(vref)
+op
+* probe g and the reference: voltage run, then current run
+alter @v.xdut.xvmid.vprbg[acmag]=1
+alter @vref[acmag]=1
+ac dec 40 10 1g
+let g_vb = v(xdut.xvmid.vgp)
+let g_ia = i(v.xdut.xvmid.vprbg)
+let r_vb = v(rb)
+let r_ia = i(vref)
+set pl_gv = $curplot
+alter @v.xdut.xvmid.vprbg[acmag]=0
+alter @vref[acmag]=0
+alter @i.xdut.xvmid.iprbg[acmag]=1
+alter @iref[acmag]=1
+ac dec 40 10 1g
+let g_vc = v(xdut.xvmid.vgp)
+let g_ic = i(v.xdut.xvmid.vprbg)
+let r_vc = v(rb)
+let r_ic = i(vref)
+set pl_gi = $curplot
+alter @i.xdut.xvmid.iprbg[acmag]=0
+alter @iref[acmag]=0
+* probe y
+alter @v.xdut.xvmid.vprby[acmag]=1
+ac dec 40 10 1g
+let y_vb = v(xdut.xvmid.yp)
+let y_ia = i(v.xdut.xvmid.vprby)
+set pl_yv = $curplot
+alter @v.xdut.xvmid.vprby[acmag]=0
+alter @i.xdut.xvmid.iprby[acmag]=1
+ac dec 40 10 1g
+let y_vc = v(xdut.xvmid.yp)
+let y_ic = i(v.xdut.xvmid.vprby)
+alter @i.xdut.xvmid.iprby[acmag]=0
+* the runs gathered in the last plot (same frequency grid)
+let g_vb = {$pl_gv}.g_vb
+let g_ia = {$pl_gv}.g_ia
+let r_vb = {$pl_gv}.r_vb
+let r_ia = {$pl_gv}.r_ia
+let g_vc = {$pl_gi}.g_vc
+let g_ic = {$pl_gi}.g_ic
+let r_vc = {$pl_gi}.r_vc
+let r_ic = {$pl_gi}.r_ic
+let y_vb = {$pl_yv}.y_vb
+let y_ia = {$pl_yv}.y_ia
+* Tian: X = vb + ic - 2 (vb ic - vc ia), T = -1 / (1 - 1/X)
+let xg = g_vb + g_ic - 2*(g_vb*g_ic - g_vc*g_ia)
+let xy = y_vb + y_ic - 2*(y_vb*y_ic - y_vc*y_ia)
+let xr = r_vb + r_ic - 2*(r_vb*r_ic - r_vc*r_ia)
+let tg = -1/(1 - 1/xg)
+let ty = -1/(1 - 1/xy)
+let tr = -1/(1 - 1/xr)
+* the formula against the reference loop's known return ratio
+let s = 2*pi*j(1)*real(frequency)
+let tr_known = 1m/(1/100k + s*10p) * 1m/(1/10k + 1/50k + s*6p)
+let tr_err = mag(tr/tr_known - 1)
+meas ac pmv_tian_err max tr_err
+let tian_check_err = pmv_tian_err
+print tian_check_err
+if tian_check_err > 1e-6
+  echo "Error: the loop-gain formula misses the reference loop"
+  quit 1
+end
+* every 0 dB crossing of |T| at each probe, and the margin 180 + phase(T) at each
+let tg_db = db(tg)
+let ty_db = db(ty)
+let tg_ph = 180/pi*cph(tg)
+let ty_ph = 180/pi*cph(ty)
+let lf = log10(real(frequency))
+let npts = length(lf)
+let ncr_g = 0
+let pmw_g = 1000
+let f_g = 0
+let ncr_y = 0
+let pmw_y = 1000
+let f_y = 0
+let k = 0
+while k < npts - 1
+  let d0 = tg_db[k]
+  let d1 = tg_db[k+1]
+  if d0*d1 <= 0 and d0 ne d1
+    let fr = d0/(d0 - d1)
+    let pm = 180 + tg_ph[k] + fr*(tg_ph[k+1] - tg_ph[k])
+    while pm > 180
+      let pm = pm - 360
+    end
+    while pm <= -180
+      let pm = pm + 360
+    end
+    if pm < pmw_g
+      let pmw_g = pm
+    end
+    if ncr_g = 0
+      let f_g = 10^(lf[k] + fr*(lf[k+1] - lf[k]))
+    end
+    let ncr_g = ncr_g + 1
+  end
+  let d0 = ty_db[k]
+  let d1 = ty_db[k+1]
+  if d0*d1 <= 0 and d0 ne d1
+    let fr = d0/(d0 - d1)
+    let pm = 180 + ty_ph[k] + fr*(ty_ph[k+1] - ty_ph[k])
+    while pm > 180
+      let pm = pm - 360
+    end
+    while pm <= -180
+      let pm = pm + 360
+    end
+    if pm < pmw_y
+      let pmw_y = pm
+    end
+    if ncr_y = 0
+      let f_y = 10^(lf[k] + fr*(lf[k+1] - lf[k]))
+    end
+    let ncr_y = ncr_y + 1
+  end
+  let k = k + 1
+end
+* a probe whose |T| does not cross 0 dB exactly once has no margin: -180, which fails
+if ncr_g ne 1
+  let pmw_g = -180
+end
+if ncr_y ne 1
+  let pmw_y = -180
+end
+let crossings_g = ncr_g
+let crossings_y = ncr_y
+let pm_g_deg = pmw_g
+let pm_y_deg = pmw_y
+let ugf_g_mhz = f_g/1e6
+let ugf_y_mhz = f_y/1e6
+let t_dc_g_db = tg_db[0]
+let t_dc_y_db = ty_db[0]
+let pm_deg = pmw_g
+if pmw_y < pm_deg
+  let pm_deg = pmw_y
+end
+print crossings_g
+print crossings_y
+print t_dc_g_db
+print t_dc_y_db
+print ugf_g_mhz
+print ugf_y_mhz
+print pm_g_deg
+print pm_y_deg
+print pm_deg
+.endc
+.end

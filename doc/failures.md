@@ -116,3 +116,14 @@ simulations at tt (1.8 V, 27 C) unless the entry names another corner.
     (MBT), and the degeneration fell from 50 to 35 kohm: -32.7 dB, still open. With more Gm the
     X loop's margin fell to 49.8 degrees at ff 105 C; the compensation capacitor went from 0.8
     to 1.25 pF (56.7 degrees).
+
+## Found by the vmid loop bench (pmv)
+
+31. **vmid oscillates near 80 MHz inside the filter** (schematic). The inner loop of the
+    folded flipped-voltage follower (M20, Mc, M21; probe y of pmv) has -28 to -34 degrees at
+    the five corners with the whole filter on vmid; the outer loop (probe g) 75 to 79. A
+    transient at tt from the working point with 10 to 50 ps steps shows vmid swinging
+    117 mVpp at about 80 MHz; the wake and THD benches (steps of 0.5 us and 50 ns) cannot
+    resolve it. Cause: the block bench held 20 pF on vmid, which the filter does not give at
+    high frequency; the block alone with 2 pF oscillates too (66 mVpp at tt). With 20 pF
+    more on vmid, pmv reads 54.6 degrees on the inner loop at tt. Fix: open (block 5).

@@ -1,0 +1,110 @@
+# Benches: methods
+
+The decks in benches/ are plain ngspice decks with a title line and a few labels; this page
+holds their methods. scripts/run.tcl runs each at a corner (for `make sim`, `make blocks` and
+signoff's command benches), drops the decks' own .lib lines and netlist includes, and takes
+the operating point of the whole filter from a wake-up transient (`*op: wake`). Figures are
+printed as `name = number`.
+
+## The source (ac, thd, noise, wake, pd, pmv)
+
+Every bench of the whole filter drives `in` from vmid through 10 kohm, the source resistance
+of the review's overload case (design review, DR14), not from an ideal source. It adds to Rt
+(1.36 Mohm): at tt (schematic, `signoff sim signoff/lapsyn.toml ac --corner tt`) f0 went from
+94.536 to 94.533 kHz and Q from 5.937 to 5.968. In the noise bench the resistor is noiseless
+(`noisy=0`): its noise is the driver's, not the filter's.
+
+## Loop gain: Tian's two injections (pmo, pmv; pmx alike)
+
+A loop is broken by a probe in a wire: a 0 V source in series (`Vprb`, + on the receiving
+side) and a 0 A source injecting into the receiving side (`Iprb`), both with zero AC so that
+they change nothing until a bench gives one of them an AC magnitude. Two AC runs: the voltage
+source at 1 (vb, the receiving side's voltage; ia, the current through the probe into the
+driving side), then the current source at 1 (vc, ic, the same quantities). After M. Tian,
+V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal stability", IEEE
+Circuits and Devices Magazine, 2001:
+
+    X = vb + ic - 2 (vb ic - vc ia),   T = -1 / (1 - 1/X)
+
+T is the return ratio, positive and real at low frequency for negative feedback; it does not
+depend on the probe's orientation. The margin at a 0 dB crossing of |T| is 180 + phase(T),
+the phase unwrapped from the first point. A reference loop of ideal parts with a known return
+ratio, T = gm1 Z1 gm2 Z2 with Z1 = 100 k || 10 p and Z2 = 10 k || 50 k || 6 p, loaded on both
+sides of its own probe, runs in the same analyses; the deck fails (an error, no figure) if
+the formula misses it by more than 1e-6. A margin is defined only where |T| crosses 0 dB
+exactly once (DR11): a probe with none or several prints -180, which fails its row.
+
+**pmo**: lapsyn_obuf alone into 2 pF; probe 1 between the first-stage output and the
+second-stage input (the Miller and class-AB paths), probe 2 in the feedback wire; pm_deg is
+the worse of pm_first_deg and pm_fb_deg. It also prints the class-AB headroom
+(vds_float_mv, DR4), quiescent and supply current and offset.
+
+**pmv** (row pm_vmid, DR18): lapsyn_vmid with the whole filter on vmid (C's and Ct's bottom
+plates, R1's return, the pre switches, off), the operating point from the wake-up. No one
+wire of the buffer carries every loop: the inner loop (M20, Mc, M21) enters M20 by its
+source, the outer loop (amplifier Ma1 to Ma4, M20) by its gate, and both meet only at M20
+and the node vmid, where no split of M20's source, M21's drain and Ma2's gate into two sides
+parts all three paths. So the cell has two probes and pm_deg is the worse margin:
+
+- g, between vg and M20's gate: the outer loop, with the inner loop closed;
+- y, between y and M21's gate: the inner loop and the outer loop's path through the fold,
+  with the follower path closed.
+
+Each margin holds if the loop left closed is stable alone; the worse of the two is the row's
+figure, so a failing loop at either probe fails it.
+
+## Settling (wake, scripts/settle.tcl)
+
+vdd steady and en low for 10 us, then lapsyn_seq's own edges (Icarus through d_cosim, run
+first; scripts/run.tcl writes them into seq.spice). Over 500 to 600 us after en: level_v the
+time-weighted mean, osc_mvpp the swing, idd_ua the mean vdd current, drift_mv the change of
+the mean between the two halves. t_settle_us is the last exit from level +- 1 %. A filter that
+never reaches its working level (level off vdd/2 by more than 50 mV, a drift of 1 mV or more,
+or outside the band at the file's end) was last outside the band at the file's end, so
+t_settle_us is the time from en to the file's end, 602 us in this bench (DR10, DR16): a dead,
+stuck or latched filter prints figures that fail wake_settle and wake_settle_mc (DR22). Only a
+malformed file (garbled, cut, too short, starting after en, a negative current) gives an
+error and no figure. tests/measure.test holds these cases.
+
+## Reference start-up (bias)
+
+lapsyn_bias alone, its outputs into NMOS diodes. pd_n rises at 1.01 us and stays high for a
+40 us window; the final current is the mean over its last microsecond. t_start_us is the time
+from pd_n to the last upward crossing of 90 % of the final current, interpolated; a current
+still under it at the window's end gives the whole window, 40 us. A reference under 0.5 uA
+(half its 1 uA unit) has not started: its threshold is 0.45 uA, which it never crosses, so a
+dead reference prints 40 us against bias_startup's 30. t_band_us, printed apart, is the last
+exit from the final current +- 10 % (the start-up kick overshoots to about ten times the
+final current before the loop takes over). The fault tests/faults/no_startup.patch must fail
+both wake_settle and bias_startup.
+
+## Sequencer (seq, scripts/seq.tcl)
+
+rtl/tb_lapsyn_seq.sv in Icarus: a normal wake, en glitches of 0.2 and 20 us, en falling with
+the clock stopped (DR9); from the first reset on, an unknown (x or z) output counts as one
+failure each time it appears. scripts/seq.tcl compiles and runs it, prints `failures = N`
+(the FAIL lines on stderr), and fails with no figure if it cannot compile, run or finish.
+
+## Other decks
+
+ac (f0, Q and gain from scripts/f0q.tcl), thd (harmonics 2 to 10 over the last 10 of 35
+periods, the residue apart, DR13), noise (onoise over 50 to 150 kHz, each source's share in
+noise_sources.txt, DR8), pd (mean vdd current over 20 to 40 us, every enable low), lind (the
+inductor alone, 1 A AC into t; 1 GH inductors hold t and a at vmid at DC only, since without
+Rt and Ct the operating point falls into the latched state), vmid (level, load steps, wake-up
+and output impedance of the block alone with 20 pF on vmid: more than the filter puts there
+at high frequency, so pmv, not this bench, holds the loop's margin).
+
+## Figures from the benches on this page
+
+Schematic, each from `signoff sim signoff/lapsyn.toml BENCH --corner C` on this branch:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pmv.pm_g_deg (outer loop) | 77.1 | 78.8 | 79.2 | 74.7 | 75.3 |
+| pmv.pm_y_deg (inner loop) | -32.1 | -28.2 | -28.7 | -34.4 | -32.4 |
+| bias.t_start_us | 0.051 | 0.079 | 0.090 | 0.027 | 0.036 |
+| bias.t_band_us | 0.41 | 0.49 | 0.47 | 0.35 | 0.36 |
+
+The inner loop of the vmid buffer misses its margin at every corner (doc/failures.md, item
+31); with 20 pF more on vmid, pm_y_deg reads 54.6 at tt.
