@@ -106,5 +106,5 @@ Schematic, each from `signoff sim signoff/lapsyn.toml BENCH --corner C` on this 
 | bias.t_start_us | 0.051 | 0.079 | 0.090 | 0.027 | 0.036 |
 | bias.t_band_us | 0.41 | 0.49 | 0.47 | 0.35 | 0.36 |
 
-The inner loop of the vmid buffer misses its margin at every corner (doc/failures.md, item
-31); with 20 pF more on vmid, pm_y_deg reads 54.6 at tt.
+The inner loop of the vmid buffer misses its margin at every corner (design failures, "Found
+by the vmid loop bench"); with 20 pF more on vmid, pm_y_deg reads 54.6 at tt.
