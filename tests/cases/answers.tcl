@@ -35,4 +35,60 @@ set answers {
         thd_db -44.54459537
         fund_mvpp 200
     }
+    rec_fast {
+        amp_err_pct 4.041366876e-05
+        t_recover_us 120.8712738
+        f0_khz 94.5
+        a0_mvpp 140
+        a_mvpp 140.0000566
+        a0_ac_ratio 1.000080536
+    }
+    rec_anti {
+        amp_err_pct 2.325233972e-05
+        t_recover_us 168.6973835
+        f0_khz 94.5
+        a0_mvpp 140
+        a_mvpp 139.9999674
+        a0_ac_ratio 1.000080536
+    }
+    rec_slow {
+        amp_err_pct 2.097705461
+        t_recover_us 349.2433258
+        f0_khz 94.5
+        a0_mvpp 140
+        a_mvpp 142.9367876
+        a0_ac_ratio 1.000080536
+    }
+    rec_latched {
+        amp_err_pct 90.92857143
+        t_recover_us 400
+        f0_khz 94.5
+        a0_mvpp 140
+        a_mvpp 12.7
+        a0_ac_ratio 1.000080536
+    }
+    rec_immune {
+        amp_err_pct 0
+        t_recover_us 0
+        f0_khz 94.5
+        a0_mvpp 140
+        a_mvpp 140
+        a0_ac_ratio 1.000080536
+    }
+    rec_small {
+        amp_err_pct 100
+        t_recover_us 400
+        f0_khz 94.5
+        a0_mvpp 20
+        a_mvpp 20.00006447
+        a0_ac_ratio 0.1428686481
+    }
+    rec_lp {
+        amp_err_pct 100
+        t_recover_us 400
+        f0_khz 40
+        a0_mvpp 97.20821742
+        a_mvpp 97.20821742
+        a0_ac_ratio 1
+    }
 }

@@ -330,6 +330,250 @@ close $f
 write_case tran_complex.txt {time v(out) v(out)} \
     [lmap r [tone_rows 340e-6 350e-6 0.0] {list {*}$r 0.0}]
 
+# ---------------------------------------------------------------- overload recovery
+# The three files of benches/ovl.sp for scripts/recover.tcl: an AC sweep (frequency, g)
+# and two transients (time, v(out), v(drv)), with and without a burst that ends at
+# 150 us. The tone starts at 100 us, at the sweep's largest sample. The drive rides on
+# 0.9 V: 0.9 V at the tone for the burst, 0.1 V after it (and throughout without it).
+# Each output is 0.9 V plus a sum of terms, each on [t0, t1):
+#   {tone A t0 t1}            A sin(th)
+#   {decay D tau phi t0 t1}   D exp(-(t - t0)/tau) sin(th + phi)
+#   {dc c t0 t1}              c
+# with th = 2 pi f (t - 100 us). The answers come from the closed form of each term's
+# component at f over a window (rec_phasor), not from the samples: the per-period
+# amplitude over the period that ends at t, and the amplitude over the whole periods in
+# 300 to 400 us after the burst's end. The last exit from the 2 % band is found by a
+# dense scan (20 ns) of that closed form, then bisection.
+set rec_ton 100e-6
+set rec_tb 150e-6
+set rec_inf 1.0
+
+# complex numbers as {re im}
+proc c_add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc c_sub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc c_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc c_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+# exp(x + j y)
+proc c_exp {x y} { list [expr {exp($x) * cos($y)}] [expr {exp($x) * sin($y)}] }
+
+# Integral over [a, b] of exp(-p (u - ts)) exp(-j q w (u - ton)) du.
+proc rec_j {a b p q ts w} {
+    global rec_ton
+    set s [list $p [expr {$q * $w}]]
+    if {$p == 0 && $q == 0} { return [list [expr {$b - $a}] 0.0] }
+    set ea [c_exp [expr {-$p * ($a - $ts)}] [expr {-$q * $w * ($a - $rec_ton)}]]
+    set eb [c_exp [expr {-$p * ($b - $ts)}] [expr {-$q * $w * ($b - $rec_ton)}]]
+    return [c_div [c_sub $ea $eb] $s]
+}
+# Component at f of a waveform's terms over [a, b] (b - a whole periods):
+# (2 / (b - a)) times the integral of y(u) exp(-j th(u)) du; the constant 0.9 V adds nothing.
+proc rec_phasor {terms f a b} {
+    global pi
+    set w [expr {2.0 * $pi * $f}]
+    set acc {0.0 0.0}
+    set m2j {0.0 -0.5}
+    foreach term $terms {
+        set kind [lindex $term 0]
+        switch $kind {
+            tone { lassign $term - amp t0 t1 }
+            decay { lassign $term - amp tau phi t0 t1 }
+            dc { lassign $term - amp t0 t1 }
+        }
+        set lo [expr {max($a, $t0)}]
+        set hi [expr {min($b, $t1)}]
+        if {$hi <= $lo} continue
+        switch $kind {
+            tone {
+                # A sin(th) exp(-j th) = A (1 - exp(-2 j th)) / (2 j)
+                set v [c_sub [rec_j $lo $hi 0.0 0 $t0 $w] [rec_j $lo $hi 0.0 2 $t0 $w]]
+                set v [c_mul $v [list 0.0 [expr {-0.5 * $amp}]]]
+            }
+            decay {
+                set p [expr {1.0 / $tau}]
+                set v [c_sub [c_mul [c_exp 0.0 $phi] [rec_j $lo $hi $p 0 $t0 $w]] \
+                             [c_mul [c_exp 0.0 [expr {-$phi}]] [rec_j $lo $hi $p 2 $t0 $w]]]
+                set v [c_mul $v [list 0.0 [expr {-0.5 * $amp}]]]
+            }
+            dc {
+                set v [c_mul [rec_j $lo $hi 0.0 1 $t0 $w] [list $amp 0.0]]
+            }
+        }
+        set acc [c_add $acc $v]
+    }
+    lassign $acc re im
+    return [expr {2.0 * hypot($re, $im) / ($b - $a)}]
+}
+proc rec_value {terms f t} {
+    global pi rec_ton
+    set th [expr {2.0 * $pi * $f * ($t - $rec_ton)}]
+    set v 0.9
+    foreach term $terms {
+        switch [lindex $term 0] {
+            tone {
+                lassign $term - amp t0 t1
+                if {$t >= $t0 && $t < $t1} { set v [expr {$v + $amp * sin($th)}] }
+            }
+            decay {
+                lassign $term - amp tau phi t0 t1
+                if {$t >= $t0 && $t < $t1} { set v [expr {$v + $amp * exp(-($t - $t0) / $tau) * sin($th + $phi)}] }
+            }
+            dc {
+                lassign $term - amp t0 t1
+                if {$t >= $t0 && $t < $t1} { set v [expr {$v + $amp}] }
+            }
+        }
+    }
+    return $v
+}
+# Rows {time out drive} from t0 to t1, steps of h1 and h2 by turns (the simulator's
+# uneven grid); more columns from the command prefixes in extra (f, t appended).
+proc rec_rows {out drive f t0 t1 h1 h2 {extra {}}} {
+    set rows {}
+    set k 0
+    set t $t0
+    while {$t < $t1 - 1e-12} {
+        set r [list $t [rec_value $out $f $t] [rec_value $drive $f $t]]
+        foreach e $extra { lappend r [{*}$e $t] }
+        lappend rows $r
+        set t [expr {$t0 + ($k / 2 + 1) * ($h1 + $h2) - (($k + 1) % 2) * $h2}]
+        incr k
+    }
+    set r [list $t1 [rec_value $out $f $t1] [rec_value $drive $f $t1]]
+    foreach e $extra { lappend r [{*}$e $t1] }
+    lappend rows $r
+    return $rows
+}
+# The answers of a case: out and ref are the outputs' terms, f the tone, g the sweep's
+# gain at f, dr the drive's amplitude.
+proc rec_answers {out ref f g dr {dead 0}} {
+    global rec_tb
+    set per [expr {1.0 / $f}]
+    set n [expr {int(floor(100e-6 * $f + 1e-9))}]
+    set a [expr {$rec_tb + 300e-6}]
+    set a0 [rec_phasor $ref $f $a [expr {$a + $n * $per}]]
+    set a1 [rec_phasor $out $f $a [expr {$a + $n * $per}]]
+    set ratio [expr {$a0 / ($g * $dr)}]
+    if {$dead} {
+        return [dict create amp_err_pct 100.0 t_recover_us 400.0 f0_khz [expr {$f / 1e3}] \
+            a0_mvpp [expr {2e3 * $a0}] a_mvpp [expr {2e3 * $a1}] a0_ac_ratio $ratio]
+    }
+    # err(t) = | |P(t)| - |P0(t)| | / |P0(t)| - 0.02 over the period that ends at t
+    set errf [list apply {{out ref f per t} {
+        set p [rec_phasor $out $f [expr {$t - $per}] $t]
+        set p0 [rec_phasor $ref $f [expr {$t - $per}] $t]
+        expr {abs($p - $p0) / $p0 - 0.02}
+    }} $out $ref $f $per]
+    set last ""
+    for {set k 0} {$k <= 20000} {incr k} {
+        set t [expr {$rec_tb + $k * 20e-9}]
+        if {[{*}$errf $t] > 0} { set last $t }
+    }
+    if {$last eq ""} {
+        set trec 0.0
+    } elseif {$last >= $rec_tb + 400e-6 - 1e-12} {
+        set trec 400.0
+    } else {
+        set lo $last
+        set hi [expr {$last + 20e-9}]
+        for {set k 0} {$k < 60} {incr k} {
+            set m [expr {0.5 * ($lo + $hi)}]
+            if {[{*}$errf $m] > 0} { set lo $m } else { set hi $m }
+        }
+        set trec [expr {(0.5 * ($lo + $hi) - $rec_tb) * 1e6}]
+    }
+    return [dict create amp_err_pct [expr {100.0 * abs($a1 - $a0) / $a0}] t_recover_us $trec \
+        f0_khz [expr {$f / 1e3}] a0_mvpp [expr {2e3 * $a0}] a_mvpp [expr {2e3 * $a1}] a0_ac_ratio $ratio]
+}
+
+# The sweep: a band-pass of Q 6 and gain 0.7 at 94.6 kHz, 40 to 250 kHz, 500 Hz apart
+# (the deck's is 100 Hz apart; the script takes the largest sample either way): its
+# largest sample is 94.5 kHz. A low-pass (Q 0.7 at 30 kHz) on the same grid has its
+# largest sample at 40 kHz, the sweep's first: no resonance.
+set rec_fs {}
+for {set k 0} {$k <= 420} {incr k} { lappend rec_fs [expr {40e3 + $k * 500.0}] }
+write_case rec_ac.txt {frequency g} [lmap r [ac_rows $rec_fs [list [list bp 94.6e3 6.0 0.7]]] {lrange $r 0 1}]
+write_case rec_ac_lp.txt {frequency g} [lmap r [ac_rows $rec_fs [list [list lp 30e3 0.7]]] {lrange $r 0 1}]
+set rec_f 94.5e3
+set rec_g [lindex [ac_rows [list $rec_f] [list [list bp 94.6e3 6.0 0.7]]] 0 1]
+set rec_glp [lindex [ac_rows [list 40e3] [list [list lp 30e3 0.7]]] 0 1]
+
+set rec_names {time v(out) v(drv)}
+set rec_dref [list [list tone 0.1 $rec_ton $rec_inf]]
+set rec_dburst [list [list tone 0.9 $rec_ton $rec_tb] [list tone 0.1 $rec_tb $rec_inf]]
+set rec_before [list tone 0.5 $rec_ton $rec_tb]
+set rec_after [list tone 0.07 $rec_tb $rec_inf]
+# The reference: 140 mVpp at f (gain 0.7 from 200 mVpp) from the tone's start.
+set rec_ref [list [list tone 0.07 $rec_ton $rec_inf]]
+# Files from 135 us (one period before the burst's end is 139.4 us) to 550 us, steps of
+# 0.2 and 0.4 us by turns.
+proc rec_case {name out drive f {t0 135e-6} {extra {}} {names ""}} {
+    global rec_names
+    if {$names eq ""} { set names $rec_names }
+    write_case $name $names [rec_rows $out $drive $f $t0 550e-6 0.2e-6 0.4e-6 $extra]
+}
+rec_case rec_ref.txt $rec_ref $rec_dref $rec_f
+# Recovers with tau 20 us: out of the band until about 120 us after the burst's end.
+set out [list $rec_before $rec_after [list decay 0.43 20e-6 0.0 $rec_tb $rec_inf]]
+rec_case rec_fast.txt $out $rec_dburst $rec_f
+dict set answers rec_fast [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
+# The burst leaves a component in antiphase: the amplitude dips through zero (25 us
+# after the end), is back within 2 % near 110 us, and a bump from 150 us (7 % of the
+# amplitude, tau 10 us) throws it out again until about 168 us: the last exit counts.
+set out [list $rec_before $rec_after [list decay 0.25 20e-6 $pi $rec_tb $rec_inf] \
+    [list decay 0.005 10e-6 0.0 [expr {$rec_tb + 150e-6}] $rec_inf]]
+rec_case rec_anti.txt $out $rec_dburst $rec_f
+dict set answers rec_anti [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
+# Recovers with tau 60 us: back near 350 us, and 2.5 % off over 300 to 400 us.
+set out [list $rec_before $rec_after [list decay 0.43 60e-6 0.0 $rec_tb $rec_inf]]
+rec_case rec_slow.txt $out $rec_dburst $rec_f
+dict set answers rec_slow [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
+# Latched, as the first cut at tt: the output jumps to 1.0 V at the burst's end and
+# carries 12.7 mVpp from then on.
+set out [list $rec_before [list dc 0.1 $rec_tb $rec_inf] [list tone 0.00635 $rec_tb $rec_inf]]
+rec_case rec_latched.txt $out $rec_dburst $rec_f
+dict set answers rec_latched [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
+# An output that the burst leaves untouched: never out of the band, t_recover 0.
+rec_case rec_immune.txt $rec_ref $rec_dburst $rec_f
+dict set answers rec_immune [rec_answers $rec_ref $rec_ref $rec_f $rec_g 0.1]
+# A dead filter that passes 20 mVpp of the tone with and without the burst (0.14 of what
+# the sweep predicts): the runs agree, and still the figures must fail. A fourth column
+# of the reference, v(vmid), flat, serves as a drive with no tone.
+set flat [list apply {{t} { return 0.9 }}]
+set out0 [list [list tone 0.01 $rec_ton $rec_inf]]
+set out [list $rec_before [list tone 0.01 $rec_tb $rec_inf] [list decay 0.49 20e-6 0.0 $rec_tb $rec_inf]]
+rec_case rec_small_ref.txt $out0 $rec_dref $rec_f 135e-6 [list $flat] {time v(out) v(drv) v(vmid)}
+rec_case rec_small.txt $out $rec_dburst $rec_f
+dict set answers rec_small [rec_answers $out $out0 $rec_f $rec_g 0.1 1]
+# No resonance in the sweep (rec_ac_lp.txt): the deck drove its tone at the first
+# sample, 40 kHz, and a memoryless low-pass passes it (files from 120 us, one 40 kHz
+# period before the burst's end being 125 us; steps of 0.4 and 0.8 us).
+set alp [expr {0.1 * $rec_glp}]
+set lpref [list [list tone $alp $rec_ton $rec_inf]]
+set lpout [list [list tone [expr {9 * $alp}] $rec_ton $rec_tb] [list tone $alp $rec_tb $rec_inf]]
+write_case rec_lp_ref.txt $rec_names [rec_rows $lpref $rec_dref 40e3 120e-6 550e-6 0.4e-6 0.8e-6]
+write_case rec_lp.txt $rec_names [rec_rows $lpout $rec_dburst 40e3 120e-6 550e-6 0.4e-6 0.8e-6]
+dict set answers rec_lp [rec_answers $lpout $lpref 40e3 $rec_glp 0.1 1]
+# Malformed: a non-numeric field in row 30; a file cut in the middle of a row (both
+# short: the reader stops them first).
+set rows [rec_rows $rec_ref $rec_dref $rec_f 135e-6 160e-6 0.2e-6 0.4e-6]
+lset rows 29 1 abc
+set f [open [file join $dir rec_garbled.txt] w]
+fconfigure $f -translation lf
+puts $f $stamp
+puts $f [join [lmap n $rec_names {format %-15s $n}] " "]
+foreach r $rows { puts $f [join [lmap x $r {if {[string is double $x]} { num $x } else { set x }}] " "] }
+close $f
+write_cut rec_cut.txt $rec_names [rec_rows $rec_ref $rec_dref $rec_f 135e-6 160e-6 0.2e-6 0.4e-6] 0.5
+
 # ---------------------------------------------------------------- answers
 set f [open [file join $dir answers.tcl] w]
 fconfigure $f -translation lf
