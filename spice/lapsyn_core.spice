@@ -6,20 +6,17 @@
 *
 * R1 and R2 are strings of equal res_high_po units (W 1.41 um): R2/R1 = 69/71 makes the
 * inductor's loss on purpose (design-review finding DR3), from a ratio that holds over
-* corners. The plan's 70/71 (+0.040) left 1/QL at +0.015 on the schematic at tt, since the
-* MDO-DDCC's own terms add about -0.025 (lind, tt): 69/71 adds +0.028 more. The unit length
-* sets f0 (spice/lapsyn.spice).
+* corners; with the MDO-DDCC's own terms it centres the nominal 1/QL at tt between 0 and
+* 1/8 (0.057 on the schematic; doc/ddcc-headroom.md). The unit length sets f0.
 *
-* Loop probe (design-review finding DR11): vprb_o and iprb_o break the X loop at block 2's
-* output o, the one node that every loop of the filter passes through. They are a 0 V source in series and a 0 A source into the node, as a stability
-* probe is in any schematic, and change nothing until a bench gives them an AC magnitude.
+* Block 2's output o and block 3's input oi are two ports (design-review finding DR20): the
+* level above joins them through the X loop's probe, so that the drawn core holds no ideal
+* element and the probe reads labelled ports only.
 *
-* Ports: vdd vss pd_n ib_in ib_out t a x vmid
-.subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid
+* Ports: vdd vss pd_n ib_in ib_out t a x vmid o oi
+.subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi
 * block 2: y1 = a, y2 = t, y3 = a, xf = x
 xin vdd vss pd_n ib_in a t a x o lapsyn_ddcc_in
-vprb_o o oi 0
-iprb_o 0 o 0
 * block 3: X to x, Z+ to a, Z- to t
 xout vdd vss pd_n ib_out oi x a t lapsyn_ddcc_out
 xr1 x vmid vss lapsyn_r71

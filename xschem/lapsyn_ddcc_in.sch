@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lapsyn_ddcc_in: the MDO-DDCC's differential-difference input (block 2).
-Two NMOS pairs with separate matched tails sum (y1 - y2) + (y3 - xf) into a folded PMOS cascode.
+Two NMOS pairs with split matched tails sum (y1 - y2) + (y3 - xf) into a folded PMOS cascode.
 A single-ended output o (the right PMOS cascode against the NMOS cascode mirror) drives block 3, whose
 class-AB stage takes all its signal at o: every loop of the filter passes through this one node.
 NMOS pairs, not the PMOS pairs first named: a pfet needs |VGS| 0.92 to 1.07 V and the inputs sit at vmid
@@ -47,24 +47,34 @@ C {lab_pin.sym} -780 -880 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} -740 -850 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -740 -880 0 1 {name=l16 lab=vss}
 
-T {tail A: 3 units of MBT's density (0.125 uA/sq), 3 uA:
-at ss -40 C the tails keep their 80 mV with x at its
-lowest (vmid - 0.15 V); separate from tail B so that
-the pairs' gm match} -520 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -1000 0 0 {name=MTA L=2 W=48 nf=3 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -500 -1030 0 1 {name=l17 lab=sa}
-C {lab_pin.sym} -540 -1000 0 0 {name=l18 lab=ibt}
-C {lab_pin.sym} -500 -970 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} -500 -1000 0 1 {name=l20 lab=vss}
-T {tail B: matched to tail A} -520 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -880 0 0 {name=MTB L=2 W=48 nf=3 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -500 -910 0 1 {name=l21 lab=sb}
-C {lab_pin.sym} -540 -880 0 0 {name=l22 lab=ibt}
-C {lab_pin.sym} -500 -850 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} -500 -880 0 1 {name=l24 lab=vss}
+T {split tails (design-review finding DR15): one source for each transistor of a pair,
+W 24, L 2 (three 8 um fingers of MBT's density): 1.5 uA each at tt. The degeneration
+sits between the two sources and carries no DC, so the tails keep the 50 to 60 mV that
+two resistors to a shared tail dropped; at ss -40 C they keep 0.17 V at rest} -520 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -520 -1000 0 0 {name=MTA1 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -500 -1030 0 1 {name=lmta1d lab=sa1}
+C {lab_pin.sym} -540 -1000 0 0 {name=lmta1g lab=ibt}
+C {lab_pin.sym} -500 -970 0 1 {name=lmta1s lab=vss}
+C {lab_pin.sym} -500 -1000 0 1 {name=lmta1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -1000 0 0 {name=MTA2 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -1030 0 1 {name=lmta2d lab=sa2}
+C {lab_pin.sym} -420 -1000 0 0 {name=lmta2g lab=ibt}
+C {lab_pin.sym} -380 -970 0 1 {name=lmta2s lab=vss}
+C {lab_pin.sym} -380 -1000 0 1 {name=lmta2b lab=vss}
+T {tails B: matched to tails A, separate so that the pairs' gm match} -520 -930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -520 -880 0 0 {name=MTB1 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -500 -910 0 1 {name=lmtb1d lab=sb1}
+C {lab_pin.sym} -540 -880 0 0 {name=lmtb1g lab=ibt}
+C {lab_pin.sym} -500 -850 0 1 {name=lmtb1s lab=vss}
+C {lab_pin.sym} -500 -880 0 1 {name=lmtb1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -880 0 0 {name=MTB2 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -910 0 1 {name=lmtb2d lab=sb2}
+C {lab_pin.sym} -420 -880 0 0 {name=lmtb2g lab=ibt}
+C {lab_pin.sym} -380 -850 0 1 {name=lmtb2s lab=vss}
+C {lab_pin.sym} -380 -880 0 1 {name=lmtb2b lab=vss}
 
-T {pair A (y1, y2): W/L 30, 0.05 uA/sq: VGS 0.61 V at ss -40 C
-leaves the degeneration its 75 mV and the tail its 0.1 V at vmid 0.81 V.
+T {pair A (y1, y2): W/L 30, 0.05 uA/sq: VGS 0.64 V at ss -40 C
+leaves each tail 0.17 V at vmid 0.80 V.
 L 0.5: xf's gate loads x, whose pole (R1 and all at x) bounds the X loop;
 the degeneration, not the area, sets the match of the pairs' gm.
 y1 and y3 sit on fb, the branch to op, so x rises with y1 and y3} -280 -1100 0 0 0.2 0.2 {}
@@ -91,33 +101,25 @@ C {lab_pin.sym} -60 -880 0 0 {name=l38 lab=xf}
 C {lab_pin.sym} -20 -850 0 1 {name=l39 lab=sb2}
 C {lab_pin.sym} -20 -880 0 1 {name=l40 lab=vss}
 
-T {source degeneration, 35 kohm a device (gm Rs about 1.5):
-the pairs see up to +-120 mV at f0; alone, in weak inversion,
-they compress past +-35 mV and the filter read -33 dB THD} -280 -1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -280 -1200 0 0 {name=RA1 W=0.69 L=105 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -280 -1230 0 1 {name=l200 lab=sa1}
-C {lab_pin.sym} -280 -1170 0 1 {name=l201 lab=sa}
-C {lab_pin.sym} -300 -1200 0 0 {name=l202 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -160 -1200 0 0 {name=RA2 W=0.69 L=105 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -160 -1230 0 1 {name=l203 lab=sa2}
-C {lab_pin.sym} -160 -1170 0 1 {name=l204 lab=sa}
-C {lab_pin.sym} -180 -1200 0 0 {name=l205 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -40 -1200 0 0 {name=RB1 W=0.69 L=105 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -40 -1230 0 1 {name=l206 lab=sb1}
-C {lab_pin.sym} -40 -1170 0 1 {name=l207 lab=sb}
-C {lab_pin.sym} -60 -1200 0 0 {name=l208 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 80 -1200 0 0 {name=RB2 W=0.69 L=105 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 80 -1230 0 1 {name=l209 lab=sb2}
-C {lab_pin.sym} 80 -1170 0 1 {name=l210 lab=sb}
-C {lab_pin.sym} 60 -1200 0 0 {name=l211 lab=vss}
+T {source degeneration between the split sources, 99 kohm (the 2 x 49.5 kohm of the
+first cut, gm Rs about 1.2 a side): the pairs see up to +-120 mV at f0; alone, in weak
+inversion, they compress past +-35 mV and the filter read -33 dB THD} -280 -1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 -1200 0 0 {name=RA W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -280 -1230 0 1 {name=lrap lab=sa1}
+C {lab_pin.sym} -280 -1170 0 1 {name=lram lab=sa2}
+C {lab_pin.sym} -300 -1200 0 0 {name=lrab lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -40 -1200 0 0 {name=RB W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -40 -1230 0 1 {name=lrbp lab=sb1}
+C {lab_pin.sym} -40 -1170 0 1 {name=lrbm lab=sb2}
+C {lab_pin.sym} -60 -1200 0 0 {name=lrbb lab=vss}
 
-T {tail reference: 1 uA into W/L 8, a quarter of MBD's density} -760 -1300 0 0 0.2 0.2 {}
+T {tail reference: 1 uA into W/L 8 (two 8 um fingers, as the tails'), a quarter of MBD's density} -760 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -760 -1200 0 0 {name=MP4 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -740 -1230 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} -780 -1200 0 0 {name=l221 lab=vbp}
 C {lab_pin.sym} -740 -1170 0 1 {name=l222 lab=ibt}
 C {lab_pin.sym} -740 -1200 0 1 {name=l223 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -1200 0 0 {name=MBT L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -520 -1200 0 0 {name=MBT L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 -1230 0 1 {name=l224 lab=ibt}
 C {lab_pin.sym} -540 -1200 0 0 {name=l225 lab=ibt}
 C {lab_pin.sym} -500 -1170 0 1 {name=l226 lab=vss}

@@ -127,3 +127,41 @@ simulations at tt (1.8 V, 27 C) unless the entry names another corner.
     resolve it. Cause: the block bench held 20 pF on vmid, which the filter does not give at
     high frequency; the block alone with 2 pF oscillates too (66 mVpp at tt). With 20 pF
     more on vmid, pmv reads 54.6 degrees on the inner loop at tt. Fix: open (block 5).
+
+## The headroom redesign of blocks 2 and 3 (doc/ddcc-headroom.md)
+
+Runs on prototype netlists of the revised blocks before they were drawn into the schematics;
+schematic, the five corners of the specification's check unless named.
+
+32. **q_inductor_mc, attempt 3: met.** Degenerated output units (PMOS L 0.18 over 50 kohm,
+    NMOS over 37 kohm), so that resistor ratios set alpha1 and alpha2: sigma of 1/QL 0.0115
+    on 30 fixed-seed samples (first cut 0.027), all of them between QL 12.6 and 31.
+33. **thd_in_tune, attempt 2: met.** Split tails with the degeneration between the sources
+    (no DC drop), and the class-AB stack's room back from the shorter PMOS units: -42.1 dB
+    in tune at ss, 1.62 V, -40 C (first cut -32.7 dB). The NMOS units' degeneration matters
+    here too: without it -38.4 dB, with 25 kohm -39.8 dB, with 37 kohm -42.1 dB.
+34. **With L 0.15 PMOS units, QL fell to 7.8 at ff 105 C.** The X gain from a was 3.4 % short
+    (1.931 for 2): at ff 105 C an L 0.15 unit needs |VGS| of 0.19 V only, op sat 0.28 V under
+    vdd, and MPT, the one current source on the X loop's high-impedance node, had no room for
+    a cascode (0.013 V across it) and 1.3 Mohm of its own. Fix: L 0.18 units (0.33 V there,
+    0.80 V at ss -40 C) and MPT cascoded: the X gain from a 0.992 at ff 105 C.
+35. **alpha2 0.974 at ss -40 C.** The Z- PMOS mirror (W 8, L 2, 3.2 uA) needed |VGS| of
+    1.30 V and its 50 kohm dropped 0.16 V more, which left the N path's cascode 6 mV (triode).
+    Fix: both Z- mirrors W 32 (four times the area) over 25 kohm: alpha2 1.0005 there.
+36. **The revised core still latches after a 1.8 Vpp burst** (the overload bench's case at tt,
+    a quick deck of it): x 1.63 V, a 1.37 V, op 0.28 V. The degeneration bounds the copies
+    only loosely (a unit can still carry about ten times its quiescent current when op falls).
+    Three attempts at the cause, none kept:
+    - Attempt 1: op held above the level at which a replica unit carries 2.5 times the
+      quiescent current (an NMOS follower from vdd into op). No latch at tt, but the
+      follower's conduction loads op, the X loop's high-impedance node: QL 7.8 at ff 105 C
+      and 13.3 at ff -40 C; with a 4 times bound it latched again.
+    - Attempt 2: a PMOS current limiter in series with each PMOS unit, saturating at 2.5
+      times the quiescent current. The DC latch became a limit cycle after the burst (946 mVpp
+      at 53 kHz, tt): the copies saturate at the bound while X is held by its compliance
+      instead, so they are still no copies of X's current.
+    - Attempt 3: anti-saturation devices that pull op (then o) back when the X cascodes leave
+      saturation. Still latched at tt and ff -40 C; in tune a limit cycle.
+    What the three show: once x leaves its compliance, Z+ must follow X's real current, not
+    the units' drive. Left open: a regulated copy (each Z cascode forced to the X cascode's
+    drain-source voltage) or a latch detected and released through pre by the sequencer.
