@@ -7,8 +7,8 @@ E {}
 T {lapsyn_vmid: mid-rail reference vmid = vdd/2 for every grounded element of the filter.} -40 -980 0 0 0.4 0.4 {}
 T {R1..R4 divide vdd in equal units (tap = vdd/2). A folded flipped-voltage follower (M20, Mc, Md, M21) drives vmid;} -40 -950 0 0 0.25 0.25 {}
 T {its level shift (vmid a VGS below vg) is cancelled by the loop amplifier Ma1..Ma4, which holds vmid at the tap.} -40 -925 0 0 0.25 0.25 {}
-T {Inner loop: vmid -> M20 -> x -> Mc -> y -> M21 -> vmid, output conductance gm20 (1 + gm21/gmMd); |Zout| 74 to 183 ohm to 1 MHz.} -40 -900 0 0 0.25 0.25 {}
-T {Outer loop: dominant pole on vg from Cc (pair gm / Cc = 3.4 MHz, computed), below the inner loop's bandwidth with 20 pF on vmid.} -40 -875 0 0 0.25 0.25 {}
+T {Inner loop: vmid -> M20 -> x -> Mc -> y -> M21 -> vmid, output conductance gm20 (1 + gm21/gmMd), compensated by Rz, Cz at y; |Zout| 81 to 230 ohm to 1 MHz.} -40 -900 0 0 0.25 0.25 {}
+T {Outer loop: dominant pole on vg from Cc (pair gm / Cc = 3.4 MHz, computed); it crosses at 1.5 to 2.7 MHz, the inner loop at 39 to 78 MHz (pmv).} -40 -875 0 0 0.25 0.25 {}
 T {pd_n low: Msw opens the divider, Mq1..Mq6 tie ib, vg, vbc, vmid to vss and pref, ad to vdd; every current is off.} -40 -850 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -780 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -750 0 0 {name=p2 lab=vss}
@@ -170,6 +170,19 @@ C {lab_pin.sym} 730 200 0 0 {name=l107 lab=pd_n}
 C {lab_pin.sym} 770 170 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 770 200 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 770 230 0 0 {name=l110 lab=ad}
+T {Rz, Cz: lag-lead compensation of the inner loop at y (pmv probe y). Uncompensated, its three poles, x and y (1.8 uA fold, about 30 kohm each)} -40 280 0 0 0.2 0.2 {}
+T {and vmid (1/gm20 = 2.1 kohm with the filter's 0.5 pF), all lie near 50 to 100 MHz under a loop gain of 12: -28 to -34 degrees.} -40 300 0 0 0.2 0.2 {}
+T {Cz = 2.9 pF (MIM 38 um square) with y's 30 kohm: pole near 1.6 MHz, so the loop gain is still about 10 at 1 MHz (Zout <= 230 ohm).} -40 320 0 0 0.2 0.2 {}
+T {Rz = 4.5 kohm (res_high_po 0.69 x 8.5 um): zero at 12 MHz, above which the loop gain is 12 Rz / (30k + Rz) = 1.6 and crosses} -40 340 0 0 0.2 0.2 {}
+T {at 30 to 70 MHz before the fast poles take much phase. A larger Cz costs Zout at 1 MHz; a larger Rz costs margin with the filter} -40 360 0 0 0.2 0.2 {}
+T {alone, a smaller one with more load on vmid (simulated: >= 77 degrees with 2 pF more than the filter, about 60 with 5 pF).} -40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rz W=0.69 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 450 0 0 {name=l119 lab=y}
+C {lab_pin.sym} 0 510 0 0 {name=l120 lab=yz}
+C {lab_pin.sym} -20 480 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 480 0 0 {name=Cz model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 150 450 0 0 {name=l122 lab=yz}
+C {lab_pin.sym} 150 510 0 0 {name=l123 lab=vss}
 T {Loop probes (each a 0 V source in series + a 0 A current source, both 0 AC; benches give them an AC magnitude, benches/pmv.sp):} 800 -160 0 0 0.2 0.2 {}
 T {probe g, vg to M20's gate vgp: the outer loop (amplifier, M20; with and without the fold), the inner loop closed;} 800 -140 0 0 0.2 0.2 {}
 T {probe y, y to M21's gate yp: the inner loop (M20, Mc, M21) and the outer loop through the fold, the follower path closed.} 800 -120 0 0 0.2 0.2 {}
