@@ -92,8 +92,11 @@ periods, the residue apart, DR13), noise (onoise over 50 to 150 kHz, each source
 noise_sources.txt, DR8), pd (mean vdd current over 20 to 40 us, every enable low), lind (the
 inductor alone, 1 A AC into t; 1 GH inductors hold t and a at vmid at DC only, since without
 Rt and Ct the operating point falls into the latched state), vmid (level, load steps, wake-up
-and output impedance of the block alone with 20 pF on vmid: more than the filter puts there
-at high frequency, so pmv, not this bench, holds the loop's margin).
+and output impedance of the block alone with 2 pF on vmid: the filter puts about 0.5 pF there
+above 1 MHz, the rest stands for wiring; pmv, not this bench, holds the loop's margin with the
+filter itself. Its first transient takes 10 ns steps and cannot see a ring of tens of MHz, so
+an enabled copy also takes a 5 uA step with 20 ps steps: vmid_hf_dip_mv, vmid_hf_over_pct and
+vmid_hf_pp_uv, the swing left 1 to 1.5 us after the step, which a ringing loop keeps).
 
 ## Figures from the benches on this page
 
@@ -101,10 +104,10 @@ Schematic, each from `signoff sim signoff/lapsyn.toml BENCH --corner C` on this 
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pmv.pm_g_deg (outer loop) | 77.1 | 78.8 | 79.2 | 74.7 | 75.3 |
-| pmv.pm_y_deg (inner loop) | -32.1 | -28.2 | -28.7 | -34.4 | -32.4 |
+| pmv.pm_g_deg (outer loop) | 77.0 | 78.7 | 79.1 | 74.6 | 75.2 |
+| pmv.pm_y_deg (inner loop) | 76.3 | 89.3 | 78.5 | 74.8 | 72.7 |
 | bias.t_start_us | 0.051 | 0.079 | 0.090 | 0.027 | 0.036 |
 | bias.t_band_us | 0.41 | 0.49 | 0.47 | 0.35 | 0.36 |
 
-The inner loop of the vmid buffer misses its margin at every corner (design failures, "Found
-by the vmid loop bench"); with 20 pF more on vmid, pm_y_deg reads 54.6 at tt.
+Before the lag-lead compensation of block 5 (design failures, "Found by the vmid loop bench")
+the inner loop read -28 to -34 degrees at every corner.

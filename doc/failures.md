@@ -126,4 +126,21 @@ simulations at tt (1.8 V, 27 C) unless the entry names another corner.
     117 mVpp at about 80 MHz; the wake and THD benches (steps of 0.5 us and 50 ns) cannot
     resolve it. Cause: the block bench held 20 pF on vmid, which the filter does not give at
     high frequency; the block alone with 2 pF oscillates too (66 mVpp at tt). With 20 pF
-    more on vmid, pmv reads 54.6 degrees on the inner loop at tt. Fix: open (block 5).
+    more on vmid, pmv reads 54.6 degrees on the inner loop at tt. Fix: the next item.
+32. **Fix of the vmid ring: lag-lead compensation of the inner loop** (block 5, schematic).
+    Rz 4.5 kohm (res_high_po 0.69 x 8.5 um) and Cz 2.9 pF (MIM 38 um square) in series from y
+    to vss: with y's 30 kohm a pole near 1.6 MHz and a zero at 12 MHz (computed), above which
+    the loop gain falls from 12 to 1.6, so |T| crosses at 39 to 78 MHz before the poles at x,
+    y and vmid take much phase. pmv at the five corners: inner loop 72.7 to 89.3 degrees,
+    outer 74.6 to 79.1; pm_deg 72.7 (ff_hot) to 78.7. Tried first, in scratch runs with the
+    filter on vmid: a capacitor alone at y (4 pF at tt: 71 degrees, but 47 with 2 pF more on
+    vmid and 10 with 20 pF); 5 pF with 4 kohm (inner loop 87 to 109 degrees, but Zout 299 ohm
+    at ss 105 C, on the limit: the lag's pole must stay above 1 MHz). The block bench now
+    loads vmid with 2 pF (the filter puts about 0.5 pF there above 1 MHz; the rest stands for
+    wiring), not 20 pF, and adds a 5 uA step taken with 20 ps steps: under 2 uVpp is left 1 to
+    1.5 us after it (the block before the fix: 58 mVpp at tt). Zout 81 to 230 ohm up to 1 MHz,
+    vmid - vdd/2 -4.6 to -8.8 mV, supply 25.1 to 27.7 uA as before. The whole filter from its
+    working point at tt, ss_cold and ff_hot with 20 ps steps and a 20 fC kick into vmid at
+    0.1 us (a 17 to 20 mV bump): under 0.6 uVpp over 0.5 to 1 us (117 mVpp at tt before). With
+    20 pF more on vmid the inner loop keeps only 33 to 41 degrees: stable but underdamped, a
+    load the filter does not give.
