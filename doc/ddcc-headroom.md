@@ -75,10 +75,10 @@ current factor; res_high_po about 2.1 % um.
 | R2/R1 (69 and 71 units of 8.3 um2, 2.1 % um) | 0.12 % | 0.028 | 0.0034 |
 | sum with the measured alphas (root of squares) | | | 0.013 |
 
-The 30-sample fixed-seed run of lind at tt on the revised schematic gives sigma(1/QL) 0.0102,
-mean 0.055, every sample between 0.035 and 0.076 (QL 13 to 29; first cut: 0.027 and 2 of 30
-under QL 8). Against this budget of 0.013 the nominal sits 4.2 sigma from 0 and 5.4 sigma from
-1/8. The pair transconductance ratio is now the largest term: the next matching area belongs
+The 30-sample fixed-seed run of `signoff run` (row q_inductor_mc, lind at tt) on the revised
+schematic gives sigma(1/QL) 0.013, mean 0.054, every sample between 0.032 and 0.086 (QL 11.6 to
+31.7; first cut: 0.027 and 2 of 30 under QL 8); a second draw of 30 seeds outside signoff gave
+0.010. With sigma 0.013 the nominal sits 4.1 sigma from 0 and 5.5 sigma from 1/8. The pair transconductance ratio is now the largest term: the next matching area belongs
 to the tails and the 99 kohm resistors. The kit models no current-factor mismatch, so the run
 leaves out whatever that would add.
 

@@ -151,8 +151,8 @@ Runs on prototype netlists of the revised blocks before they were drawn into the
 schematic, the five corners of the specification's check unless named.
 
 33. **q_inductor_mc, attempt 3: met.** Degenerated output units (PMOS L 0.18 over 50 kohm,
-    NMOS over 37 kohm), so that resistor ratios set alpha1 and alpha2: sigma of 1/QL 0.0115
-    on 30 fixed-seed samples (first cut 0.027), all of them between QL 12.6 and 31.
+    NMOS over 37 kohm), so that resistor ratios set alpha1 and alpha2: sigma of 1/QL 0.013
+    on signoff's 30 fixed-seed samples (first cut 0.027), all of them between QL 11.6 and 31.7.
 34. **thd_in_tune, attempt 2: met.** Split tails with the degeneration between the sources
     (no DC drop), and the class-AB stack's room back from the shorter PMOS units: -42.1 dB
     in tune at ss, 1.62 V, -40 C (first cut -32.7 dB). The NMOS units' degeneration matters
@@ -164,8 +164,11 @@ schematic, the five corners of the specification's check unless named.
     0.80 V at ss -40 C) and MPT cascoded: the X gain from a 0.992 at ff 105 C.
 36. **alpha2 0.974 at ss -40 C.** The Z- PMOS mirror (W 8, L 2, 3.2 uA) needed |VGS| of
     1.30 V and its 50 kohm dropped 0.16 V more, which left the N path's cascode 6 mV (triode).
-    Fix: both Z- mirrors W 32 (four times the area) over 25 kohm: alpha2 1.0005 there.
-37. **The revised core still latches after a 1.8 Vpp burst** (the overload bench's case at tt,
+    Fix: both Z- mirrors W 32 (four times the area) over 25 kohm: alpha2 1.0005 there. The
+    review of the revision found their pole at 9.4 MHz (first cut 30 MHz, plan 20 MHz): W 16,
+    L 1 over the same 25 kohm keep the headroom and put it at 34 to 37 MHz; the deliberate loss
+    went back to R2/R1 = 69/71.
+37. **The revised core still fails after a 1.8 Vpp burst** (the overload bench's case at tt,
     a quick deck of it): x 1.63 V, a 1.37 V, op 0.28 V. The degeneration bounds the copies
     only loosely (a unit can still carry about ten times its quiescent current when op falls).
     Three attempts at the cause, none kept:
@@ -179,6 +182,9 @@ schematic, the five corners of the specification's check unless named.
       instead, so they are still no copies of X's current.
     - Attempt 3: anti-saturation devices that pull op (then o) back when the X cascodes leave
       saturation. Still latched at tt and ff -40 C; in tune a limit cycle.
-    What the three show: once x leaves its compliance, Z+ must follow X's real current, not
+    The built revision, in the overload bench (ovl, burst at the tank's own f0): no DC latch
+    but a sustained oscillation after the burst at tt (out 0.40 to 1.44 V near 48 kHz, found
+    by the review), amp_err_pct 48 (tt), 82 (ss_cold), 98 (ss_hot, ff_hot), 34 in tune; ff
+    -40 C recovers. What the three show: once x leaves its compliance, Z+ must follow X's real current, not
     the units' drive. Left open: a regulated copy (each Z cascode forced to the X cascode's
     drain-source voltage) or a latch detected and released through pre by the sequencer.
