@@ -62,12 +62,12 @@ proc recover::phasor {t y f a n} {
     set dt [expr {$per / $ppp}]
     set re 0.0
     set im 0.0
-    set hint 0
-    for {set k 0} {$k < $ns} {incr k} {
-        lassign [wrdata::interp $t $y [expr {$a + ($k + 0.5) * $dt}] $hint] v hint
+    set k 0
+    foreach v [wrdata::resample $t $y $a $dt $ns 0.5] {
         set ph [expr {2.0 * $pi * (($k % $ppp) + 0.5) / $ppp}]
         set re [expr {$re + $v * cos($ph)}]
         set im [expr {$im - $v * sin($ph)}]
+        incr k
     }
     return [list [expr {2.0 * $re / $ns}] [expr {2.0 * $im / $ns}]]
 }
@@ -89,12 +89,7 @@ proc recover::sliding {t y f tb span} {
     set m [expr {int(floor($span / ($per / $sub) + 1e-9))}]
     set ns [expr {$ppp + $m * $hop}]
     set a [expr {$tb - $per}]
-    set x {}
-    set hint 0
-    for {set k 0} {$k < $ns} {incr k} {
-        lassign [wrdata::interp $t $y [expr {$a + ($k + 0.5) * $dt}] $hint] v hint
-        lappend x $v
-    }
+    set x [wrdata::resample $t $y $a $dt $ns 0.5]
     set c {}
     set s {}
     for {set k 0} {$k < $ppp} {incr k} {

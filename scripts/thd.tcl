@@ -60,12 +60,7 @@ proc thd {argv} {
     # Resample onto ns even points over [t0, t1).
     set ns [expr {$np * $ppp}]
     set dt [expr {($t1 - $t0) / $ns}]
-    set x {}
-    set hint 0
-    for {set k 0} {$k < $ns} {incr k} {
-        lassign [wrdata::interp $t $v [expr {$t0 + $k * $dt}] $hint] xk hint
-        lappend x $xk
-    }
+    set x [wrdata::resample $t $v $t0 $dt $ns]
 
     # Plain DFT at every bin 0..ns/2, from a table of cos and sin of 2 pi m / ns.
     set ctab {}

@@ -165,6 +165,18 @@ proc wrdata::interp {t y u {hint 0}} {
     return [list [expr {$y0 + ($y1 - $y0) * ($u - $t0) / ($t1 - $t0)}] $i]
 }
 
+# y(t) resampled by linear interpolation at the ns times a + (k + off) dt,
+# k = 0 .. ns - 1 (off 0.5 puts each point in the middle of its step).
+proc wrdata::resample {t y a dt ns {off 0.0}} {
+    set x {}
+    set hint 0
+    for {set k 0} {$k < $ns} {incr k} {
+        lassign [wrdata::interp $t $y [expr {$a + ($k + $off) * $dt}] $hint] v hint
+        lappend x $v
+    }
+    return $x
+}
+
 # The piece of y(t) over [a, b] as lists {ts ys}: the interpolated end points
 # and every sample strictly inside.
 proc wrdata::window {t y a b} {
