@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lapsyn_bias lapsyn_vmid lapsyn_pre lapsyn_ddcc_in lapsyn_ddcc_out lapsyn_obuf
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lapsyn_core.spice
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
@@ -22,6 +22,12 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* missing or not a subcircuit" >&2; rm -f $@; exit 1; }
+
+# the leaf cell lapsyn_core (the drawn core): its schematic netlist is blocks 2 and 3 with R1
+# and R2, one file, so that nothing else defines the core's parts
+build/netlist/lapsyn_core.spice: spice/lapsyn_core.spice build/netlist/lapsyn_ddcc_in.spice build/netlist/lapsyn_ddcc_out.spice
+	{ echo "* lapsyn_core, schematic: written by make from spice/lapsyn_core.spice and the xschem netlists of blocks 2 and 3"; \
+	  cat $^; } > $@
 
 rtl: build/rtl/lapsyn_seq.vvp
 

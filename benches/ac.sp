@@ -2,7 +2,6 @@ lapsyn ac: centre frequency, Q and peak gain, in to out
 *op: wake 250e-6
 *post: tclsh $ROOT/scripts/f0q.tcl -col g ac.txt
 * The whole filter; the input rides on vmid through a 10 kohm source. Method: doc/benches.md.
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
 * the source: 10 kohm, as in the review's overload case

@@ -6,7 +6,6 @@ lapsyn ddcc: the MDO-DDCC alone (blocks 2 and 3 with R1)
 * output's own resistance at 1 kHz, the loop opened at xf), fp_mhz (the Z- path's pole:
 * -45 degrees of Iz-/Ix), vds_float_mv (MAB's drain-source voltage, op - o) and iq_x_ua
 * (the X NMOS units' quiescent current). Design-review findings DR1, DR2, DR4, DR6.
-.include spice/lapsyn_core.spice
 vdd vdd 0 {vdd}
 vmid vmid 0 {vdd/2}
 ven pd_n 0 {vdd}

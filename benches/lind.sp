@@ -2,7 +2,6 @@ lapsyn lind: Q of the synthetic inductor alone at 100 kHz
 * lapsyn_core with C, bias, vmid and pre, no Ct or Rt; 1 A AC into t: ql = Im Z / Re Z at
 * 100 kHz, signed (DR1 to DR3). 1 GH inductors hold t and a at vmid at DC only. Method:
 * doc/benches.md.
-.include spice/lapsyn_core.spice
 vdd vdd 0 {vdd}
 vpdr pd_ref_n 0 dc {vdd} pwl(0 0 10u 0 10.01u {vdd})
 vpdc pd_core_n 0 dc {vdd} pwl(0 0 40u 0 40.01u {vdd})

@@ -3,7 +3,6 @@ lapsyn noise: output noise over 50 to 150 kHz, from .noise
 * The whole filter, input at vmid through a 10 kohm source made noiseless (its noise is the
 * driver's); onoise integrated over 50 to 150 kHz, each source's share written to
 * noise_sources.txt (DR8). Method: doc/benches.md.
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
 * the source: 10 kohm, as in the review's overload case

@@ -19,7 +19,6 @@ lapsyn ovl: recovery of the running filter from a 1.8 Vpp in-band burst
 * of scripts/run.tcl (this circuit, 250 us) sees a quiet input; .control sets them for
 * each run (alterparam, reset). Only out and the drive are saved; gear integration; one
 * thread. A step of at most 100 ns is 80 points a period or more up to 126 kHz (ff_cold).
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
 .param fton=100k aburst=0 atone=0

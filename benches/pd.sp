@@ -2,7 +2,6 @@ lapsyn pd: supply current powered down
 * Every enable and pre low, the input at vmid through a 10 kohm source; the vdd current
 * from a transient, mean over 20 to 40 us (an operating point can fail silently into a
 * transient one).
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 vdd vdd 0 {vdd}
 vpdr pd_ref_n 0 0

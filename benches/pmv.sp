@@ -4,7 +4,6 @@ lapsyn pmv: phase margin of the vmid buffer's loops, with the whole filter on vm
 * gate, and y, at M21's gate. Tian's two runs at each; a reference loop of known return
 * ratio in the same analyses. pm_deg is the worse of the two margins, -180 at a probe whose
 * |T| does not cross 0 dB exactly once. Method: doc/benches.md.
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
 * the input through a 10 kohm source resistance

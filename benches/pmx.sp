@@ -5,7 +5,6 @@ lapsyn pmx: phase margin of the X-buffer loop, with the whole filter around it
 * spice/lapsyn.spice (vprb_o, iprb_o; DR11, DR20), with the whole filter around it; two AC
 * runs give the return ratio (method and reference loop: doc/benches.md); scripts/pm.tcl
 * prints the worst margin over every 0 dB crossing and fails unless there is exactly one.
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
 * in through a 10 kohm source resistance

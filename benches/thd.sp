@@ -3,7 +3,6 @@ lapsyn thd: harmonic distortion of out for 200 mVpp at 100 kHz in
 * The whole filter wakes up as lapsyn_seq drives it; the tone, 200 mVpp on vmid through a
 * 10 kohm source, starts at 60 us and runs 35 periods; THD from harmonics 2 to 10 over the
 * last 10, the residue apart (DR13). Method: doc/benches.md.
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 .include benches/lib/filter.spice
 * the source: 10 kohm, as in the review's overload case

@@ -4,7 +4,6 @@ lapsyn wake: settling, supply current and quiet-input swing after enable
 * vdd steady, en low for 10 us, then lapsyn_seq's own edges (Icarus through d_cosim, in
 * seq.spice); the input quiet at vmid through a 10 kohm source. settle.tcl gives t_settle_us,
 * osc_mvpp, idd_ua (the filter's vdd only), level_v, drift_mv. Method: doc/benches.md.
-.include spice/lapsyn_core.spice
 .include spice/lapsyn.spice
 vdd vdd 0 {vdd}
 .include seq.spice

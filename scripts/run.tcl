@@ -7,7 +7,7 @@
 # own point and so has no SIGNOFF_HEADER) it comes from CORNER (tt, ss or ff), TEMP and VDD;
 # resistors and capacitors then take the corner that the specification pairs with the
 # process (ss with high, ff with low) unless RC names one, and the cells come from
-# build/netlist.
+# build/netlist (lapsyn_core from the extraction of make pex when CORE=extracted).
 #
 # A deck is a plain ngspice deck. Its .lib lines and the .include lines of build/netlist
 # are dropped (the corner's models and the cells take their place), other .include lines
@@ -91,9 +91,24 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $fh
     set env(SPICE_USERINIT_DIR) $dir
+    # the leaf cells as signoff lists them; lapsyn_core's netlist is the schematic one that
+    # make writes (blocks 2 and 3, R1 and R2), or with CORE=extracted the capacitance-only
+    # extraction of the drawn core that make pex writes
+    set core [expr {[info exists env(CORE)] ? $env(CORE) : "schematic"}]
+    set nl {}
+    foreach c {lapsyn_bias lapsyn_vmid lapsyn_pre lapsyn_core lapsyn_obuf} {
+        set f [file join $root build netlist $c.spice]
+        if {$c eq "lapsyn_core"} {
+            switch -- $core {
+                schematic {}
+                extracted { set f [file join $root build layout lapsyn_core.pex.spice] }
+                default { fail "CORE must be schematic or extracted, not '$core'" }
+            }
+        }
+        if {![file readable $f]} { fail "no netlist $f: run make netlist (or make pex)" }
+        lappend nl $f
+    }
     set cells [file join $dir cells.spice]
-    set nl [lsort [glob -nocomplain [file join $root build netlist *.spice]]]
-    if {[llength $nl] == 0} { fail "no netlists in build/netlist: run make netlist" }
     set fh [open $cells w]
     foreach f $nl { set g [open $f]; puts $fh [read $g]; close $g }
     close $fh

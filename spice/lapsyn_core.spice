@@ -13,6 +13,11 @@
 * level above joins them through the X loop's probe, so that the drawn core holds no ideal
 * element and the probe reads labelled ports only.
 *
+* This is the core's schematic: make writes it with the xschem netlists of blocks 2 and 3 into
+* build/netlist/lapsyn_core.spice, the one netlist of the leaf cell lapsyn_core that signoff
+* and scripts/run.tcl hand the benches (no deck includes this file). It holds no wire load:
+* the drawn core's extraction brings its own.
+*
 * Ports: vdd vss pd_n ib_in ib_out t a x vmid o oi
 .subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi
 * block 2: y1 = a, y2 = t, y3 = a, xf = x
@@ -21,10 +26,6 @@ xin vdd vss pd_n ib_in a t a x o lapsyn_ddcc_in
 xout vdd vss pd_n ib_out oi x a t lapsyn_ddcc_out
 xr1 x vmid vss lapsyn_r71
 xr2 t a vss lapsyn_r69
-* wire load, estimated (not extracted): 30 fF a node at t, a and x
-cw_t t vss 30f
-cw_a a vss 30f
-cw_x x vss 30f
 .ends lapsyn_core
 
 * One res_high_po unit, W 1.41 um, L 5.9 um: about 1.64 kohm at tt, 27 C, which puts f0
