@@ -2,6 +2,8 @@
 #   make netlist      xschem leaf cells to build/netlist/*.spice
 #   make rtl          the wake-up sequencer for the benches' d_cosim
 #   make sim CORNER=tt TEMP=27 VDD=1.8    ac, thd and wake of the whole filter at one point
+#   make model CORNER=tt TEMP=27 VDD=1.8  the Verilog-A model from block benches at one point,
+#                     its card in build/model/, and its f0 and Q against the transistors'
 #   make check        the measurement scripts' tests, the sequencer's bench, signoff run
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -13,7 +15,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SIM_BENCHES ?= ac thd wake
 
-.PHONY: all netlist rtl sim blocks test-tcl test-rtl signoff check clean
+.PHONY: all netlist rtl sim blocks model test-tcl test-rtl signoff check clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -25,8 +27,8 @@ build/netlist/%.spice: xschem/%.sch
 
 # the leaf cell lapsyn_core (the drawn core): its schematic netlist is blocks 2 and 3 with R1
 # and R2, one file, so that nothing else defines the core's parts
-build/netlist/lapsyn_core.spice: spice/lapsyn_core.spice build/netlist/lapsyn_ddcc_in.spice build/netlist/lapsyn_ddcc_out.spice
-	{ echo "* lapsyn_core, schematic: written by make from spice/lapsyn_core.spice and the xschem netlists of blocks 2 and 3"; \
+build/netlist/lapsyn_core.spice: spice/lapsyn_core.spice spice/lapsyn_r.spice build/netlist/lapsyn_ddcc_in.spice build/netlist/lapsyn_ddcc_out.spice
+	{ echo "* lapsyn_core, schematic: written by make from spice/lapsyn_core.spice, spice/lapsyn_r.spice and the xschem netlists of blocks 2 and 3"; \
 	  cat $^; } > $@
 
 rtl: build/rtl/lapsyn_seq.vvp
@@ -51,6 +53,11 @@ sim: netlist rtl
 # block benches: bias, vmid, the MDO-DDCC and the output buffer alone
 blocks: netlist
 	$(call run_benches,bias vmid ddcc pmo)
+
+# the model (scripts/model.tcl: OpenVAF, benches/model_par.sp and model_aux.sp for its
+# parameters, benches/model_ac.sp and ac.sp for the comparison) at CORNER, TEMP, VDD
+model: netlist
+	CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) $(if $(RC),RC=$(RC)) tclsh scripts/model.tcl
 
 test-tcl:
 	tclsh tests/all.tcl

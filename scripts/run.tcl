@@ -11,7 +11,8 @@
 #
 # A deck is a plain ngspice deck. Its .lib lines and the .include lines of build/netlist
 # are dropped (the corner's models and the cells take their place), other .include lines
-# are read from the project, and $ROOT is the project's root. Two comment lines steer it:
+# are read from the project, $ROOT is the project's root and $DIR the run folder. Comment
+# lines steer it:
 #   *op: wake T   before the deck, the same circuit wakes up in a transient of T seconds
 #                 (its sources' waveforms: enables and pre in sequence), and every node's
 #                 last value becomes a .nodeset for the deck's own operating point. The
@@ -20,6 +21,7 @@
 #   *seq: DECK    before the deck, DECK (the sequencer's RTL through d_cosim) runs alone and
 #                 the enable edges it prints become PWL sources in seq.spice, which the
 #                 deck includes from its run folder.
+#   *cells: none  the deck takes no cells (a model's deck: its own subcircuits only).
 #   *post: CMD    runs after ngspice, in the run folder ($VDD is the corner's supply);
 #                 its figures are printed too.
 # A failed ngspice run, an ngspice error, or a post command that fails fails the bench.
@@ -116,7 +118,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 
 # the deck, with the corner's models and cells in place of its own
 set fh [open $deckfile]; set text [read $fh]; close $fh
-set text [string map [list {$ROOT} $root] $text]
+set text [string map [list {$ROOT} $root {$DIR} $dir] $text]
 set lines [split $text \n]
 set title [lindex $lines 0]
 set body {}
@@ -128,6 +130,7 @@ foreach l [lrange $lines 1 end] {
     if {[regexp -nocase {^\*op:\s*wake\s+(\S+)} $lt -> t]} { set op $t }
     if {[regexp -nocase {^\*post:\s*(.+)$} $lt -> c]} { lappend posts $c }
     if {[regexp -nocase {^\*seq:\s*(\S+)$} $lt -> c]} { set seq [file join $root $c] }
+    if {[regexp -nocase {^\*cells:\s*none$} $lt]} { set nocells 1 }
     if {[regexp -nocase {^\.lib\s} $lt]} continue
     if {[regexp -nocase {^\.end$} $lt]} continue
     if {[regexp -nocase {^\.include\s+(\S+)} $lt -> inc]} {
@@ -145,7 +148,8 @@ set ctl [lsearch -regexp $body {^\s*\.control}]
 if {$ctl < 0} { fail "$deckfile has no .control section" }
 set circuit [lrange $body 0 [expr {$ctl - 1}]]
 set control [lrange $body $ctl end]
-set pre [list $title ".include $header" ".include $cells"]
+set pre [list $title ".include $header"]
+if {![info exists nocells]} { lappend pre ".include $cells" }
 set tail [list ".param vdd=$vdd" ".param vdig=$vdd" ".end"]
 
 # d_cosim reads the sequencer from the run folder (ngspice lowers the case of a path)

@@ -12,64 +12,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $cases answers.tcl]
 
-# Run scripts/recover.tcl with args; returns {status stdout stderr}.
-proc run {args} {
-    global root
-    lassign [chan pipe] ro wo
-    lassign [chan pipe] re we
-    set st 0
-    if {[catch {exec [info nameofexecutable] [file join $root scripts recover.tcl] {*}$args >@ $wo 2>@ $we} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "exec failed: $msg"}]
-    }
-    close $wo
-    close $we
-    set out [read $ro]
-    set err [read $re]
-    close $ro
-    close $re
-    return [list $st $out $err]
-}
-# "ok" if the run exited 0, wrote nothing on stderr, printed exactly the figures named
-# in checks ({name want tolerance} ...) and each is within its tolerance of its answer;
-# else what went wrong.
-proc figures {res checks} {
-    lassign $res st out err
-    if {$st != 0 || $err ne ""} { return "status $st, stderr: $err" }
-    set got {}
-    foreach line [split [string trimright $out \n] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> k v] || ![string is double -strict $v]} {
-            return "not a figure line: \"$line\""
-        }
-        dict set got $k $v
-    }
-    if {[lsort [dict keys $got]] ne [lsort [lmap c $checks {lindex $c 0}]]} {
-        return "figures [dict keys $got]"
-    }
-    foreach c $checks {
-        lassign $c k want tol
-        if {abs([dict get $got $k] - $want) > $tol} { return "$k = [dict get $got $k], answer $want +- $tol" }
-    }
-    return ok
-}
-# "ok" if the run failed: non-zero status, no figure, one stderr line naming file and
-# matching the pattern; else what went wrong.
-proc failure {res file pattern} {
-    lassign $res st out err
-    if {$st == 0} { return "exit status 0" }
-    if {$out ne ""} { return "printed: $out" }
-    set lines [split [string trimright $err \n] \n]
-    if {[llength $lines] != 1} { return "[llength $lines] stderr lines: $err" }
-    if {[string first $file $err] < 0} { return "error line does not name $file: $err" }
-    if {![regexp -nocase -- $pattern $err]} { return "error line does not match \"$pattern\": $err" }
-    return ok
-}
-proc ans {case fig} { dict get $::answers $case $fig }
+source [file join $root tests lib.tcl]
 
 # The bench's command line, on the cases: burst run FILE, reference REF, sweep AC.
 proc recover {file {ref rec_ref.txt} {ac rec_ac.txt} args} {
     global cases
-    run -ac $cases/$ac -gcol g -ref $cases/$ref -col v(out) -drive v(drv) \
+    run recover -ac $cases/$ac -gcol g -ref $cases/$ref -col v(out) -drive v(drv) \
         -burst-end 150e-6 {*}$args $cases/$file
 }
 # Tolerances. The files' grid (steps of 0.2 and 0.4 us by turns, 0.4 and 0.8 us at
@@ -144,19 +92,19 @@ test recover-3.4 {runs driven at different frequencies fail} -body {
 
 test recover-3.5 {a run that ends before 400 us after the burst's end fails} -body {
     set f $cases/rec_ref.txt
-    failure [run -ac $cases/rec_ac.txt -gcol g -ref $f -col v(out) -drive v(drv) \
+    failure [run recover -ac $cases/rec_ac.txt -gcol g -ref $f -col v(out) -drive v(drv) \
         -burst-end 200e-6 $cases/rec_fast.txt] $f {ends at 550 us, needs 600 us}
 } -result ok
 
 test recover-3.6 {a run that starts later than one period before the burst's end fails} -body {
     set f $cases/rec_ref.txt
-    failure [run -ac $cases/rec_ac.txt -gcol g -ref $f -col v(out) -drive v(drv) \
+    failure [run recover -ac $cases/rec_ac.txt -gcol g -ref $f -col v(out) -drive v(drv) \
         -burst-end 140e-6 $cases/rec_fast.txt] $f {starts at 135 us, after 129.4}
 } -result ok
 
 test recover-3.7 {a missing column fails} -body {
     set f $cases/rec_ref.txt
-    failure [run -ac $cases/rec_ac.txt -gcol g -ref $f -col v(outp) -drive v(drv) \
+    failure [run recover -ac $cases/rec_ac.txt -gcol g -ref $f -col v(outp) -drive v(drv) \
         -burst-end 150e-6 $cases/rec_fast.txt] $f {no column "v\(outp\)"}
 } -result ok
 
@@ -167,19 +115,19 @@ test recover-3.8 {a transient given as the sweep fails} -body {
 
 test recover-3.9 {a reference drive with no tone at f0 fails} -body {
     set f $cases/rec_small_ref.txt
-    failure [run -ac $cases/rec_ac.txt -gcol g -ref $f -col v(out) -drive v(vmid) \
+    failure [run recover -ac $cases/rec_ac.txt -gcol g -ref $f -col v(out) -drive v(vmid) \
         -burst-end 150e-6 $cases/rec_small.txt] $f {the drive holds no tone at f0}
 } -result ok
 
 test recover-3.10 {the burst's end must be a number} -body {
     set f $cases/rec_fast.txt
-    failure [run -ac $cases/rec_ac.txt -gcol g -ref $cases/rec_ref.txt -col v(out) -drive v(drv) \
+    failure [run recover -ac $cases/rec_ac.txt -gcol g -ref $cases/rec_ref.txt -col v(out) -drive v(drv) \
         -burst-end abc $f] $f {option -burst-end needs a number}
 } -result ok
 
 test recover-3.11 {the reference run is required} -body {
     set f $cases/rec_fast.txt
-    failure [run -ac $cases/rec_ac.txt -gcol g -col v(out) -drive v(drv) -burst-end 150e-6 $f] \
+    failure [run recover -ac $cases/rec_ac.txt -gcol g -col v(out) -drive v(drv) -burst-end 150e-6 $f] \
         $f {option -ref is required}
 } -result ok
 

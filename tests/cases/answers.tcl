@@ -10,6 +10,22 @@ set answers {
         q 6
         gain_db 0
     }
+    model_low15 {
+        f0_err_pct 15
+        q_err_pct 0
+        f0_model_khz 80.24
+        f0_tr_khz 94.4
+        q_model 6
+        q_tr 6
+    }
+    model_hi2 {
+        f0_err_pct 2
+        q_err_pct 10
+        f0_model_khz 96.288
+        f0_tr_khz 94.4
+        q_model 5.4
+        q_tr 6
+    }
     wake_ok {
         t_settle_us 123.1141622
         osc_mvpp 0.4000000085

@@ -124,6 +124,16 @@ close $f
 # Cut in the middle of a row.
 write_cut bp_cut_row.txt $acnames $rows 0.6
 
+# The model's sweeps against bp_q6_dec100.txt as the transistors' (scripts/model.tcl
+# -compare): a model that reads 15 % low in f0 with the same Q (the second review of the
+# plan, case 3: must fail model_f0's 3 %), and one 2 % high in f0 with Q 10 % low.
+write_case model_low15.txt $acnames [ac_rows [sweep 100] [list [list bp [expr {0.85 * $f0}] $q $k]]]
+dict set answers model_low15 [dict create f0_err_pct 15.0 q_err_pct 0.0 \
+    f0_model_khz [expr {0.85 * $f0 / 1e3}] f0_tr_khz [expr {$f0 / 1e3}] q_model $q q_tr $q]
+write_case model_hi2.txt $acnames [ac_rows [sweep 100] [list [list bp [expr {1.02 * $f0}] [expr {0.9 * $q}] $k]]]
+dict set answers model_hi2 [dict create f0_err_pct 2.0 q_err_pct 10.0 \
+    f0_model_khz [expr {1.02 * $f0 / 1e3}] f0_tr_khz [expr {$f0 / 1e3}] q_model [expr {0.9 * $q}] q_tr $q]
+
 # ---------------------------------------------------------------- wake-ups
 # en rises at 10 us; vdd 1.8 V, so the level must be 0.9 V +- 50 mV.
 # The output rises as 0.9 (1 - exp(-s/20 us)) (s: time after en), a 20 mV

@@ -1,0 +1,34 @@
+* lapsyn_model: the filter with its MDO-DDCC as the Verilog-A model (model/lapsyn_ddcc.va).
+* As spice/lapsyn.spice, with the transistor blocks replaced by their models:
+*  the MDO-DDCC by lapsyn_ddcc (its model card, named ddcc, comes from scripts/model.tcl);
+*  vmid (block 5) by a source at vdd/2 + vmoff behind its output resistance rvm;
+*  the output buffer (block 4) by a unity-gain follower with one pole fob;
+*  pre by two switches, on while pre is above vdd/2;
+*  the bias (block 1) by nothing: the model takes no bias current.
+* The passives are the kit's, at the corner of the header: R1 and R2 as the core's unit
+* strings (spice/lapsyn_r.spice), C and Ct six MIM units each, Rt two res_high_po.
+* The enables pd_ref_n and pd_core_n are ports for a drop-in match of lapsyn and are not used.
+*
+* Ports: vdd vss in out vmid pd_ref_n pd_core_n pre
+.subckt lapsyn_model vdd vss in out vmid pd_ref_n pd_core_n pre rvm=11 vmoff=0 fob=7e6
+* the MDO-DDCC: Y1 = Y3 = a, Y2 = t, Z+ to a, Z- to t, X through R1 to vmid
+nddcc a t a x a t vmid ddcc
+xr1 x vmid vss lapsyn_r71
+xr2 t a vss lapsyn_r69
+xc a vmid sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6
+xct t vmid sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6
+xrt1 in rtm vss sky130_fd_pr__res_high_po w=0.69 l=1537
+xrt2 rtm t vss sky130_fd_pr__res_high_po w=0.69 l=1537
+* vmid
+bvm vmi vss v = v(vdd, vss)/2 + vmoff
+rvm vmi vmid {rvm}
+* the output buffer: one pole (1 kohm, C for fob) between two ideal followers
+eob1 ob1 vss t vss 1
+rob ob1 ob2 1k
+cob ob2 vss {1/(6.283185307179586*fob*1k)}
+eob2 out vss ob2 vss 1
+* pre
+spt t vmid pre vss swpre
+spa a vmid pre vss swpre
+.model swpre sw vt={vdd/2} vh=0 ron=300 roff=1e13
+.ends lapsyn_model

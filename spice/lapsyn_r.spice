@@ -1,0 +1,56 @@
+* lapsyn_r: the unit resistor of R1 and R2 and its strings, for lapsyn_core (make writes them
+* into the core's schematic netlist) and for the filter's model (spice/lapsyn_model.spice),
+* which uses the kit's resistors at the corner as the core does.
+*
+* One res_high_po unit, W 1.41 um, L 5.9 um: about 1.64 kohm at tt, 27 C, which puts f0
+* at 94.4 kHz at tt with every parasitic of the schematic counted (design-review finding
+* DR6). A width of 1.41 um (area about 8 um2 a unit) keeps sigma(R2/R1) near 0.15 % over
+* 69 and 71 units.
+.subckt lapsyn_runit p m b
+xr p m b sky130_fd_pr__res_high_po w=1.41 l=5.9
+.ends lapsyn_runit
+
+* Ten units in series
+.subckt lapsyn_r10 p m b
+x1 p n1 b lapsyn_runit
+x2 n1 n2 b lapsyn_runit
+x3 n2 n3 b lapsyn_runit
+x4 n3 n4 b lapsyn_runit
+x5 n4 n5 b lapsyn_runit
+x6 n5 n6 b lapsyn_runit
+x7 n6 n7 b lapsyn_runit
+x8 n7 n8 b lapsyn_runit
+x9 n8 n9 b lapsyn_runit
+x10 n9 m b lapsyn_runit
+.ends lapsyn_r10
+
+* Sixty units in series
+.subckt lapsyn_r60 p m b
+x1 p n1 b lapsyn_r10
+x2 n1 n2 b lapsyn_r10
+x3 n2 n3 b lapsyn_r10
+x4 n3 n4 b lapsyn_r10
+x5 n4 n5 b lapsyn_r10
+x6 n5 m b lapsyn_r10
+.ends lapsyn_r60
+
+* R2: 69 units
+.subckt lapsyn_r69 p m b
+x1 p n1 b lapsyn_r60
+x2 n1 n2 b lapsyn_runit
+x3 n2 n3 b lapsyn_runit
+x4 n3 n4 b lapsyn_runit
+x5 n4 n5 b lapsyn_runit
+x6 n5 n6 b lapsyn_runit
+x7 n6 n7 b lapsyn_runit
+x8 n7 n8 b lapsyn_runit
+x9 n8 n9 b lapsyn_runit
+x10 n9 m b lapsyn_runit
+.ends lapsyn_r69
+
+* R1: 71 units
+.subckt lapsyn_r71 p m b
+x1 p n1 b lapsyn_r60
+x2 n1 n2 b lapsyn_r10
+x3 n2 m b lapsyn_runit
+.ends lapsyn_r71

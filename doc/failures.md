@@ -188,3 +188,13 @@ schematic, the five corners of the specification's check unless named.
     -40 C recovers. What the three show: once x leaves its compliance, Z+ must follow X's real current, not
     the units' drive. Left open: a regulated copy (each Z cascode forced to the X cascode's
     drain-source voltage) or a latch detected and released through pre by the sequencer.
+
+## The Verilog-A model (model/lapsyn_ddcc.va)
+
+38. **The model's filter was a low-pass** (first run of benches/model_ac.sp at tt: gain 0.075
+    flat to 30 kHz, no peak). Cause: the model's integrator summed both pairs in one
+    contribution, `vs * (tanh(d1 / vs) + tanh(d2 / vs))`; the OpenVAF on this machine compiled
+    it so that DC was right (x followed Y1 and Y2 in a DC sweep) but the small-signal matrix
+    had no term from pair 1, so x followed only Y3 in AC and the synthetic inductor vanished.
+    Fix: each pair's output in a variable and a contribution of its own. The model then read
+    f0 0.36 % and Q 0.20 % from the transistors at tt (schematic core, signoff sim model).
