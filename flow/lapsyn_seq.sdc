@@ -1,0 +1,39 @@
+# lapsyn_seq: timing constraints for the stock OpenROAD flow (sky130hd), read at each step
+# and at both corners (slow, fast).
+
+current_design lapsyn_seq
+
+# clk: 4 MHz from the chip's clock, the period that the counts assume (T_CORE 120 = 30 us)
+set period 250.0
+create_clock -name clk -period $period [get_ports clk]
+# jitter and skew of a clock brought in from elsewhere on the chip
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.10 [get_clocks clk]
+
+# The 5 % derate, here and so at both corners (one SDC serves every corner): late cell and
+# net delays 5 % longer, early ones 5 % shorter, so setup and hold each meet the worse case.
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -late 1.05 -net_delay
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+
+# Inputs driven by an ordinary buffer of the logic around the filter.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+
+# en is asynchronous: it clears every flop through its asynchronous clear, and its release
+# reaches the sequence only through the two-flop synchroniser. At a release every flop but
+# the synchroniser's first has D = Q = 0 (see the RTL's header), so the release has no
+# timing to meet at the clear pins: no recovery or removal check from en. Its input delay
+# is only the reference for the bound below.
+set_input_delay 0.0 -clock clk [get_ports en]
+set_false_path -from [get_ports en] -to [all_registers -async_pins]
+
+# Outputs: the filter's power-down and precharge switches and rdy, 20 fF of wire and gates.
+# en falling must bring them low within 50 ns with the clock stopped (design review,
+# finding DR9; the sequencer's bench checks it too), and each clocked edge lands within
+# 50 ns of its clock edge: a bound on every path to them. OpenSTA times the path through a
+# flop's asynchronous clear (en to RESET_B to Q) only with sta_preset_clear_arcs_enabled
+# set, which the SDCs that the flow writes between its steps do not keep: flow/corners.tcl
+# sets it for the final figures.
+set_load 0.020 [all_outputs]
+set_max_delay 50.0 -to [all_outputs]
