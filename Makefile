@@ -3,6 +3,7 @@
 #   make rtl          the wake-up sequencer for the benches' d_cosim
 #   make sim CORNER=tt TEMP=27 VDD=1.8    ac, thd and wake of the whole filter at one point
 #   make check        the measurement scripts' tests, the sequencer's bench, signoff run
+#   make flow         the sequencer through the stock OpenROAD flow (sky130hd), build/flow/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -13,7 +14,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SIM_BENCHES ?= ac thd wake
 
-.PHONY: all netlist rtl sim blocks test-tcl test-rtl signoff check clean
+.PHONY: all netlist rtl flow sim blocks test-tcl test-rtl signoff check clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -28,6 +29,12 @@ rtl: build/rtl/lapsyn_seq.vvp
 build/rtl/lapsyn_seq.vvp: rtl/lapsyn_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through the stock OpenROAD flow (flow/flow.tcl, also signoff's bench flow):
+# a fresh run in build/flow/work, its figures, and the final netlist for the gate-level
+# reset test of scripts/seq.tcl
+flow:
+	tclsh flow/flow.tcl
 
 # the benches at one point: CORNER is the process (tt, ss, ff); resistors and capacitors
 # take the specification's pairing (ss high, ff low)
