@@ -11,6 +11,10 @@
 // From the first reset (en low at power-up) to the end, an unknown (x or z) output
 // counts as one failure each time it appears, seen at every change of the outputs and
 // every clock edge.
+// With GATE_LEVEL defined the same cases run on the flow's final netlist (with the kit's
+// functional cell models): the design there has no parameters, and its counter and
+// synchroniser have no names, so the checks of those two inside the design are left out;
+// every check of the outputs stays.
 module tb_lapsyn_seq;
 
     localparam realtime TCLK   = 250.0;   // 4 MHz
@@ -23,9 +27,15 @@ module tb_lapsyn_seq;
     logic pd_ref_n, pd_core_n, pre, rdy;
     int   failures = 0;
 
+`ifdef GATE_LEVEL
+    lapsyn_seq dut (                      // built with the RTL's default counts
+        .clk(clk), .en(en),
+        .pd_ref_n(pd_ref_n), .pd_core_n(pd_core_n), .pre(pre), .rdy(rdy));
+`else
     lapsyn_seq #(.T_CORE(T_CORE), .T_PRE(T_PRE), .T_RDY(T_RDY), .W(10)) dut (
         .clk(clk), .en(en),
         .pd_ref_n(pd_ref_n), .pd_core_n(pd_core_n), .pre(pre), .rdy(rdy));
+`endif
 
     // Clock; run = 0 freezes it at its present level.
     always begin
@@ -93,9 +103,11 @@ module tb_lapsyn_seq;
         if (pd_ref_n !== 1'b0 || pd_core_n !== 1'b0 || pre !== 1'b0 || rdy !== 1'b0)
             fail($sformatf("%s: outputs pd_ref_n=%b pd_core_n=%b pre=%b rdy=%b, expected all 0",
                            when, pd_ref_n, pd_core_n, pre, rdy));
+`ifndef GATE_LEVEL
         if (dut.cnt !== '0 || dut.en_s1 !== 1'b0 || dut.en_s2 !== 1'b0)
             fail($sformatf("%s: counter %0d, synchroniser %b%b, expected cleared",
                            when, dut.cnt, dut.en_s1, dut.en_s2));
+`endif
     endtask
 
     // en falls at the present time: every output low within 50 ns.
@@ -131,8 +143,10 @@ module tb_lapsyn_seq;
         if (pd_ref_n !== 1'b1 || pd_core_n !== 1'b1 || pre !== 1'b0 || rdy !== 1'b1)
             fail($sformatf("%s: final state %b%b%b%b, expected pd_ref_n pd_core_n pre rdy = 1101",
                            name, pd_ref_n, pd_core_n, pre, rdy));
+`ifndef GATE_LEVEL
         if (dut.cnt !== 10'(T_RDY))
             fail($sformatf("%s: counter %0d after rdy, expected to stop at %0d", name, dut.cnt, T_RDY));
+`endif
     endtask
 
     // Raise en, drop it t_at ns later for t_low ns, then check a whole wake from zero.
@@ -155,9 +169,11 @@ module tb_lapsyn_seq;
 
     initial begin
         // Power-up with en low: outputs cleared without any clock edge (en goes
-        // from x to 0, which the clear sees as a falling edge, as a level would).
+        // from x to 0, which the clear sees as a falling edge, as a level would),
+        // looked at after 10 ns: the gate-level run's flops switch 1 ns after their
+        // inputs (the cell models' unit delay).
         en = 1'b0;
-        #1;
+        #10;
         check_all_low("power-up with en low");
         armed = 1'b1;
         #(2000.0);
