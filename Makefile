@@ -5,6 +5,7 @@
 #   make model CORNER=tt TEMP=27 VDD=1.8  the Verilog-A model from block benches at one point,
 #                     its card in build/model/, and its f0 and Q against the transistors'
 #   make check        the measurement scripts' tests, the sequencer's bench, signoff run
+#   make flow         the sequencer through the stock OpenROAD flow (sky130hd), build/flow/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -15,7 +16,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SIM_BENCHES ?= ac thd wake
 
-.PHONY: all netlist rtl sim blocks model test-tcl test-rtl signoff check clean
+.PHONY: all netlist rtl sim blocks model flow test-tcl test-rtl signoff check clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -36,6 +37,12 @@ rtl: build/rtl/lapsyn_seq.vvp
 build/rtl/lapsyn_seq.vvp: rtl/lapsyn_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through the stock OpenROAD flow (flow/flow.tcl, also signoff's bench flow):
+# a fresh run in build/flow/work, its figures, and the final netlist for the gate-level
+# reset test of scripts/seq.tcl
+flow:
+	tclsh flow/flow.tcl
 
 # the benches at one point: CORNER is the process (tt, ss, ff); resistors and capacitors
 # take the specification's pairing (ss high, ff low)
@@ -63,12 +70,12 @@ test-tcl:
 	tclsh tests/all.tcl
 
 # the sequencer's bench in Icarus (scripts/seq.tcl, also signoff's bench seq)
-test-rtl:
+test-rtl: flow
 	@mkdir -p build/rtl
 	tclsh scripts/seq.tcl | tee build/rtl/seq.out
 	@grep -q '^failures = 0$$' build/rtl/seq.out
 
-signoff: netlist rtl
+signoff: netlist rtl flow
 	signoff run signoff/lapsyn.toml
 
 check: test-tcl test-rtl signoff
