@@ -7,7 +7,8 @@
 # own point and so has no SIGNOFF_HEADER) it comes from CORNER (tt, ss or ff), TEMP and VDD;
 # resistors and capacitors then take the corner that the specification pairs with the
 # process (ss with high, ff with low) unless RC names one, and the cells come from
-# build/netlist (lapsyn_core from the extraction of make pex when CORE=extracted).
+# build/netlist (lapsyn_core from the extraction of make pex when CORE=extracted); MC and
+# SEED make a Monte Carlo sample (see the header's lines below).
 #
 # A deck is a plain ngspice deck. Its .lib lines and the .include lines of build/netlist
 # are dropped (the corner's models and the cells take their place), other .include lines
@@ -72,19 +73,36 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     }
     file mkdir $dir
     set header [file join $dir header.spice]
+    # MC=mismatch or MC=process with SEED=N: a Monte Carlo sample, as the kit's tt_mm and mc
+    # sections set it up (mismatch: the corner's models with MC_MM_SWITCH; process: the mc
+    # section's global variation at tt with typical passives, no mismatch)
+    set mc [expr {[info exists env(MC)] ? $env(MC) : "none"}]
+    if {$mc ni {none mismatch process}} { fail "MC must be none, mismatch or process, not '$mc'" }
+    if {$mc ne "none"} {
+        if {![info exists env(SEED)] || ![string is integer -strict $env(SEED)] || $env(SEED) < 1} {
+            fail "MC=$mc needs SEED, a positive integer"
+        }
+        if {$mc eq "process" && ($corner ne "tt" || $rc ne "typical")} {
+            fail "MC=process is the kit's mc section: tt with typical R and C only"
+        }
+    }
     set rn [expr {$rc eq "typical" ? "nom" : $rc}]
-    set h [list "* $corner, $vdd V, $temp C, res and cap $rc" \
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach f [list continuous/parameters_fet_$corner.spice continuous/parameters_res_$rn.spice \
+    set h [list "* $corner, $vdd V, $temp C, res and cap $rc, Monte Carlo: $mc" \
+        ".param MC_MM_SWITCH=[expr {$mc eq "mismatch"}]" ".param MC_PR_SWITCH=[expr {$mc eq "process"}]" \
+        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    set files [list continuous/parameters_fet_$corner.spice continuous/parameters_res_$rn.spice \
                    continuous/parameters_cap_$rn.spice continuous/models_global.spice \
                    continuous/models_fet.spice continuous/models_bjt.spice \
                    continuous/models_diodes.spice continuous/models_resistors.spice \
-                   continuous/models_capacitors.spice corners/$corner.spice \
-                   corners/$corner/specialized_cells.spice rescap/res_${rc}__cap_$rc.spice \
-                   rescap/res_${rc}__cap_${rc}__lin.spice] {
-        lappend h ".include [file join $lib $f]"
+                   continuous/models_capacitors.spice]
+    if {$mc eq "process"} {
+        lappend files parameters/critical.spice parameters/montecarlo.spice
+    } else {
+        lappend files corners/$corner.spice corners/$corner/specialized_cells.spice \
+            rescap/res_${rc}__cap_$rc.spice rescap/res_${rc}__cap_${rc}__lin.spice
     }
+    foreach f $files { lappend h ".include [file join $lib $f]" }
+    if {$mc ne "none"} { lappend h ".option seed=$env(SEED)" }
     lappend h ".temp $temp" ".param vdd=$vdd" ".param vdig=$vdd"
     set fh [open $header w]; puts $fh [join $h \n]; close $fh
     # ngspice as signoff and the kit set it up: HSPICE compatibility (the kit's models take

@@ -1,0 +1,277 @@
+# sweep_mc.tcl: the long Monte Carlo runs of make sweep-mc, recorded with every failure.
+#
+#   tclsh scripts/sweep_mc.tcl [-jobs N] [-scale F] [-out DIR]
+#
+# Fixed seeds (1 to n), one ngspice thread a run, N runs at once (default: the machine's
+# cores). Each run is scripts/run.tcl BENCH with CORNER, TEMP, VDD, MC and SEED set, in
+# build/sweep-mc/POINT/BENCH/SEED; the core is the drawn core's extraction when CORE=extracted
+# (make sweep-mc sets it), else the schematic. The points, as the issue for the model,
+# flow and datasheet names them:
+#   tt       mismatch, 200 samples of lind, ac and wake (tt, 1.8 V, 27 C)
+#   ss_cold  mismatch, 100 samples of the same (ss, 1.62 V, -40 C, high R and C)
+#   ff_hot   mismatch, 100 samples of the same (ff, 1.98 V, 105 C, low R and C)
+#   process  the kit's global process Monte Carlo (its mc section: tt, typical R and C,
+#            no mismatch), 100 samples of ac and lind at 27 C, 1.8 V
+# -scale F runs F times as many samples of each (a quick look: -scale 0.05).
+# Before the points, seed 1 of tt's lind and of process's lind runs twice: the figures must be
+# equal, or the summary says that a seed does not reproduce its draw.
+#
+# A sample fails when a run fails (no figure: its error is recorded) or a figure misses the
+# limit of the specification's row for it, read from signoff/lapsyn.limits.toml:
+#   lind.ql     q_inductor_mc's (mismatch) or q_inductor's (process)
+#   ac.f0_khz   f0_untrimmed's      ac.q   q_filter's
+#   wake.t_settle_us  wake_settle's  wake.osc_mvpp  no_oscillation_mc's  wake.idd_ua  idd_enabled's (tt)
+# Writes DIR (default doc/sweep-mc): POINT.csv, a row a sample with its figures and failures,
+# and summary.md: yield, the failures, sigma and mean of 1/QL, the spread of f0 and Q, the
+# worst figures. Both say in their first line that this script wrote them and from which core.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {msg} {
+    puts stderr "sweep_mc.tcl: error: $msg"
+    exit 1
+}
+
+set jobs 0
+set scale 1.0
+set out [file join $root doc sweep-mc]
+foreach {k v} $argv {
+    switch -- $k {
+        -jobs { set jobs $v }
+        -scale { set scale $v }
+        -out { set out [file normalize $v] }
+        default { fail "usage: tclsh scripts/sweep_mc.tcl \[-jobs N\] \[-scale F\] \[-out DIR\]" }
+    }
+}
+if {$jobs == 0} {
+    if {[catch {exec nproc} jobs]} { set jobs 2 }
+}
+if {![string is integer -strict $jobs] || $jobs < 1} { fail "-jobs must be a positive integer" }
+if {![string is double -strict $scale] || $scale <= 0} { fail "-scale must be positive" }
+set core [expr {[info exists env(CORE)] ? $env(CORE) : "schematic"}]
+
+# ---------------------------------------------------------------- the limits
+proc limits {file} {
+    if {[catch {open $file} fh]} { fail "cannot read $file" }
+    set text [read $fh]; close $fh
+    set rows [dict create]
+    foreach block [lrange [split [string map [list "\[\[spec\]\]" \x01] $text] \x01] 1 end] {
+        set block [lindex [split $block "\["] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} continue
+        set r [dict create]
+        foreach k {min max} {
+            if {[regexp -line "^$k\\s*=\\s*(\\S+)" $block -> v]} { dict set r $k $v }
+        }
+        dict set rows $name $r
+    }
+    return $rows
+}
+set lim [limits [file join $root signoff lapsyn.limits.toml]]
+foreach r {q_inductor q_inductor_mc f0_untrimmed q_filter wake_settle no_oscillation_mc idd_enabled} {
+    if {![dict exists $lim $r]} { fail "signoff/lapsyn.limits.toml has no row $r" }
+}
+
+# figure -> row, for each kind of point
+proc rowsfor {point} {
+    set r [dict create lind.ql [expr {$point eq "process" ? "q_inductor" : "q_inductor_mc"}] \
+        ac.f0_khz f0_untrimmed ac.q q_filter]
+    if {$point ne "process"} {
+        dict set r wake.t_settle_us wake_settle
+        dict set r wake.osc_mvpp no_oscillation_mc
+    }
+    if {$point eq "tt"} { dict set r wake.idd_ua idd_enabled }
+    return $r
+}
+
+# ---------------------------------------------------------------- the points
+set points {
+    tt      {CORNER tt TEMP 27 VDD 1.8 MC mismatch} 200 {lind ac wake}
+    ss_cold {CORNER ss TEMP -40 VDD 1.62 MC mismatch} 100 {lind ac wake}
+    ff_hot  {CORNER ff TEMP 105 VDD 1.98 MC mismatch} 100 {lind ac wake}
+    process {CORNER tt TEMP 27 VDD 1.8 MC process} 100 {ac lind}
+}
+
+# ---------------------------------------------------------------- the runs
+set queue {}
+set running 0
+set results [dict create]
+
+proc start {key point envs bench seed dir} {
+    global root env running
+    file delete -force $dir
+    file mkdir $dir
+    # the child takes its point from the environment; the keys set here are set for each run
+    foreach {k v} $envs { set env($k) $v }
+    set env(SEED) $seed
+    set env(SIGNOFF_DIR) $dir
+    set env(CORE) $::core
+    set ch [open |[list [info nameofexecutable] [file join $root scripts run.tcl] $bench 2>@1] r]
+    fconfigure $ch -blocking 0
+    fileevent $ch readable [list collect $ch $key]
+    dict set ::buf $ch ""
+    incr running
+}
+proc collect {ch key} {
+    global running results buf
+    dict append buf $ch [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set ok [expr {![catch {close $ch}]}]
+    set text [dict get $buf $ch]
+    dict unset buf $ch
+    dict set results $key [list $ok $text]
+    incr running -1
+    next
+}
+proc next {} {
+    global queue running jobs
+    while {$running < $jobs && [llength $queue]} {
+        set job [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        start {*}$job
+    }
+    if {!$running && ![llength $queue]} { set ::done 1 }
+}
+proc runall {} {
+    global done
+    set done 0
+    next
+    if {!$done} { vwait ::done }
+}
+set buf [dict create]
+
+proc figs {text} {
+    set d [dict create]
+    foreach l [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $l -> n v]} {
+            dict set d $n $v
+        }
+    }
+    return $d
+}
+
+set build [file join $root build sweep-mc]
+
+# the seeds' reproducibility: seed 1, twice, at tt (mismatch) and in the process run
+set repro {}
+foreach {point envs} [list tt [lindex $points 1] process [lindex $points 13]] {
+    foreach k {a b} {
+        lappend queue [list repro/$point/$k $point $envs lind 1 [file join $build repro $point $k]]
+    }
+}
+runall
+foreach point {tt process} {
+    lassign [dict get $results repro/$point/a] oka ta
+    lassign [dict get $results repro/$point/b] okb tb
+    if {!$oka || !$okb} { fail "the reproducibility runs of $point failed: $ta $tb" }
+    set fa [figs $ta]; set fb [figs $tb]
+    lappend repro $point [expr {$fa eq $fb && [dict size $fa] ? "reproduced" : "differs: $fa / $fb"}]
+}
+
+# the samples
+set results [dict create]
+foreach {point envs n benches} $points {
+    set n [expr {max(1, int(round($n * $scale)))}]
+    dict set npoint $point $n
+    for {set s 1} {$s <= $n} {incr s} {
+        foreach b $benches {
+            lappend queue [list $point/$b/$s $point $envs $b $s [file join $build $point $b $s]]
+        }
+    }
+}
+runall
+
+# ---------------------------------------------------------------- the records
+file mkdir $out
+set stamp "generated by scripts/sweep_mc.tcl (make sweep-mc), core: $core"
+proc stat {xs} {
+    set n [llength $xs]
+    if {!$n} { return {} }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set v 0.0
+    foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
+    set sd [expr {$n > 1 ? sqrt($v / ($n - 1)) : 0.0}]
+    list n $n mean $m sigma $sd min [tcl::mathfunc::min {*}$xs] max [tcl::mathfunc::max {*}$xs]
+}
+proc fmt {x} { format %.5g $x }
+
+set sum [list "<!-- $stamp; do not edit -->" "# Long Monte Carlo runs (make sweep-mc)" ""]
+lappend sum "Core: $core (the drawn core's capacitance-only extraction when extracted; the" \
+    "schematic otherwise). Fixed seeds 1 to n, one ngspice thread a run, $jobs at once. A" \
+    "sample fails when a run prints no figure or a figure misses its row's limit (the rows" \
+    "are named below; limits from the specification's check)." ""
+lappend sum "Reproducibility: seed 1 of lind run twice: tt mismatch [dict get $repro tt]," \
+    "process [dict get $repro process]." ""
+foreach {point envs n benches} $points {
+    set n [dict get $npoint $point]
+    set rows [rowsfor $point]
+    set cols {}
+    foreach b $benches {
+        foreach s [lsort -integer [lmap k [dict keys $results $point/$b/*] {lindex [split $k /] 2}]] {
+            foreach k [dict keys [figs [lindex [dict get $results $point/$b/$s] 1]]] {
+                if {"$b.$k" ni $cols} { lappend cols $b.$k }
+            }
+        }
+    }
+    set csv [list "# $stamp; point $point: $envs, $n samples" "seed,[join $cols ,],failures"]
+    set fails {}
+    set vals [dict create]
+    set good 0
+    for {set s 1} {$s <= $n} {incr s} {
+        set line [list $s]
+        set why {}
+        set f [dict create]
+        foreach b $benches {
+            lassign [dict get $results $point/$b/$s] ok text
+            if {!$ok} {
+                set last [lindex [split [string trim $text] \n] end]
+                lappend why "$b: run failed ($last)"
+                continue
+            }
+            dict for {k v} [figs $text] { dict set f $b.$k $v }
+        }
+        foreach c $cols {
+            lappend line [expr {[dict exists $f $c] ? [dict get $f $c] : ""}]
+            if {[dict exists $f $c]} { dict lappend vals $c [dict get $f $c] }
+        }
+        dict for {fig row} $rows {
+            if {![dict exists $f $fig]} {
+                if {![string match "[lindex [split $fig .] 0]: run failed*" [lindex $why 0]]} {
+                    lappend why "$fig missing"
+                }
+                continue
+            }
+            set v [dict get $f $fig]
+            set l [dict get $lim $row]
+            if {([dict exists $l min] && $v < [dict get $l min]) || ([dict exists $l max] && $v > [dict get $l max])} {
+                lappend why "$row: $fig = [fmt $v]"
+            }
+        }
+        if {![llength $why]} { incr good } else { lappend fails $s [join $why "; "] }
+        lappend line [join $why "; "]
+        lappend csv [join [lmap x $line {expr {[string match {*[,"]*} $x] ? "\"[string map {\" \"\"} $x]\"" : $x}}] ,]
+    }
+    set fh [open [file join $out $point.csv] w]; puts $fh [join $csv \n]; close $fh
+
+    lappend sum "## $point" "" "$envs; $n samples of [join $benches {, }]; rows:" \
+        "[join [lmap {fig row} $rows {string cat "$row ($fig)"}] {, }]." ""
+    lappend sum "Yield: $good of $n samples meet every row ([format %.1f [expr {100.0 * $good / $n}]] %)." ""
+    if {[llength $fails]} {
+        lappend sum "| seed | failure |" "|---|---|"
+        foreach {s w} $fails { lappend sum "| $s | $w |" }
+        lappend sum ""
+    }
+    lappend sum "| figure | n | mean | sigma | min | max |" "|---|---|---|---|---|---|"
+    if {[dict exists $vals lind.ql]} {
+        set inv [lmap q [dict get $vals lind.ql] {expr {1.0 / $q}}]
+        dict set vals lind.1/ql $inv
+    }
+    foreach c [list lind.ql lind.1/ql ac.f0_khz ac.q wake.t_settle_us wake.osc_mvpp wake.idd_ua] {
+        if {![dict exists $vals $c]} continue
+        set st [stat [dict get $vals $c]]
+        lappend sum "| $c | [dict get $st n] | [fmt [dict get $st mean]] | [fmt [dict get $st sigma]] | [fmt [dict get $st min]] | [fmt [dict get $st max]] |"
+    }
+    lappend sum ""
+}
+set fh [open [file join $out summary.md] w]; puts $fh [join $sum \n]; close $fh
+puts "sweep_mc.tcl: wrote [file join $out summary.md] and the points' CSV"
