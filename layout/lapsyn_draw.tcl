@@ -51,6 +51,8 @@ proc lay::via1 {x y} { sq metal1 $x $y 0.16; sq metal2 $x $y 0.16; sq via1 $x $y
 # via2: cut 0.2 in a 0.28 contact, metal 2 pad 0.4, metal 3 pad 0.5 (met3.6 area)
 proc lay::via2 {x y} { sq metal2 $x $y 0.2; sq metal3 $x $y 0.25; sq via2 $x $y 0.14 }
 proc lay::via12 {x y} { via1 $x $y; via2 $x $y }
+# via3: cut 0.2 in a 0.32 contact, metal 3 and metal 4 pads 0.5
+proc lay::via3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.25; sq via3 $x $y 0.16 }
 
 # the rectangles of a generated cell, by layer, in um relative to its origin: the cell is
 # written to build/layout and read back, so that terminals are found where the generator
@@ -271,6 +273,21 @@ proc lay::tracks {} {
     }
     set chans {}
     array unset T
+}
+
+# the labels of a saved cell (its ports), in um: dict net -> {layer x1 y1 x2 y2}
+proc lay::labels {magfile} {
+    set f [open $magfile]
+    set unit 0.01
+    set r [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}] }
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> ly x1 y1 x2 y2 n]} {
+            dict set r $n [list $ly [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    close $f
+    return $r
 }
 
 # a port: a label on metal over the box given, made a port of the edit cell

@@ -15,8 +15,8 @@
 # Each string runs in series through its units: row 1 left to right, row 2 right to left,
 # row 3 left to right. Within a row its units are joined on metal 2 alternately at the top and
 # bottom heads, R1 at 0.5 um into a head and R2 at 1.5 um, so that a join passes over the other
-# string's heads untouched; from row to row on metal 3 beside the array. The ends: x and t at
-# the bottom edge (left), vmid and a at the top edge (right). Dummies: both heads on their
+# string's heads untouched; from row to row on metal 3 beside the array. The ends, all at the
+# bottom edge: x and t at the left, vmid and a at the right, vss at the far left. Dummies: both heads on their
 # guard ring, which is vss; the rings of all units abut into one tap grid, tied to vss
 # through the dummies' ring contacts and a metal-1 rail along every row edge.
 
@@ -85,8 +85,8 @@ proc rarr::draw {} {
         lay::wire metal1 0.3 $xv $y $xr $y
         lay::via1 $xv $y
     }
-    lay::wire metal2 0.6 $xv -0.3 $xv [expr {$yt + 3.0}]
-    lay::pin vss metal2 [expr {$xv - 0.3}] [expr {$yt + 2.4}] [expr {$xv + 0.3}] [expr {$yt + 3.0}] inout
+    lay::wire metal2 0.6 $xv -2.0 $xv $yt
+    lay::pin vss metal2 [expr {$xv - 0.3}] -2.0 [expr {$xv + 0.3}] -1.4 inout
 
     # the strings: metal-3 columns beside the array, left (x0) and right (x1) for each string
     set xcol(R1,L) -1.2; set xcol(R2,L) -2.2
@@ -136,9 +136,12 @@ proc rarr::draw {} {
             lay::via2 $xc $yout
             set prev $yout
         }
-        # the string's last end, up to the top edge
-        lay::wire metal3 0.3 $xc $prev $xc [expr {$yt + 3.0}]
-        lay::pin [lindex [dict get $ends $s] 1] metal3 [expr {$xc - 0.15}] [expr {$yt + 2.4}] [expr {$xc + 0.15}] [expr {$yt + 3.0}] inout
+        # the string's last end, beside the row-to-row columns down to the bottom edge
+        set xe [expr {$xc + 2.0}]
+        lay::wire metal2 0.3 $xc $prev $xe $prev
+        lay::via2 $xe $prev
+        lay::wire metal3 0.3 $xe -2.0 $xe $prev
+        lay::pin [lindex [dict get $ends $s] 1] metal3 [expr {$xe - 0.15}] -2.0 [expr {$xe + 0.15}] -1.4 inout
     }
     select top cell
     return [list $xr $yt]

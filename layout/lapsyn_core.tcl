@@ -1,0 +1,125 @@
+# lapsyn_core.tcl: the drawn core (spice/lapsyn_core.spice): block 2, block 3 and the R1/R2
+# array, placed by coordinates and wired by explicit paths; writes build/layout/lapsyn_core.mag
+# and build/layout/lapsyn_core.gds. Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lapsyn_core.tcl
+#
+# Floorplan: blocks 2 and 3 side by side at the bottom, their ports on their top edges; above
+# them one channel of metal-4 tracks, one a net; the R1/R2 array above the channel, its ports
+# on its bottom edge. Each port drops (or rises) on metal 3 to its net's track; the core's
+# ports are labelled on the tracks' left ends, in the schematic's order.
+#   block 2: vdd vss pd_n ib=ib_in y1=a y2=t y3=a xf=x o=o
+#   block 3: vdd vss pd_n ib=ib_out o=oi x=x zp=a zn=t
+#   array:   x vmid t a vss
+
+set ::lapsyn_inner 1
+set core_dir [file dirname [file normalize [info script]]]
+source [file join $core_dir lapsyn_ddcc_in.tcl]
+source [file join $core_dir lapsyn_rarr.tcl]
+# block 3 comes from its own script; until it is here the core is drawn without it
+set have_out [file exists [file join $core_dir lapsyn_ddcc_out.tcl]]
+if {$have_out} {
+    source [file join $core_dir lapsyn_ddcc_out.tcl]
+}
+
+namespace eval core {
+    # the core's ports, in the order of the schematic's subckt line
+    variable ports {vdd vss pd_n ib_in ib_out t a x vmid o oi}
+    # the channel's tracks, bottom to top (nets the array needs nearest to it)
+    variable tracks {vss vdd pd_n ib_in ib_out o oi x t a vmid}
+    variable pitch 1.2
+}
+
+proc core::draw {have_out} {
+    variable ports
+    variable tracks
+    variable pitch
+    cellname create lapsyn_core
+    load lapsyn_core
+
+    # ---- placement (origins of the block cells, um) ------------------------------------------
+    set blocks {}
+    lay::place xin 0.0 0.0 lapsyn_ddcc_in
+    lappend blocks xin 0.0 0.0 lapsyn_ddcc_in \
+        {vdd vdd vss vss pd_n pd_n ib ib_in y1 a y2 t y3 a xf x o o}
+    if {$have_out} {
+        # BLOCK 3: its place; the map of its ports to the core's nets
+        lay::place xout 125.0 0.0 lapsyn_ddcc_out
+        lappend blocks xout 125.0 0.0 lapsyn_ddcc_out \
+            {vdd vdd vss vss pd_n pd_n ib ib_out o oi x x zp a zn t}
+    }
+    set pins {}
+    set ytop 0.0
+    foreach {inst ox oy cell map} $blocks {
+        dict for {n r} [lay::labels build/layout/$cell.mag] {
+            lassign $r ly x1 y1 x2 y2
+            if {![dict exists $map $n]} { error "core: $cell has a port $n that the core does not wire" }
+            lappend pins [list [dict get $map $n] $ly [expr {$ox + $x1}] [expr {$oy + $y1}] \
+                              [expr {$ox + $x2}] [expr {$oy + $y2}] up]
+            set ytop [expr {max($ytop, $oy + $y2)}]
+        }
+    }
+    set y0 [expr {$ytop + 3.0}]
+    set yc [expr {$y0 + $pitch * ([llength $tracks] - 1)}]
+    # the array, above the channel, shifted right so that its ports clear block 2's
+    set ax 10.0
+    set ay [expr {$yc + 5.0}]
+    lay::place xr $ax $ay lapsyn_rarr
+    dict for {n r} [lay::labels build/layout/lapsyn_rarr.mag] {
+        lassign $r ly x1 y1 x2 y2
+        lappend pins [list $n $ly [expr {$ax + $x1}] [expr {$ay + $y1}] [expr {$ax + $x2}] \
+                          [expr {$ay + $y2}] down]
+    }
+
+    # ---- the channel ---------------------------------------------------------------------
+    set i 0
+    foreach n $tracks { set ty($n) [expr {$y0 + $pitch * $i}]; set txs($n) {}; incr i }
+    set xport -8.0
+    set stubs {}
+    foreach p $pins {
+        lassign $p n ly x1 y1 x2 y2 dir
+        set x [expr {($x1 + $x2) / 2.0}]
+        if {$dir eq "up"} { set yp $y1 } else { set yp $y2 }
+        if {$ly eq "metal2"} {
+            set yp [expr {($y1 + $y2) / 2.0}]
+            lay::via2 $x $yp
+        } elseif {$ly ne "metal3"} {
+            error "core: port $n on $ly, not metal 2 or 3"
+        }
+        lay::wire metal3 0.3 $x $yp $x $ty($n)
+        lay::via3 $x $ty($n)
+        lappend txs($n) $x
+        # no two stubs on metal 3 may meet: closer than 0.7 um and overlapping heights
+        foreach s $stubs {
+            lassign $s sx sa sb sn
+            if {abs($sx - $x) < 0.7 && min($yp, $ty($n)) < max($sa, $sb) && max($yp, $ty($n)) > min($sa, $sb)} {
+                error "core: the stubs of $n and $sn meet at x $x"
+            }
+        }
+        lappend stubs [list $x $yp $ty($n) $n]
+    }
+    set missing {}
+    foreach n $tracks {
+        if {[llength $txs($n)] == 0} {
+            # BLOCK 3: oi and ib_out reach only block 3
+            if {$have_out || $n ni {oi ib_out}} { error "core: no connection to track $n" }
+            lappend missing $n
+            continue
+        }
+        lay::wire metal4 0.6 $xport $ty($n) [tcl::mathfunc::max {*}$txs($n)] $ty($n)
+    }
+    # the core's ports on the tracks' left ends
+    foreach n $ports {
+        if {$n in $missing} { continue }
+        lay::pin $n metal4 $xport [expr {$ty($n) - 0.3}] [expr {$xport + 0.6}] [expr {$ty($n) + 0.3}] inout
+    }
+    select top cell
+}
+
+core::draw $have_out
+set here [pwd]
+cd build/layout
+writeall force
+gds write lapsyn_core.gds
+cd $here
+puts "lapsyn_core written[expr {$have_out ? {} : { WITHOUT block 3 (layout/lapsyn_ddcc_out.tcl absent)}}]"
+quit -noprompt
