@@ -1,0 +1,442 @@
+# lapsyn_ddcc_out.tcl: layout of block 3 (the MDO-DDCC's output stage), cell lapsyn_ddcc_out,
+# saved as build/layout/lapsyn_ddcc_out.mag. Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lapsyn_ddcc_out.tcl
+# or source it with ::lapsyn_inner set (the core's script): it then draws, saves and returns.
+#
+# Every device is the kit's own generator (magic::gencell) with the schematic's W, L and nf;
+# this script only places them and draws their wires. Coordinates are in um on the 5 nm grid.
+#
+# Floorplan, bottom to top: six rows, each with a routing channel above it; a spine of
+# vertical trunks on the left joins the channels and carries the ports up to the top edge.
+#   R0  resistors, bank A (L 32 segments): dummy, RNX1 RNN1 RNZ1 RNN2 RNX2, dummy, RD1, RCNO;
+#       bank B (L 21.7): RND RNO RPD RPO
+#   R1  resistors, bank D (L 31): dummy, RPX1 RPM1 RPZ1 RPM2 RPX2, dummy, RCPO; bank C (L 26): RCN RCP
+#   R2  NMOS: dummy MNX1 MNN1 MNZ1 MNN2 MNX2 dummy (X Z- Z+ Z- X), their cascodes, the Z- mirror, MAB MD1 MDAB
+#   R3  NMOS: the sinks MNB MND2, the bias mirrors, the pd switches
+#   R4  PMOS: MPT MPT2 and their cascodes, the bias mirrors, the pd_n switches
+#   R5  PMOS: dummy MPX1 MPM1 MPZ1 MPM2 MPX2 dummy (X Z- Z+ Z- X), their cascodes, the Z- mirror; CC
+# Matching: the five output units of each side sit in one row in the order X1 M1 Z M2 X2 with a
+# dummy at each end, so that X (1, 5), Z- (2, 4) and Z+ (3) share one centroid, the middle
+# unit; their degeneration resistors are one bank, in the same order, with a dummy segment at
+# each end. Long resistors are straight segments in series, joined by metal 1 at alternate ends.
+#
+# Wiring (one layer, one direction):
+#   metal 1  the devices' own strips and gate straps; the rail under each row that joins the
+#            guard rings' bottom metal (vss in R0..R3, vdd in R4 and R5)
+#   metal 2  horizontal: source and drain bars inside a device, the tracks of a channel
+#   metal 3  vertical: a column from each terminal up to its net's track in the channel above
+#            the row; the spine's trunks. A column never crosses another net on metal 3.
+#   metal 4  CC's top plate to its track
+# A source on its row's rail is tied to the guard ring inside the device.
+
+namespace eval ddo {
+    variable cols      ;# cols(row) = list of {net x y0}: columns from terminals up to the channel
+    variable rowtop    ;# rowtop(row) = top of the row's devices
+    variable rails     ;# list of {net y}: the rails, joined to the spine
+    variable mosspan   ;# mosspan(row) = {x0 x1 y0 y1} of the row's MOS (PMOS rows: one n-well)
+    variable special {} ;# CC's top plate: {net x y} joined by metal 4
+}
+
+proc ddo::g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc ddo::um {v} { return [format %.3fum [g $v]] }
+# the generators place a device's fixed bounding box (its guard ring's centre lines) with its
+# lower left corner at the box
+proc ddo::at {x y} { box [um $x] [um $y] [um $x] [um $y] }
+proc ddo::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+proc ddo::sq {layer x y hx {hy {}}} {
+    if {$hy eq {}} { set hy $hx }
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+# vias: the pads first, then the contact (a contact painted last keeps its cut)
+proc ddo::mcon {x y} { sq metal1 $x $y 0.15 0.17; sq mcon $x $y 0.085 }
+proc ddo::via1 {x y} { sq metal1 $x $y 0.13 0.16; sq metal2 $x $y 0.16 0.13; sq via1 $x $y 0.13 }
+proc ddo::via2 {x y} { sq metal2 $x $y 0.19 0.15; sq metal3 $x $y 0.17; sq via2 $x $y 0.14 }
+proc ddo::via3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.25; sq via3 $x $y 0.16 }
+# a column of metal 3 from a terminal at (x, y0) up to its track, noted for the channel
+proc ddo::col {row net x y0} {
+    variable cols
+    lappend cols($row) [list $net [g $x] [g $y0]]
+}
+
+# ---- MOS: kit generator (its w is one finger's width: W / nf), guard ring, left edge of the ring at x0, bottom of the ring at y0 ----
+# nets {d g s}; body is the row's rail (vss for n, vdd for p). Strips k = 0..nf at
+# x = cx + (k - nf/2) p; even strips are the source, odd the drain. Gate strap on metal 1 over
+# the top gate contacts (and the bottom ones where the kit alternates them, L < 0.26 with
+# nf > 1), taken out to the right of the ring. dummy = 1 ties drain, gate and source to the rail.
+# Returns the right edge of what it drew.
+proc ddo::mos {row name type w l nf x0 y0 nets {dummy 0}} {
+    lassign $nets nd ng ns
+    set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+    set h [expr {double($w) / $nf}]
+    set le [expr {$nf > 1 && $l < 0.185 ? 0.185 : $l}]
+    set he [expr {ceil($le / 2.0 * 200.0 - 1e-6) / 200.0}]
+    set p [expr {2 * $he + 0.29}]
+    set corex [expr {($nf - 1) * $p + 2 * $he + 0.58}]
+    set gx [expr {$corex + 0.85}]
+    set gtpc [expr {$type eq "p" ? 0.32 : 0.275}]
+    set gy [expr {$h + 2 * ($gtpc + 0.165) + 0.69}]
+    set alt [expr {$nf > 1 && $l < 0.26}]
+    set cx [g [expr {$x0 + 0.085 + $gx / 2.0}]]
+    set cy [g [expr {$y0 + 0.085 + $gy / 2.0}]]
+    set dev [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+    set pars [dict merge [sky130::${dev}_defaults] [list w [g $h] l $l nf $nf viagb 100]]
+    at [expr {$x0 + 0.085}] [expr {$y0 + 0.085}]
+    magic::gencell sky130::$dev $name {*}$pars
+    select clear
+
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [g [expr {$cx + ($k - $nf / 2.0) * $p}]] }
+    set xl [g [expr {$cx - $gx / 2.0}]]          ;# ring's left side (centre of its li)
+    set ygp [g [expr {$cy + $h / 2.0 + $gtpc}]]   ;# top gate contacts
+    set ygb [g [expr {$cy - $h / 2.0 - $gtpc}]]   ;# bottom gate contacts
+    set xg [g [expr {[lindex $xs end] + 0.7}]]    ;# gate exit, right of the ring
+    if {$nf == 1} {
+        set ys $cy; set yd $cy
+    } else {
+        set ys [g [expr {$cy + $h / 4.0}]]; set yd [g [expr {$cy - $h / 4.0}]]
+    }
+    # source bar (even strips) and drain bar (odd strips)
+    set sx {}; set dx {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} { lappend sx [lindex $xs $k] } else { lappend dx [lindex $xs $k] }
+    }
+    if {!($nf == 1 && ($ns eq $rail || $dummy))} { foreach x $sx { via1 $x $ys } }
+    foreach x $dx { via1 $x $yd }
+    if {[llength $sx] > 1} { rect metal2 [lindex $sx 0] [expr {$ys - 0.15}] [lindex $sx end] [expr {$ys + 0.15}] }
+    if {[llength $dx] > 1} { rect metal2 [lindex $dx 0] [expr {$yd - 0.15}] [lindex $dx end] [expr {$yd + 0.15}] }
+    # gate straps
+    rect metal1 [lindex $xs 0] [expr {$ygp - 0.115}] [expr {$xg + 0.13}] [expr {$ygp + 0.115}]
+    if {$alt} {
+        rect metal1 [lindex $xs 0] [expr {$ygb - 0.115}] [expr {$xg + 0.13}] [expr {$ygb + 0.115}]
+    } elseif {$nf == 1 && $l < 0.33} {
+        # the kit's lone bottom gate contact is under metal 1's minimum area: widen its pad
+        rect metal1 [expr {$cx - 0.25}] [expr {$ygb - 0.115}] [expr {$cx + 0.25}] [expr {$ygb + 0.115}]
+    }
+    if {$dummy} {
+        # everything to the ring: source and drain bars at the left side, gate straps too
+        set ties [list $ys [lindex $sx 0]]
+        if {$yd != $ys} { lappend ties $yd [lindex $dx 0] }
+        foreach {y x} $ties {
+            rect metal2 $xl [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+            mcon $xl $y; via1 $xl $y
+        }
+        foreach y [expr {$alt ? [list $ygp $ygb] : [list $ygp]}] {
+            rect metal1 $xl [expr {$y - 0.115}] [lindex $xs 0] [expr {$y + 0.115}]
+            mcon $xl $y
+        }
+    } else {
+        if {$ns eq $rail} {
+            rect metal1 $xl [expr {$ys - 0.115}] [lindex $sx 0] [expr {$ys + 0.115}]
+            mcon $xl $ys
+        } else {
+            via2 [lindex $sx 0] $ys; col $row $ns [lindex $sx 0] $ys
+        }
+        via2 [lindex $dx end] $yd; col $row $nd [lindex $dx end] $yd
+        via1 $xg $ygp; via2 $xg $ygp
+        if {$alt} {
+            via1 $xg $ygb; via2 $xg $ygb; col $row $ng $xg $ygb
+        } else {
+            col $row $ng $xg $ygp
+        }
+    }
+    top $row [expr {$cy + $gy / 2.0 + 0.085}]
+    return [expr {max($xg + 0.3, $cx + $gx / 2.0 + 0.085)}]
+}
+
+# ---- a bank of res_high_po 1.41 segments, all of length l, one generator call ----
+# blocks: list of {name net_a net_b nseg}; name "dummy" is one segment tied to vss at both
+# ends. A block's segments are joined in series by metal 1 at alternate ends; net_a is at the
+# first segment's bottom, net_b at the last segment's free end.
+proc ddo::rbank {row name l x0 y0 blocks} {
+    set n 0
+    foreach b $blocks { incr n [lindex $b 3] }
+    set gx [expr {($n - 1) * 1.89 + 2.54}]
+    set gy [expr {$l + 5.29}]
+    set cx [g [expr {$x0 + 0.085 + $gx / 2.0}]]
+    set cy [g [expr {$y0 + 0.085 + $gy / 2.0}]]
+    set pars [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] [list l $l nx $n viagb 100]]
+    at [expr {$x0 + 0.085}] [expr {$y0 + 0.085}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name {*}$pars
+    select clear
+    set yt [g [expr {$cy + $l / 2.0 + 1.0}]]       ;# top contact pads
+    set yb [g [expr {$cy - $l / 2.0 - 1.0}]]       ;# bottom contact pads
+    set yr [g [expr {$cy - $gy / 2.0}]]            ;# ring's bottom (rail)
+    set s 0
+    foreach b $blocks {
+        lassign $b bname na nb k
+        set xa [g [expr {$cx + ($s - ($n - 1) / 2.0) * 1.89}]]
+        if {$bname eq "dummy"} {
+            rect metal1 [expr {$xa - 0.25}] $yb [expr {$xa + 0.25}] $yt
+            rect metal1 [expr {$xa - 0.25}] $yr [expr {$xa + 0.25}] $yb
+        } else {
+            for {set j 0} {$j < $k - 1} {incr j} {
+                set x1 [g [expr {$xa + $j * 1.89}]]
+                set y [expr {$j % 2 == 0 ? $yt : $yb}]
+                rect metal1 $x1 [expr {$y - 0.8}] [expr {$x1 + 1.89}] [expr {$y + 0.8}]
+            }
+            set xb [g [expr {$xa + ($k - 1) * 1.89}]]
+            set ybb [expr {$k % 2 == 1 ? $yt : $yb}]
+            via1 $xa $yb; via2 $xa $yb; col $row $na $xa $yb
+            via1 $xb $ybb; via2 $xb $ybb; col $row $nb $xb $ybb
+        }
+        incr s $k
+    }
+    top $row [expr {$cy + $gy / 2.0 + 0.085}]
+    return [expr {$cx + $gx / 2.0 + 0.085}]
+}
+
+proc ddo::top {row y} {
+    variable rowtop
+    if {![info exists rowtop($row)] || $y > $rowtop($row)} { set rowtop($row) $y }
+}
+
+# ---- CC: MiM cap, 15 x 15; bottom plate (metal 3) on net b, top plate (metal 4) on net t ----
+proc ddo::cap {row name x0 y0 nets} {
+    variable special
+    lassign $nets nt nb
+    set pars [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15 l 15}]
+    at $x0 $y0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$pars
+    select clear
+    # bottom plate: a metal 3 column from its top edge; top plate: metal 4 from its top edge
+    col $row $nb [expr {$x0 + 1.5}] [expr {$y0 + 15.0}]
+    lappend special [list $row $nt [g [expr {$x0 + 8.0}]] [g [expr {$y0 + 14.6}]]]
+    top $row [expr {$y0 + 15.4}]
+    return [expr {$x0 + 16.86}]
+}
+
+# ---- one row: items placed left to right from x = X0, ring bottoms on the row's base ----
+proc ddo::row {row base items} {
+    variable mosspan
+    set x 2.0
+    set m0 {}; set m1 {}
+    foreach it $items {
+        set kind [lindex $it 0]
+        switch $kind {
+            n - p {
+                lassign $it type name w l nf nets
+                set dummy [expr {$nets eq "dummy"}]
+                if {$dummy} { set nets {- - -} }
+                if {$m0 eq {}} { set m0 $x }
+                set x [mos $row $name $type $w $l $nf $x $base $nets $dummy]
+                set m1 $x
+            }
+            r {
+                lassign $it - name l blocks
+                set x [rbank $row $name $l $x $base $blocks]
+            }
+            c {
+                lassign $it - name nets
+                set x [expr {$x + 1.0}]
+                set x [cap $row $name $x $base $nets]
+            }
+        }
+        set x [expr {$x + 1.0}]
+    }
+    set mosspan($row) [list $m0 $m1]
+    return $x
+}
+
+# ---- the cell ----------------------------------------------------------------------------
+set ddo::ports {vdd vss pd_n ib o x zp zn}
+set ddo::rows {
+    {n {
+        {r RA 32 {{dummy vss vss 1} {RNX1 vss smnx1 5} {RNN1 vss smnn1 5} {RNZ1 vss smnz1 5}
+                  {RNN2 vss smnn2 5} {RNX2 vss smnx2 5} {dummy vss vss 1}
+                  {RD1 vss sd1 10} {RCNO vss rcno 10}}}
+        {r RB 21.7 {{RND vss rnd 5} {RNO vss rno 5} {RPD rpd vdd 5} {RPO rpo vdd 5}}}
+    }}
+    {n {
+        {r RD 31 {{dummy vss vss 1} {RPX1 smpx1 vdd 7} {RPM1 smpm1 vdd 7} {RPZ1 smpz1 vdd 7}
+                  {RPM2 smpm2 vdd 7} {RPX2 smpx2 vdd 7} {dummy vss vss 1} {RCPO rcpo vdd 14}}}
+        {r RC 26 {{RCN vss rcn 13} {RCP rcp vdd 13}}}
+    }}
+    {n {
+        {n DN1  64 0.5 2 dummy}
+        {n MNX1 64 0.5 2 {nx o smnx1}}
+        {n MNN1 64 0.5 2 {nn o smnn1}}
+        {n MNZ1 64 0.5 2 {nz o smnz1}}
+        {n MNN2 64 0.5 2 {nn o smnn2}}
+        {n MNX2 64 0.5 2 {nx o smnx2}}
+        {n DN2  64 0.5 2 dummy}
+        {n MNXC 10 0.5 2 {x vcno nx}}
+        {n MNZC 5 0.5 1 {zp vcno nz}}
+        {n MNNC 10 0.5 2 {dmp vcno nn}}
+        {n MNMIC 10 0.5 2 {dmn vcno2 smn}}
+        {n MNMD 16 1 4 {smn dmn rnd}}
+        {n MNMOC 10 0.5 2 {zn vcno2 smo}}
+        {n MNMO 16 1 4 {smo dmn rno}}
+        {n MAB 60 0.5 12 {op vab o}}
+        {n MDAB 5 0.5 1 {vab vab vd1}}
+        {n MD1 32 0.5 1 {vd1 vd1 sd1}}
+    }}
+    {n {
+        {n MNB 96 4 12 {o nrep vss}}
+        {n MND2 96 4 12 {nrep nrep vss}}
+        {n MBD 4 2 1 {ib ib vss}}
+        {n MN1 4 2 1 {vbo ib vss}}
+        {n MN2 4 2 1 {vcpo ib vss}}
+        {n MN3 4 2 1 {vcpo2 ib vss}}
+        {n MN4 4 2 1 {vcpt ib vss}}
+        {n MNCO 0.42 3 1 {vcno vcno rcno}}
+        {n MNCO2 0.42 3 1 {vcno2 vcno2 rcn}}
+        {n MIN 0.5 0.15 1 {pd pd_n vss}}
+        {n MSB 0.5 0.15 1 {ib pd vss}}
+        {n MSN1 0.5 0.15 1 {o pd vss}}
+        {n MSN2 0.5 0.15 1 {vab pd vss}}
+        {n MSN3 0.5 0.15 1 {vcno pd vss}}
+        {n MSN4 0.5 0.15 1 {dmn pd vss}}
+        {n MSN5 0.5 0.15 1 {nrep pd vss}}
+        {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
+    }}
+    {p {
+        {p MPT 96 4 12 {ptc vbo vdd}}
+        {p MPT2 96 4 12 {ptc2 vbo vdd}}
+        {p MPTC 160 0.5 8 {op vcpt ptc}}
+        {p MPT2C 160 0.5 8 {nrep vcpt ptc2}}
+        {p MPD 8 4 1 {vbo vbo vdd}}
+        {p MPAB 8 4 1 {vab vbo vdd}}
+        {p MP3 8 4 1 {vcno vbo vdd}}
+        {p MP4 8 4 1 {vcno2 vbo vdd}}
+        {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
+        {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
+        {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
+        {p MIP 1 0.15 1 {pd pd_n vdd}}
+        {p MSP1 0.5 0.15 1 {op pd_n vdd}}
+        {p MSP2 0.5 0.15 1 {vbo pd_n vdd}}
+        {p MSP3 0.5 0.15 1 {vcpo pd_n vdd}}
+        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
+        {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
+        {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
+    }}
+    {p {
+        {p DP1  120 0.18 8 dummy}
+        {p MPX1 120 0.18 8 {px op smpx1}}
+        {p MPM1 120 0.18 8 {pm op smpm1}}
+        {p MPZ1 120 0.18 8 {pz op smpz1}}
+        {p MPM2 120 0.18 8 {pm op smpm2}}
+        {p MPX2 120 0.18 8 {px op smpx2}}
+        {p DP2  120 0.18 8 dummy}
+        {p MPXC 20 0.5 2 {x vcpo px}}
+        {p MPZC 10 0.5 1 {zp vcpo pz}}
+        {p MPMC 20 0.5 2 {dmn vcpo pm}}
+        {p MPMD 16 1 4 {spm dmp rpd}}
+        {p MPMIC 20 0.5 2 {dmp vcpo2 spm}}
+        {p MPMO 16 1 4 {spo dmp rpo}}
+        {p MPMOC 20 0.5 2 {zn vcpo2 spo}}
+        {c CC {vdd op}}
+    }}
+}
+
+proc ddo::build {} {
+    variable rows; variable cols; variable rowtop; variable mosspan; variable special; variable ports
+    catch {array unset cols}; catch {array unset rowtop}; set special {}
+    # rows and their channels, bottom to top
+    set base 0.0
+    set i 0
+    set trk {}         ;# {row net y}
+    set rails {}       ;# {net y x1}
+    foreach r $rows {
+        lassign $r rtype items
+        set cols($i) {}
+        set xend [row $i $base $items]
+        puts [format "lapsyn_ddcc_out: row %d x 0 to %.2f, y %.2f to %.2f" $i $xend $base $rowtop($i)]
+        lappend rails [list [expr {$rtype eq "p" ? "vdd" : "vss"}] [g [expr {$base + 0.085}]] $xend]
+        if {$rtype eq "p"} {
+            lassign $mosspan($i) m0 m1
+            rect nwell [expr {$m0 - 0.3}] [expr {$base - 0.3}] [expr {$m1 + 0.3}] [expr {$rowtop($i) + 0.3}]
+        }
+        set nets {}
+        foreach c $cols($i) { if {[lindex $c 0] ni $nets} { lappend nets [lindex $c 0] } }
+        foreach s $special { if {[lindex $s 0] == $i && [lindex $s 1] ni $nets} { lappend nets [lindex $s 1] } }
+        set y0 [expr {$rowtop($i) + 1.2}]
+        set k 0
+        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * 0.8}]]]; incr k }
+        set base [g [expr {$y0 + $k * 0.8 + 1.0}]]
+        incr i
+    }
+    set ytop [g [expr {$base + 1.0}]]
+    # the spine: nets of more than one channel, the ports and the rails
+    set rowsof [dict create]
+    foreach t $trk { dict lappend rowsof [lindex $t 1] [lindex $t 0] }
+    set spine $ports
+    dict for {n rs} $rowsof { if {[llength [lsort -unique $rs]] > 1 && $n ni $spine} { lappend spine $n } }
+    set sx [dict create]
+    set j 0
+    foreach n $spine { dict set sx $n [g [expr {-1.5 - $j * 0.8}]]; incr j }
+    set xleft [expr {-1.5 - $j * 0.8}]
+    # columns up to their tracks; tracks from the spine (or the first column) to the last column
+    set ylo [dict create]; set yhi [dict create]
+    foreach t $trk {
+        lassign $t i n y
+        set xs {}
+        foreach c $cols($i) {
+            lassign $c cn x y0
+            if {$cn ne $n} continue
+            rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] [expr {$y + 0.17}]
+            via2 $x $y
+            lappend xs $x
+        }
+        foreach s $special {
+            lassign $s si sn x y0
+            if {$si != $i || $sn ne $n} continue
+            rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] [expr {$y + 0.25}]
+            via3 $x $y; via2 $x $y
+            lappend xs $x
+        }
+        if {[dict exists $sx $n]} {
+            set x [dict get $sx $n]
+            lappend xs $x
+            via2 $x $y
+            if {![dict exists $ylo $n] || $y < [dict get $ylo $n]} { dict set ylo $n $y }
+            if {![dict exists $yhi $n] || $y > [dict get $yhi $n]} { dict set yhi $n $y }
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+    }
+    # rails: metal 1 along each row's ring bottoms, to the spine
+    foreach r $rails {
+        lassign $r n y x1
+        set x [dict get $sx $n]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+        via1 $x $y; via2 $x $y
+        if {$y < [dict get $ylo $n]} { dict set ylo $n $y }
+    }
+    # spine trunks; the ports run on to the top edge, where their pins are
+    foreach n $spine {
+        set x [dict get $sx $n]
+        set y1 [expr {$n in $ports ? $ytop : [dict get $yhi $n] + 0.17}]
+        rect metal3 [expr {$x - 0.17}] [expr {[dict get $ylo $n] - 0.17}] [expr {$x + 0.17}] $y1
+    }
+    variable pins {}
+    foreach n $ports {
+        set x [dict get $sx $n]
+        rect metal3 [expr {$x - 0.17}] [expr {$ytop - 1.0}] [expr {$x + 0.17}] $ytop
+        label $n c metal3
+        port make
+        lappend pins [list $n metal3 [expr {$x - 0.17}] [expr {$ytop - 1.0}] [expr {$x + 0.17}] $ytop]
+    }
+    puts "lapsyn_ddcc_out: spine of [llength $spine] trunks: $spine"
+    return [list $xleft $ytop]
+}
+
+# ---- run ------------------------------------------------------------------------------------
+file mkdir build/layout
+cellname rename (UNNAMED) lapsyn_ddcc_out
+load lapsyn_ddcc_out
+cellname writeable lapsyn_ddcc_out true
+set ddo::extent [ddo::build]
+select top cell
+puts "lapsyn_ddcc_out: bounding box [lmap v [box values] {expr {$v / 200.0}}] um"
+foreach p $ddo::pins {
+    puts [format "lapsyn_ddcc_out: pin %-4s %s %.3f %.3f %.3f %.3f" {*}$p]
+}
+cd build/layout
+writeall force
+cd ../..
+if {![info exists ::lapsyn_inner]} { quit -noprompt }
