@@ -8,17 +8,24 @@
 #
 # Floorplan, bottom to top: six rows, each with a routing channel above it; a spine of
 # vertical trunks on the left joins the channels and carries the ports up to the top edge.
-#   R0  resistors, bank A (L 32 segments): dummy, RNX1 RNN1 RNZ1 RNN2 RNX2, dummy, RD1, RCNO;
+#   R0  resistors, bank A (L 32 segments): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO;
 #       bank B (L 21.7): RND RNO RPD RPO
-#   R1  resistors, bank D (L 31): dummy, RPX1 RPM1 RPZ1 RPM2 RPX2, dummy, RCPO; bank C (L 26): RCN RCP
-#   R2  NMOS: dummy MNX1 MNN1 MNZ1 MNN2 MNX2 dummy (X Z- Z+ Z- X), their cascodes, the Z- mirror, MAB MD1 MDAB
-#   R3  NMOS: the sinks MNB MND2, the bias mirrors, the pd switches
-#   R4  PMOS: MPT MPT2 and their cascodes, the bias mirrors, the pd_n switches
-#   R5  PMOS: dummy MPX1 MPM1 MPZ1 MPM2 MPX2 dummy (X Z- Z+ Z- X), their cascodes, the Z- mirror; CC
-# Matching: the five output units of each side sit in one row in the order X1 M1 Z M2 X2 with a
-# dummy at each end, so that X (1, 5), Z- (2, 4) and Z+ (3) share one centroid, the middle
-# unit; their degeneration resistors are one bank, in the same order, with a dummy segment at
-# each end. Long resistors are straight segments in series, joined by metal 1 at alternate ends.
+#   R1  resistors, bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP
+#   R2  NMOS: dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy, their cascodes, the Z- mirror, MAB MD1 MDAB,
+#       the bias mirrors MBD MN1..MN4 MNCO MNCO2
+#   R3  NMOS: the sinks MNB MND2, the pd switches
+#   R4  PMOS: MPT MPT2, the bias mirrors
+#   R5  PMOS: dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy, their cascodes, the Z- mirror, MPTC MPT2C,
+#       the pd_n switches; CC
+# Matching: the five output units of each side sit in one row in the order Z- X Z+ X Z- (M X Z
+# X M) with a dummy at each end. X (2, 4), Z- (1, 5) and Z+ (3) share one centroid, the middle
+# unit, so a linear gradient cancels in both ratios; X sits next to Z+ so that a quadratic
+# gradient moves the 0.5 ratio (Z+ against X) by one unit-step squared, not four as in X M Z M
+# X, and alpha2 (Z- against X) by three in either order. The degeneration resistors are one
+# bank per side, in the same order, with a dummy segment at each end. Long resistors are
+# straight segments in series, joined by metal 1 at alternate ends; the summed L is the
+# schematic's. Dummies (transistors and resistor segments) are tied off to the rail on every
+# terminal.
 #
 # Wiring (one layer, one direction):
 #   metal 1  the devices' own strips and gate straps; the rail under each row that joins the
@@ -246,23 +253,23 @@ proc ddo::row {row base items} {
 set ddo::ports {vdd vss pd_n ib o x zp zn}
 set ddo::rows {
     {n {
-        {r RA 32 {{dummy vss vss 1} {RNX1 vss smnx1 5} {RNN1 vss smnn1 5} {RNZ1 vss smnz1 5}
-                  {RNN2 vss smnn2 5} {RNX2 vss smnx2 5} {dummy vss vss 1}
+        {r RA 32 {{dummy vss vss 1} {RNN1 vss smnn1 5} {RNX1 vss smnx1 5} {RNZ1 vss smnz1 5}
+                  {RNX2 vss smnx2 5} {RNN2 vss smnn2 5} {dummy vss vss 1}
                   {RD1 vss sd1 10} {RCNO vss rcno 10}}}
         {r RB 21.7 {{RND vss rnd 5} {RNO vss rno 5} {RPD rpd vdd 5} {RPO rpo vdd 5}}}
     }}
     {n {
-        {r RD 31 {{dummy vss vss 1} {RPX1 smpx1 vdd 7} {RPM1 smpm1 vdd 7} {RPZ1 smpz1 vdd 7}
-                  {RPM2 smpm2 vdd 7} {RPX2 smpx2 vdd 7} {dummy vss vss 1} {RCPO rcpo vdd 14}}}
+        {r RD 31 {{dummy vss vss 1} {RPM1 smpm1 vdd 7} {RPX1 smpx1 vdd 7} {RPZ1 smpz1 vdd 7}
+                  {RPX2 smpx2 vdd 7} {RPM2 smpm2 vdd 7} {dummy vss vss 1} {RCPO rcpo vdd 14}}}
         {r RC 26 {{RCN vss rcn 13} {RCP rcp vdd 13}}}
     }}
     {n {
         {n DN1  64 0.5 2 dummy}
-        {n MNX1 64 0.5 2 {nx o smnx1}}
         {n MNN1 64 0.5 2 {nn o smnn1}}
+        {n MNX1 64 0.5 2 {nx o smnx1}}
         {n MNZ1 64 0.5 2 {nz o smnz1}}
-        {n MNN2 64 0.5 2 {nn o smnn2}}
         {n MNX2 64 0.5 2 {nx o smnx2}}
+        {n MNN2 64 0.5 2 {nn o smnn2}}
         {n DN2  64 0.5 2 dummy}
         {n MNXC 10 0.5 2 {x vcno nx}}
         {n MNZC 5 0.5 1 {zp vcno nz}}
@@ -274,10 +281,6 @@ set ddo::rows {
         {n MAB 60 0.5 12 {op vab o}}
         {n MDAB 5 0.5 1 {vab vab vd1}}
         {n MD1 32 0.5 1 {vd1 vd1 sd1}}
-    }}
-    {n {
-        {n MNB 96 4 12 {o nrep vss}}
-        {n MND2 96 4 12 {nrep nrep vss}}
         {n MBD 4 2 1 {ib ib vss}}
         {n MN1 4 2 1 {vbo ib vss}}
         {n MN2 4 2 1 {vcpo ib vss}}
@@ -285,6 +288,10 @@ set ddo::rows {
         {n MN4 4 2 1 {vcpt ib vss}}
         {n MNCO 0.42 3 1 {vcno vcno rcno}}
         {n MNCO2 0.42 3 1 {vcno2 vcno2 rcn}}
+    }}
+    {n {
+        {n MNB 96 4 12 {o nrep vss}}
+        {n MND2 96 4 12 {nrep nrep vss}}
         {n MIN 0.5 0.15 1 {pd pd_n vss}}
         {n MSB 0.5 0.15 1 {ib pd vss}}
         {n MSN1 0.5 0.15 1 {o pd vss}}
@@ -297,8 +304,6 @@ set ddo::rows {
     {p {
         {p MPT 96 4 12 {ptc vbo vdd}}
         {p MPT2 96 4 12 {ptc2 vbo vdd}}
-        {p MPTC 160 0.5 8 {op vcpt ptc}}
-        {p MPT2C 160 0.5 8 {nrep vcpt ptc2}}
         {p MPD 8 4 1 {vbo vbo vdd}}
         {p MPAB 8 4 1 {vab vbo vdd}}
         {p MP3 8 4 1 {vcno vbo vdd}}
@@ -306,21 +311,14 @@ set ddo::rows {
         {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
         {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
         {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
-        {p MIP 1 0.15 1 {pd pd_n vdd}}
-        {p MSP1 0.5 0.15 1 {op pd_n vdd}}
-        {p MSP2 0.5 0.15 1 {vbo pd_n vdd}}
-        {p MSP3 0.5 0.15 1 {vcpo pd_n vdd}}
-        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
-        {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
-        {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
     }}
     {p {
         {p DP1  120 0.18 8 dummy}
-        {p MPX1 120 0.18 8 {px op smpx1}}
         {p MPM1 120 0.18 8 {pm op smpm1}}
+        {p MPX1 120 0.18 8 {px op smpx1}}
         {p MPZ1 120 0.18 8 {pz op smpz1}}
-        {p MPM2 120 0.18 8 {pm op smpm2}}
         {p MPX2 120 0.18 8 {px op smpx2}}
+        {p MPM2 120 0.18 8 {pm op smpm2}}
         {p DP2  120 0.18 8 dummy}
         {p MPXC 20 0.5 2 {x vcpo px}}
         {p MPZC 10 0.5 1 {zp vcpo pz}}
@@ -329,6 +327,15 @@ set ddo::rows {
         {p MPMIC 20 0.5 2 {dmp vcpo2 spm}}
         {p MPMO 16 1 4 {spo dmp rpo}}
         {p MPMOC 20 0.5 2 {zn vcpo2 spo}}
+        {p MPTC 160 0.5 8 {op vcpt ptc}}
+        {p MPT2C 160 0.5 8 {nrep vcpt ptc2}}
+        {p MIP 1 0.15 1 {pd pd_n vdd}}
+        {p MSP1 0.5 0.15 1 {op pd_n vdd}}
+        {p MSP2 0.5 0.15 1 {vbo pd_n vdd}}
+        {p MSP3 0.5 0.15 1 {vcpo pd_n vdd}}
+        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
+        {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
+        {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
         {c CC {vdd op}}
     }}
 }
@@ -356,8 +363,8 @@ proc ddo::build {} {
         foreach s $special { if {[lindex $s 0] == $i && [lindex $s 1] ni $nets} { lappend nets [lindex $s 1] } }
         set y0 [expr {$rowtop($i) + 1.2}]
         set k 0
-        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * 0.8}]]]; incr k }
-        set base [g [expr {$y0 + $k * 0.8 + 1.0}]]
+        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * 0.5}]]]; incr k }
+        set base [g [expr {$y0 + $k * 0.5 + 1.0}]]
         incr i
     }
     set ytop [g [expr {$base + 1.0}]]
@@ -368,8 +375,8 @@ proc ddo::build {} {
     dict for {n rs} $rowsof { if {[llength [lsort -unique $rs]] > 1 && $n ni $spine} { lappend spine $n } }
     set sx [dict create]
     set j 0
-    foreach n $spine { dict set sx $n [g [expr {-1.5 - $j * 0.8}]]; incr j }
-    set xleft [expr {-1.5 - $j * 0.8}]
+    foreach n $spine { dict set sx $n [g [expr {-1.5 - $j * 0.7}]]; incr j }
+    set xleft [expr {-1.5 - $j * 0.7}]
     # columns up to their tracks; tracks from the spine (or the first column) to the last column
     set ylo [dict create]; set yhi [dict create]
     foreach t $trk {
@@ -427,16 +434,16 @@ proc ddo::build {} {
 
 # ---- run ------------------------------------------------------------------------------------
 file mkdir build/layout
-cellname rename (UNNAMED) lapsyn_ddcc_out
+if {[catch {cellname rename (UNNAMED) lapsyn_ddcc_out}]} { load lapsyn_ddcc_out }
 load lapsyn_ddcc_out
-cellname writeable lapsyn_ddcc_out true
 set ddo::extent [ddo::build]
 select top cell
 puts "lapsyn_ddcc_out: bounding box [lmap v [box values] {expr {$v / 200.0}}] um"
 foreach p $ddo::pins {
     puts [format "lapsyn_ddcc_out: pin %-4s %s %.3f %.3f %.3f %.3f" {*}$p]
 }
+# this cell and its generated devices only (a core script may hold other cells)
 cd build/layout
-writeall force
+writeall force lapsyn_ddcc_out {*}[cellname list children lapsyn_ddcc_out]
 cd ../..
 if {![info exists ::lapsyn_inner]} { quit -noprompt }
