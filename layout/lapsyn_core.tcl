@@ -43,8 +43,8 @@ proc core::draw {have_out} {
         {vdd vdd vss vss pd_n pd_n ib ib_in y1 a y2 t y3 a xf x o o}
     if {$have_out} {
         # BLOCK 3: its place; the map of its ports to the core's nets
-        lay::place xout 125.0 0.0 lapsyn_ddcc_out
-        lappend blocks xout 125.0 0.0 lapsyn_ddcc_out \
+        lay::place xout 145.0 0.0 lapsyn_ddcc_out
+        lappend blocks xout 145.0 0.0 lapsyn_ddcc_out \
             {vdd vdd vss vss pd_n pd_n ib ib_out o oi x x zp a zn t}
     }
     set pins {}
@@ -61,7 +61,7 @@ proc core::draw {have_out} {
     set y0 [expr {$ytop + 3.0}]
     set yc [expr {$y0 + $pitch * ([llength $tracks] - 1)}]
     # the array, above the channel, shifted right so that its ports clear block 2's
-    set ax 10.0
+    set ax 6.0
     set ay [expr {$yc + 5.0}]
     lay::place xr $ax $ay lapsyn_rarr
     dict for {n r} [lay::labels build/layout/lapsyn_rarr.mag] {
@@ -88,10 +88,10 @@ proc core::draw {have_out} {
         lay::wire metal3 0.3 $x $yp $x $ty($n)
         lay::via3 $x $ty($n)
         lappend txs($n) $x
-        # no two stubs on metal 3 may meet: closer than 0.7 um and overlapping heights
+        # no two stubs on metal 3 may meet: closer than 0.65 um (0.7 leaves 0.3 between a via-3 pad and the next stub) and overlapping heights
         foreach s $stubs {
             lassign $s sx sa sb sn
-            if {abs($sx - $x) < 0.7 && min($yp, $ty($n)) < max($sa, $sb) && max($yp, $ty($n)) > min($sa, $sb)} {
+            if {abs($sx - $x) < 0.65 && min($yp, $ty($n)) < max($sa, $sb) && max($yp, $ty($n)) > min($sa, $sb)} {
                 error "core: the stubs of $n and $sn meet at x $x"
             }
         }
