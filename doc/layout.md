@@ -4,6 +4,153 @@ The drawn core is built from one Magic Tcl script for each block. Each script dr
 with the kit's device generators, places the devices by explicit coordinates and draws every
 wire as a straight rectangle on metal.
 
+## The core: lapsyn_core
+
+Drawn by `layout/lapsyn_core.tcl`, which runs the three block scripts, places their cells and
+wires the core's nets; it writes build/layout/lapsyn_core.mag and lapsyn_core.gds (`make
+layout`; build/layout/ is never committed). The small procs that place a kit device by its
+centre and draw a wire or a via are in `layout/lapsyn_draw.tcl`, used by block 2, the array
+and the top.
+
+![the drawn core](layout/lapsyn_core.png)
+
+The picture is made by `make layout-png` (doc/layout/lapsyn_core_png.py, KLayout with the
+kit's layer colours) from the GDS of the commit that added it: wells, diffusion, poly, the
+resistor marker and metal 1 to 4.
+
+### Floorplan
+
+| cell | origin (um) | size (um) | ports |
+|---|---|---|---|
+| lapsyn_ddcc_in (block 2) | 0, 0 | 114.1 x 175.7 | top edge: metal-3 trunks, vdd/vss metal 2 |
+| lapsyn_ddcc_out (block 3) | 145, 0 | 186.6 x 214.4 | top edge, metal 3 |
+| lapsyn_rarr (R1, R2) | 6, 234.26 | 132.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
+| lapsyn_core | | 309.9 x 268.2 | left end of the channel, metal 4 |
+
+The blocks sit side by side at the bottom with their ports on their top edges; the array
+sits above them with its ports on its bottom edge. Between them runs one channel of eleven
+metal-4 tracks, one a net (bottom to top: vss vdd pd_n ib_in ib_out o oi x t a vmid, pitch
+1.2 um). Every block port rises (the array's drop) on metal 3 to its net's track; the script
+stops with an error if two such stubs would meet. The core's ports are labelled on the
+tracks' left ends and made in the schematic's order (vdd vss pd_n ib_in ib_out t a x vmid
+o oi). Block 2: y1 = a, y2 = t, y3 = a, xf = x, o = o, ib = ib_in. Block 3: o = oi, x = x,
+zp = a, zn = t, ib = ib_out. o and oi stay two ports, joined outside the core.
+
+## Block 2: lapsyn_ddcc_in (the MDO-DDCC's input)
+
+Drawn by `layout/lapsyn_ddcc_in.tcl`: the 35 devices of xschem/lapsyn_ddcc_in.sch at their
+sizes, each from the kit's generator (w is one finger's width), with its guard ring.
+
+| row | contents | rail |
+|---|---|---|
+| R | RA, RB: ten segments of L 21 each (L 210), W 0.69, in the order ABBA five times | (p-sub) |
+| N1 | tails MTA1 MTA2 MTB1 MTB2 (three 8 um fingers each as single units) in 13 slots round a centre dummy, a dummy at each end; MBT, MSN3 | vss |
+| N2, N3 | the pairs, each transistor as two halves of W 7.5: D A1 B1 A2 B2 D over D B2 A2 B1 A1 D | vss |
+| N4 | MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 | vss |
+| N5 | MNCA MNMA MNMB MNCB (the NMOS cascode mirror) | vss |
+| P1 | MPA MPB (nine 8 um fingers each) | vdd, one n-well with P2 |
+| P2 | MCA MCB MP4 MPD MP3 MPC MIP MSP1 MSP2 | vdd |
+
+Wiring, one direction a layer: metal 1 for the devices' strips and the rail under each row
+(it joins the guard rings' bottom metal and takes every terminal on that rail straight
+down); metal 2 horizontal (bars joining a device's fingers, the channel tracks above each
+row); metal 3 vertical (an exit from each other terminal up to its track; the trunks at the
+right edge for nets in more than one channel, the signal ports at their top ends). vss and
+vdd are metal-2 trunks at the left edge joined to every rail.
+
+Matching:
+- **Pairs, cross-coupled.** MA1, MA2, MB1, MB2 each have one half in each row, diagonally
+  opposite about the quad's centre, so all four share one centroid and a gradient in either
+  direction cancels in both pairs; dummies at both row ends.
+- **Tails, common centroid.** Three units each (finger W 8 as drawn in the schematic) cannot
+  be centred in an even array: thirteen slots with a dummy in the middle can. The tails take
+  slots {0 8 10} (MTA1), {1 5 12} (MTA2), {2 7 9} (MTB1), {3 4 11} (MTB2), whose offsets from
+  the centre sum to zero; dummies at both ends; the reference MBT beside them.
+- **RA, RB.** ABBA five times: both centroids on the row's centre. Each string runs through
+  its segments joined on metal 2 alternately at the bottom and top heads, RA at 0.5 um and
+  RB at 1.5 um into the head, so that a join passes over the other string's heads.
+- Not matched by placement: MPA against MPB (side by side, L 4) and MNMA against MNMB.
+
+## The R1/R2 array: lapsyn_rarr
+
+Drawn by `layout/lapsyn_rarr.tcl`: 71 (R1) and 69 (R2) units of res_high_po W 1.41 L 5.9
+(lapsyn_runit) from the kit's generator, in three rows of 47 slots; the centre slot is a
+dummy and each row has a dummy unit at both ends (147 units, 7 of them dummies). The units'
+guard rings abut into one tap grid; only the dummies' rings carry contacts, and a metal-1
+rail on every row edge ties them to vss.
+
+Pattern: R2 takes the odd column offsets of the two outer rows (24 units each, the rows
+images of each other through the centre) and, in the middle row, the offsets +-4, +-6 ...
++-20 and the triple -3, +1, +2, whose offsets sum to zero; R1 takes the rest. The slots of
+R2 then have their centroid on the centre slot, and since the whole array less the centre
+is symmetric, so do R1's. R2/R1 sets the inductor's loss (design-review finding DR3), so a
+gradient must move both strings alike; R1 and R2 alternate along nearly every row.
+
+Each string runs in series in its order: row 1 left to right, row 2 right to left, row 3 left
+to right, joined on metal 2 at alternate heads (R1 0.55 um, R2 1.5 um into a head) and from
+row to row on metal 3 beside the array. Ends at the bottom edge: x and t at the left, vmid
+and a at the right, vss at the far left.
+
+## Make targets
+
+- `make layout`: runs layout/lapsyn_core.tcl into an empty build/layout; fails on a Tcl
+  error or without the script's closing line.
+- `make drc`: Magic DRC, style drc(full), on the flattened core; fails unless 0 errors.
+- `make lvs`: builds build/netlist/lapsyn_core.spice (blocks 2 and 3, spice/lapsyn_core.spice
+  without the cw_ wire loads), extracts the flattened core (`ext2spice lvs`), drops devices
+  whose terminals are all one net (the tied dummies) and names the kit's fixed-width
+  resistors (res_high_po_0p69, _1p41, no w) as the schematic does (res_high_po with w), then
+  runs netgen with the kit's sky130A_setup.tcl; fails unless "Circuits match uniquely" with
+  no property errors and no pin failure. Series units and parallel fingers are merged by
+  the setup, so one R2 unit left out is a property error (L 1.4 % short).
+- `make pex`: capacitance-only extraction (with coupling capacitance, cthresh 0) of the whole
+  core, flat, to build/layout/lapsyn_core.pex.spice; fails unless it holds `.subckt
+  lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi`.
+- `make layout-png`: the picture above.
+
+### What was run (block 2, the array and the core)
+
+On the commit that added this section, with Magic 8.3.629 and netgen 1.5.321:
+
+- Block 2 alone (flattened): Magic DRC drc(full) 0 errors; netgen against
+  build/netlist/lapsyn_ddcc_in.spice, dummies dropped: "Circuits match uniquely", 35 devices,
+  23 nets.
+- The array alone: DRC 0 errors; netgen against R1 = lapsyn_r71, R2 = lapsyn_r69 of
+  spice/lapsyn_core.spice: match, 2 merged resistors, 5 nets. The same layout against R2 of
+  71 units reports property errors.
+- The core: `make layout drc lvs pex` all pass: 0 DRC errors; "Circuits match uniquely",
+  119 devices after merging; pex writes 2,500 capacitors.
+- A scratch copy with one R2 slot drawn as a dummy: `make lvs` fails (property errors).
+- Not run: KLayout's DRC deck, signoff's drawn checks (the core's configuration is the
+  lead's), any bench on the extracted core.
+
+### Failures met while drawing (block 2, the array)
+
+1. **Wires at half their coordinates.** Part of block 2's wiring landed at half its place,
+   with 40 DRC errors. Cause: Magic refines its internal grid while the kit's generators
+   draw, so boxes given in internal units (5 nm) meant 2.5 nm after that. Fix: every box
+   and placement in um.
+2. **Exits beside the gate contacts.** With gate contacts on top only the generator shifts
+   the device off its cell's centre (0.155 to 0.18 um), so terminals computed from the
+   schematic's W missed their strips. Fix: the scripts read each generated cell back (its
+   diffusion contacts, channel and gate contacts) and wire to what is drawn.
+3. **384 mcon spacing errors in the array.** Abutting rings that each carried their contact
+   row put two rows side by side at every shared edge. Fix: only the dummies' rings carry
+   contacts; the tap grid is one through the abutting rings.
+
+### Open (block 2, the array, the core)
+
+- **Models of the drawn resistors.** The extraction names the kit's fixed-width models
+  (res_high_po_1p41, _0p69), the schematic the generic res_high_po with w. One unit at tt,
+  27 C (ngspice op): 1,614.3 ohm drawn against 1,603.9 ohm in the schematic (+0.65 %, so f0
+  about 0.65 % lower); one RA segment of L 21: 10.72 kohm against 10.18 kohm (+5.2 %), and
+  RA, RB are drawn as ten such segments, each with its own contacts. f0_typical and the THD
+  rows on the extracted core will show it.
+- **Area.** 310 x 268 um, much of it empty above block 2 and left of the array; the channel
+  and the array could sit lower once block 3 is shorter or turned.
+- The pairs' and tails' dummies are tied wholly to vss; the RA/RB row has no dummy
+  segments at its ends.
+
 ## Block 3: lapsyn_ddcc_out (the MDO-DDCC's output stage)
 
 Drawn by `layout/lapsyn_ddcc_out.tcl`. It writes build/layout/lapsyn_ddcc_out.mag, together
