@@ -121,8 +121,10 @@ On the commit that added this section, with Magic 8.3.629 and netgen 1.5.321:
 - The core: `make layout drc lvs pex` all pass: 0 DRC errors; "Circuits match uniquely",
   119 devices after merging; pex writes 2,500 capacitors.
 - A scratch copy with one R2 slot drawn as a dummy: `make lvs` fails (property errors).
-- Not run: KLayout's DRC deck, signoff's drawn checks (the core's configuration is the
-  lead's), any bench on the extracted core.
+- signoff 1.6c, `--only drc,lvs,pex` on a scratch configuration of kind analog (the core's
+  GDS and build/netlist/lapsyn_core.spice, not committed): drc (the kit's KLayout deck and
+  Magic's full rules), lvs and pex passed; area figure 83,127 um2.
+- Not run: any bench on the extracted core.
 
 ### Failures met while drawing (block 2, the array)
 
