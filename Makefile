@@ -6,6 +6,9 @@
 #                     its card in build/model/, and its f0 and Q against the transistors'
 #   make check        the measurement scripts' tests, the sequencer's bench, signoff run
 #   make flow         the sequencer through the stock OpenROAD flow (sky130hd), build/flow/
+#   make layout drc lvs pex    the drawn core (layout/*.tcl) in build/layout: Magic DRC, netgen
+#                     LVS against the core's schematic netlist, capacitance-only extraction
+#   make layout-png   doc/layout/lapsyn_core.png from the core's GDS (KLayout)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -16,7 +19,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SIM_BENCHES ?= ac thd wake
 
-.PHONY: all netlist rtl sim blocks model flow test-tcl test-rtl signoff check clean
+.PHONY: all netlist rtl sim blocks model flow test-tcl test-rtl signoff check clean layout drc lvs pex layout-png
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -79,6 +82,74 @@ signoff: netlist rtl flow
 	signoff run signoff/lapsyn.toml
 
 check: test-tcl test-rtl signoff
+
+# ---- the drawn core ----------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+GDS := build/layout/lapsyn_core.gds
+
+layout: $(GDS)
+
+# the scripts write every cell into build/layout, which starts empty; a Tcl error leaves no GDS
+$(GDS): $(LAYOUT_TCL)
+	rm -rf build/layout
+	@mkdir -p build/layout
+	$(MAGIC) layout/lapsyn_core.tcl < /dev/null > build/layout/layout.log 2>&1; \
+	  if grep -q '^Error' build/layout/layout.log || ! grep -q '^lapsyn_core written' build/layout/layout.log; then \
+	    rm -f $@; grep -v '^ *$$' build/layout/layout.log | tail -5 >&2; exit 1; fi
+	@grep '^lapsyn_' build/layout/layout.log
+	@test -s $@
+
+# Magic's full DRC rules on the flattened core: zero errors or fail
+drc: $(GDS)
+	printf '%s\n' 'load lapsyn_core' 'select top cell' 'flatten lapsyn_core_flat' \
+	  'load lapsyn_core_flat' 'select top cell' 'drc style drc(full)' 'drc check' 'drc catchup' \
+	  'puts "drc_errors [drc listall count total]"' \
+	  'foreach {w b} [drc listall why] { puts "drc: $$w ([llength $$b])" }' 'quit -noprompt' \
+	  | (cd build/layout && $(MAGIC)) > build/layout/drc.log 2>&1
+	@grep '^drc' build/layout/drc.log
+	@grep -q '^drc_errors 0$$' build/layout/drc.log
+
+# LVS: Magic extracts the flattened core; before netgen compares it, devices whose terminals
+# are all one net (the dummies) are dropped, and the kit's fixed-width high-po resistors
+# (res_high_po_0p69, _1p41) are named as the schematic names them (res_high_po, w given).
+# Netgen merges series units and parallel fingers; a match with property errors fails.
+LVS_PREP := { if ($$1 ~ /^X/ && $$0 ~ /fet_01v8 / && $$2 == $$3 && $$3 == $$4) next; \
+	  if ($$1 ~ /^X/ && $$0 ~ /res_high_po/ && $$2 == $$3) next; \
+	  if (match($$0, /sky130_fd_pr__res_high_po_[0-9]p[0-9]+ /)) { \
+	    w = substr($$0, RSTART + 26, RLENGTH - 27); sub(/p/, ".", w); \
+	    $$0 = substr($$0, 1, RSTART - 1) "sky130_fd_pr__res_high_po w=" w " " substr($$0, RSTART + RLENGTH) } \
+	  print }
+
+lvs: $(GDS) build/netlist/lapsyn_core.spice
+	printf '%s\n' 'load lapsyn_core' 'select top cell' 'flatten lapsyn_core_flat' \
+	  'load lapsyn_core_flat' 'select top cell' 'extract no all' 'extract all' 'ext2spice lvs' \
+	  'ext2spice -o lapsyn_core.lvs.spice' 'quit -noprompt' \
+	  | (cd build/layout && $(MAGIC)) > build/layout/extract_lvs.log 2>&1
+	awk '$(LVS_PREP)' build/layout/lapsyn_core.lvs.spice > build/layout/lapsyn_core.lvs_prep.spice
+	netgen -batch lvs "build/layout/lapsyn_core.lvs_prep.spice lapsyn_core_flat" \
+	  "build/netlist/lapsyn_core.spice lapsyn_core" $(NETGEN_SETUP) build/layout/lvs.out \
+	  > build/layout/lvs.log 2>&1 || true
+	@grep -A2 '^Final result' build/layout/lvs.log
+	@grep -q '^Circuits match uniquely' build/layout/lvs.log && \
+	  ! grep -q 'Property errors were found\|failed pin matching' build/layout/lvs.log
+
+# capacitance-only extraction of the whole core, flat, a subckt lapsyn_core in the
+# schematic's port order (the order in which lapsyn_core.tcl makes its ports)
+pex: $(GDS)
+	printf '%s\n' 'load lapsyn_core' 'select top cell' 'extract no all' 'extract do capacitance' \
+	  'extract do coupling' 'extract all' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice cthresh 0' \
+	  'ext2spice -o lapsyn_core.pex.spice' 'quit -noprompt' \
+	  | (cd build/layout && $(MAGIC)) > build/layout/pex.log 2>&1
+	@grep -m1 '^\.subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi$$' build/layout/lapsyn_core.pex.spice \
+	  || { echo "pex: no subckt lapsyn_core with the schematic's ports" >&2; exit 1; }
+	@echo "pex: $$(grep -c '^C' build/layout/lapsyn_core.pex.spice) capacitors in build/layout/lapsyn_core.pex.spice"
+
+# the layout's picture for the docs (generator: doc/layout/lapsyn_core_png.py)
+layout-png: $(GDS)
+	$(PYTHON_EXE) doc/layout/lapsyn_core_png.py $(GDS) doc/layout/lapsyn_core.png
 
 clean:
 	rm -rf build

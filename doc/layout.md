@@ -1,0 +1,279 @@
+# Layout
+
+The drawn core is built from one Magic Tcl script for each block. Each script draws its cell
+with the kit's device generators, places the devices by explicit coordinates and draws every
+wire as a straight rectangle on metal.
+
+## The core: lapsyn_core
+
+Drawn by `layout/lapsyn_core.tcl`, which runs the three block scripts, places their cells and
+wires the core's nets; it writes build/layout/lapsyn_core.mag and lapsyn_core.gds (`make
+layout`; build/layout/ is never committed). The small procs that place a kit device by its
+centre and draw a wire or a via are in `layout/lapsyn_draw.tcl`, used by block 2, the array
+and the top.
+
+![the drawn core](layout/lapsyn_core.png)
+
+The picture is made by `make layout-png` (doc/layout/lapsyn_core_png.py, KLayout with the
+kit's layer colours) from the GDS of the commit that added it: wells, diffusion, poly, the
+resistor marker and metal 1 to 4.
+
+### Floorplan
+
+| cell | origin (um) | size (um) | ports |
+|---|---|---|---|
+| lapsyn_ddcc_in (block 2) | 0, 0 | 114.1 x 175.7 | top edge: metal-3 trunks, vdd/vss metal 2 |
+| lapsyn_ddcc_out (block 3) | 145, 0 | 186.6 x 214.4 | top edge, metal 3 |
+| lapsyn_rarr (R1, R2) | 6, 234.26 | 132.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
+| lapsyn_core | | 309.9 x 268.2 | left end of the channel, metal 4 |
+
+The blocks sit side by side at the bottom with their ports on their top edges; the array
+sits above them with its ports on its bottom edge. Between them runs one channel of eleven
+metal-4 tracks, one a net (bottom to top: vss vdd pd_n ib_in ib_out o oi x t a vmid, pitch
+1.2 um). Every block port rises (the array's drop) on metal 3 to its net's track; the script
+stops with an error if two such stubs would meet. The core's ports are labelled on the
+tracks' left ends and made in the schematic's order (vdd vss pd_n ib_in ib_out t a x vmid
+o oi). Block 2: y1 = a, y2 = t, y3 = a, xf = x, o = o, ib = ib_in. Block 3: o = oi, x = x,
+zp = a, zn = t, ib = ib_out. o and oi stay two ports, joined outside the core.
+
+## Block 2: lapsyn_ddcc_in (the MDO-DDCC's input)
+
+Drawn by `layout/lapsyn_ddcc_in.tcl`: the 35 devices of xschem/lapsyn_ddcc_in.sch at their
+sizes, each from the kit's generator (w is one finger's width), with its guard ring.
+
+| row | contents | rail |
+|---|---|---|
+| R | RA, RB: ten segments of L 21 each (L 210), W 0.69, in the order ABBA five times | (p-sub) |
+| N1 | tails MTA1 MTA2 MTB1 MTB2 (three 8 um fingers each as single units) in 13 slots round a centre dummy, a dummy at each end; MBT, MSN3 | vss |
+| N2, N3 | the pairs, each transistor as two halves of W 7.5: D A1 B1 A2 B2 D over D B2 A2 B1 A1 D | vss |
+| N4 | MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 | vss |
+| N5 | MNCA MNMA MNMB MNCB (the NMOS cascode mirror) | vss |
+| P1 | MPA MPB (nine 8 um fingers each) | vdd, one n-well with P2 |
+| P2 | MCA MCB MP4 MPD MP3 MPC MIP MSP1 MSP2 | vdd |
+
+Wiring, one direction a layer: metal 1 for the devices' strips and the rail under each row
+(it joins the guard rings' bottom metal and takes every terminal on that rail straight
+down); metal 2 horizontal (bars joining a device's fingers, the channel tracks above each
+row); metal 3 vertical (an exit from each other terminal up to its track; the trunks at the
+right edge for nets in more than one channel, the signal ports at their top ends). vss and
+vdd are metal-2 trunks at the left edge joined to every rail.
+
+Matching:
+- **Pairs, cross-coupled.** MA1, MA2, MB1, MB2 each have one half in each row, diagonally
+  opposite about the quad's centre, so all four share one centroid and a gradient in either
+  direction cancels in both pairs; dummies at both row ends.
+- **Tails, common centroid.** Three units each (finger W 8 as drawn in the schematic) cannot
+  be centred in an even array: thirteen slots with a dummy in the middle can. The tails take
+  slots {0 8 10} (MTA1), {1 5 12} (MTA2), {2 7 9} (MTB1), {3 4 11} (MTB2), whose offsets from
+  the centre sum to zero; dummies at both ends; the reference MBT beside them.
+- **RA, RB.** ABBA five times: both centroids on the row's centre. Each string runs through
+  its segments joined on metal 2 alternately at the bottom and top heads, RA at 0.5 um and
+  RB at 1.5 um into the head, so that a join passes over the other string's heads.
+- Not matched by placement: MPA against MPB (side by side, L 4) and MNMA against MNMB.
+
+## The R1/R2 array: lapsyn_rarr
+
+Drawn by `layout/lapsyn_rarr.tcl`: 71 (R1) and 69 (R2) units of res_high_po W 1.41 L 5.9
+(lapsyn_runit) from the kit's generator, in three rows of 47 slots; the centre slot is a
+dummy and each row has a dummy unit at both ends (147 units, 7 of them dummies). The units'
+guard rings abut into one tap grid; only the dummies' rings carry contacts, and a metal-1
+rail on every row edge ties them to vss.
+
+Pattern: R2 takes the odd column offsets of the two outer rows (24 units each, the rows
+images of each other through the centre) and, in the middle row, the offsets +-4, +-6 ...
++-20 and the triple -3, +1, +2, whose offsets sum to zero; R1 takes the rest. The slots of
+R2 then have their centroid on the centre slot, and since the whole array less the centre
+is symmetric, so do R1's. R2/R1 sets the inductor's loss (design-review finding DR3), so a
+gradient must move both strings alike; R1 and R2 alternate along nearly every row.
+
+Each string runs in series in its order: row 1 left to right, row 2 right to left, row 3 left
+to right, joined on metal 2 at alternate heads (R1 0.55 um, R2 1.5 um into a head) and from
+row to row on metal 3 beside the array. Ends at the bottom edge: x and t at the left, vmid
+and a at the right, vss at the far left.
+
+## Make targets
+
+- `make layout`: runs layout/lapsyn_core.tcl into an empty build/layout; fails on a Tcl
+  error or without the script's closing line.
+- `make drc`: Magic DRC, style drc(full), on the flattened core; fails unless 0 errors.
+- `make lvs`: builds build/netlist/lapsyn_core.spice (blocks 2 and 3, spice/lapsyn_core.spice
+  without the cw_ wire loads), extracts the flattened core (`ext2spice lvs`), drops devices
+  whose terminals are all one net (the tied dummies) and names the kit's fixed-width
+  resistors (res_high_po_0p69, _1p41, no w) as the schematic does (res_high_po with w), then
+  runs netgen with the kit's sky130A_setup.tcl; fails unless "Circuits match uniquely" with
+  no property errors and no pin failure. Series units and parallel fingers are merged by
+  the setup, so one R2 unit left out is a property error (L 1.4 % short).
+- `make pex`: capacitance-only extraction (with coupling capacitance, cthresh 0) of the whole
+  core, flat, to build/layout/lapsyn_core.pex.spice; fails unless it holds `.subckt
+  lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi`.
+- `make layout-png`: the picture above.
+
+### What was run (block 2, the array and the core)
+
+On the commit that added this section, with Magic 8.3.629 and netgen 1.5.321:
+
+- Block 2 alone (flattened): Magic DRC drc(full) 0 errors; netgen against
+  build/netlist/lapsyn_ddcc_in.spice, dummies dropped: "Circuits match uniquely", 35 devices,
+  23 nets.
+- The array alone: DRC 0 errors; netgen against R1 = lapsyn_r71, R2 = lapsyn_r69 of
+  spice/lapsyn_core.spice: match, 2 merged resistors, 5 nets. The same layout against R2 of
+  71 units reports property errors.
+- The core: `make layout drc lvs pex` all pass: 0 DRC errors; "Circuits match uniquely",
+  119 devices after merging; pex writes 2,500 capacitors.
+- A scratch copy with one R2 slot drawn as a dummy: `make lvs` fails (property errors).
+- signoff 1.6c, `--only drc,lvs,pex` on a scratch configuration of kind analog (the core's
+  GDS and build/netlist/lapsyn_core.spice, not committed): drc (the kit's KLayout deck and
+  Magic's full rules), lvs and pex passed; area figure 83,127 um2.
+- Not run: any bench on the extracted core.
+
+### Failures met while drawing (block 2, the array)
+
+1. **Wires at half their coordinates.** Part of block 2's wiring landed at half its place,
+   with 40 DRC errors. Cause: Magic refines its internal grid while the kit's generators
+   draw, so boxes given in internal units (5 nm) meant 2.5 nm after that. Fix: every box
+   and placement in um.
+2. **Exits beside the gate contacts.** With gate contacts on top only the generator shifts
+   the device off its cell's centre (0.155 to 0.18 um), so terminals computed from the
+   schematic's W missed their strips. Fix: the scripts read each generated cell back (its
+   diffusion contacts, channel and gate contacts) and wire to what is drawn.
+3. **384 mcon spacing errors in the array.** Abutting rings that each carried their contact
+   row put two rows side by side at every shared edge. Fix: only the dummies' rings carry
+   contacts; the tap grid is one through the abutting rings.
+
+### Open (block 2, the array, the core)
+
+- **Models of the drawn resistors.** The extraction names the kit's fixed-width models
+  (res_high_po_1p41, _0p69), the schematic the generic res_high_po with w. One unit at tt,
+  27 C (ngspice op): 1,614.3 ohm drawn against 1,603.9 ohm in the schematic (+0.65 %, so f0
+  about 0.65 % lower); one RA segment of L 21: 10.72 kohm against 10.18 kohm (+5.2 %), and
+  RA, RB are drawn as ten such segments, each with its own contacts. f0_typical and the THD
+  rows on the extracted core will show it.
+- **Area.** 310 x 268 um, much of it empty above block 2 and left of the array; the channel
+  and the array could sit lower once block 3 is shorter or turned.
+- The pairs' and tails' dummies are tied wholly to vss; the RA/RB row has no dummy
+  segments at its ends.
+
+## Block 3: lapsyn_ddcc_out (the MDO-DDCC's output stage)
+
+Drawn by `layout/lapsyn_ddcc_out.tcl`. It writes build/layout/lapsyn_ddcc_out.mag, together
+with the generated device cells. The netlist is block 3's frozen schematic: 30 PMOS, 32 NMOS,
+19 res_high_po (W 1.41) and one 15 x 15 um MiM cap, with ports `vdd vss pd_n ib o x zp zn`.
+
+### Floorplan
+
+There are six rows, and a routing channel sits above each row. A spine of vertical metal-3
+trunks runs on the left. It joins the channels and takes the eight ports up to the top edge.
+
+| row | contents | type |
+|---|---|---|
+| R0 | resistor bank A (segments of L 32): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO; bank B (L 21.7): RND RNO RPD RPO | p-sub, vss rail |
+| R1 | bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP | p-sub, vss rail |
+| R2 | NMOS units dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy; cascodes; Z- mirror; MAB MDAB MD1; bias mirrors | vss rail |
+| R3 | MNB MND2 (the 12 uA sinks); the pd switches | vss rail |
+| R4 | MPT MPT2; bias mirrors MPD MPAB MP3 MP4 MPCT MPCO MPCO2 | vdd rail, one n-well |
+| R5 | PMOS units dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy; cascodes; Z- mirror; MPTC MPT2C; the pd_n switches; CC | vdd rail, one n-well |
+
+Layers and directions:
+
+- **Metal 1:** the devices' own strips and gate straps. A rail under each row joins the
+  guard rings' bottom metal.
+- **Metal 2:** horizontal only. It carries the source and drain bars inside each device and
+  the channel tracks (pitch 0.5 um).
+- **Metal 3:** vertical only. It carries one column from each terminal up to its net's
+  track, and the spine's trunks (pitch 0.7 um).
+- **Metal 4:** only CC's top plate, which goes up to its track.
+
+A device's terminals always leave upwards, into the channel above its row. A net used in
+more than one row, or a port, gets a spine trunk (41 trunks). A source on the row's rail is
+tied to the guard ring inside its device.
+
+Every MOS keeps the kit generator's own guard ring. The PMOS rows also get one n-well over
+the whole row.
+
+Long resistors are straight segments in series, joined by metal 1 at alternate ends. One
+generator call draws each bank, and the summed L equals the schematic's:
+
+| resistors | drawn as | total L (um) |
+|---|---|---|
+| RPX, RPZ, RPM | 7 x 31 | 217 |
+| RNX, RNZ, RNN | 5 x 32 | 160 |
+| RD1, RCNO | 10 x 32 | 320 |
+| RCPO | 14 x 31 | 434 |
+| RND, RNO, RPD, RPO | 5 x 21.7 | 108.5 |
+| RCN, RCP | 13 x 26 | 338 |
+
+### Matching
+
+Each side puts its five output units in one row, with a dummy at each end. The order is
+Z- X Z+ X Z- (D M X Z X M D).
+
+- **Shared centroid.** X (positions 2 and 4), Z- (1 and 5) and Z+ (3) all have their
+  centroid on the middle unit. A linear gradient therefore cancels in both ratios.
+- **Quadratic gradient.** Because X sits next to Z+, a quadratic gradient moves the 0.5
+  ratio (one Z+ unit against two X units) by one squared unit-step. The order X M Z M X
+  would move it by four. The Z- to X ratio moves by three in either order.
+- **Resistors.** The degeneration resistors of each side form one bank in the same order,
+  with a dummy segment at each end.
+- **Dummies.** Dummy transistors have the units' size (PMOS W 120 L 0.18 nf 8; NMOS W 64
+  L 0.5 nf 2). Every terminal of a dummy transistor or dummy segment is tied to the rail.
+
+### What was run
+
+These checks ran on the script's output at the commit that added this section. They used
+Magic 8.3.629 and netgen 1.5.321, from a work loop in build/ (not committed).
+
+- **DRC.** Magic DRC, style drc(full), on the flattened cell: 0 errors.
+- **Extraction warnings.** Magic reports 24 "device missing 1 terminal" warnings. These are
+  the tied-off dummies, whose source and drain are one net.
+- **LVS, as extracted.** netgen LVS of the flat extraction (`extract all; ext2spice lvs`)
+  against block 3's schematic netlist, with the kit's netgen setup, does not match. The only
+  differences are the tied-off dummies: one PMOS, one NMOS and one resistor more after
+  parallel merging, each with every pin on vdd or vss.
+- **LVS, dummies left out.** With the 24 devices whose pins are all one net left out of the
+  extracted netlist, netgen reports "Circuits match uniquely", with all eight pins equivalent.
+  - That run adds one line to the kit's netgen setup. It equates Magic's
+    sky130_fd_pr__res_high_po_1p41 (no w) with the schematic's sky130_fd_pr__res_high_po
+    (W 1.41) and leaves w out of that comparison.
+  - signoff's own LVS (group drawn) drops shorted dummies itself. It has not been run on
+    this block: the core's configuration does not exist yet.
+- **Not run.** KLayout DRC, extraction of capacitance and the benches on the extracted
+  block were not run.
+
+Cell bounding box: x -29.69 to 156.885 um, y -0.18 to 214.26 um, about 186.6 x 214.4 um. The
+pins are 0.34 x 1.0 um metal-3 rectangles at the top edge, each `port make`:
+
+| port | x (um) | y (um) |
+|---|---|---|
+| vdd | -1.670 to -1.330 | 213.26 to 214.26 |
+| vss | -2.370 to -2.030 | 213.26 to 214.26 |
+| pd_n | -3.070 to -2.730 | 213.26 to 214.26 |
+| ib | -3.770 to -3.430 | 213.26 to 214.26 |
+| o | -4.470 to -4.130 | 213.26 to 214.26 |
+| x | -5.170 to -4.830 | 213.26 to 214.26 |
+| zp | -5.870 to -5.530 | 213.26 to 214.26 |
+| zn | -6.570 to -6.230 | 213.26 to 214.26 |
+
+The script prints the bounding box and the pins each time it runs.
+
+### Failures met while drawing
+
+1. **15,595 DRC errors, devices overlapping.** The kit generator's `w` is the width of one
+   finger, not the total. The script had passed the schematic's total W, so multi-finger
+   devices were drawn nf times too tall. Fix: pass W / nf.
+2. **Metal-2 spacing at the L 0.15 switches.** The two strips are only 0.44 um apart, too
+   close for via pads on both. Fix: on a rail, the source goes to the guard ring on metal 1,
+   with no via.
+3. **Metal-1 minimum area.** The kit's lone bottom gate contact on an L 0.15 device is only
+   0.067 um2. Fix: widen its pad.
+4. **A dummy's drain left floating.** The drain was not joined to the ring, which LVS showed
+   as an extra net. Cause: the script sorted the bars' y positions without their x
+   positions, so each y was paired with the other bar's x. Fix: pair each y with its own x.
+
+### Open
+
+- **Area.** About 40,000 um2. The resistors, 4,069 um of W 1.41 in 150 segments, take two
+  full rows. The spine carries 18 nets only to join resistors to their transistors in
+  other rows. A tighter floorplan would put each bank next to its transistors and let rows
+  reach the channel below them too.
+- **Dummies in netgen.** Plain netgen keeps the tied-off dummies. The core's LVS has to drop
+  them, as signoff's does, or count them.
