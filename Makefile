@@ -78,7 +78,10 @@ test-rtl: flow
 	tclsh scripts/seq.tcl | tee build/rtl/seq.out
 	@grep -q '^failures = 0$$' build/rtl/seq.out
 
-signoff: netlist rtl flow
+# the core alone (DRC, LVS, extraction, its row, the layout fault), then the filter, whose
+# benches simulate the core's extraction
+signoff: netlist rtl flow layout
+	signoff run signoff/lapsyn_core.toml
 	signoff run signoff/lapsyn.toml
 
 check: test-tcl test-rtl signoff
