@@ -139,13 +139,19 @@ lvs: $(GDS) build/netlist/lapsyn_core.spice
 	@grep -q '^Circuits match uniquely' build/layout/lvs.log && \
 	  ! grep -q 'Property errors were found\|failed pin matching' build/layout/lvs.log
 
-# capacitance-only extraction of the whole core, flat, a subckt lapsyn_core in the
-# schematic's port order (the order in which lapsyn_core.tcl makes its ports)
+# capacitance-only extraction of the whole core, flattened first, with Magic's default
+# extraction (capacitance and coupling on, no resistance); "extract no all" with capacitance
+# and coupling turned back on gave node capacitances some 50 times signoff's (doc/failures.md); a
+# subckt lapsyn_core in the schematic's port order (the order in which lapsyn_core.tcl makes
+# its ports); Magic's "**FLOATING" notes are dropped, which ngspice can't read
 pex: $(GDS)
-	printf '%s\n' 'load lapsyn_core' 'select top cell' 'extract no all' 'extract do capacitance' \
-	  'extract do coupling' 'extract all' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice cthresh 0' \
+	printf '%s\n' 'load lapsyn_core' 'select top cell' 'flatten lapsyn_core_cflat' \
+	  'load lapsyn_core_cflat' 'select top cell' 'extract all' 'ext2spice lvs' 'ext2spice cthresh 0' \
 	  'ext2spice -o lapsyn_core.pex.spice' 'quit -noprompt' \
 	  | (cd build/layout && $(MAGIC)) > build/layout/pex.log 2>&1
+	sed -i -e 's/ \*\*FLOATING$$//' -e 's/^\.subckt lapsyn_core_cflat /.subckt lapsyn_core /' \
+	  -e '1i * lapsyn_core: capacitance-only extraction of layout/lapsyn_core.tcl, written by make pex' \
+	  build/layout/lapsyn_core.pex.spice
 	@grep -m1 '^\.subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi$$' build/layout/lapsyn_core.pex.spice \
 	  || { echo "pex: no subckt lapsyn_core with the schematic's ports" >&2; exit 1; }
 	@echo "pex: $$(grep -c '^C' build/layout/lapsyn_core.pex.spice) capacitors in build/layout/lapsyn_core.pex.spice"

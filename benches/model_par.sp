@@ -74,7 +74,8 @@ reset
 ac dec 10 1k 10meg
 let m_ix = -real(i(vxh)[0])
 let m_ir1 = real(i(vmid)[0])
-print m_ix m_ir1
+let m_cx_ff = (-imag(i(vxh)[20]) - imag(i(vmid)[20]))/(2*pi*1e5)*1e15
+print m_ix m_ir1 m_cx_ff
 * a driven, then t: each node's own admittance (R2's current read in the other source)
 alterparam ax=0
 alterparam aa=1
