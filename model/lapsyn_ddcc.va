@@ -10,15 +10,24 @@
 // differential pair passes its input through vs tanh(v / vs), the X stage's drive saturates
 // at +-ixmax. Continuous-time constructs only (OpenVAF).
 //
+// Power-down: the block's enable pd_n (pd_core_n in the filter) against half its supply,
+//   e = (1 + tanh((V(pd_n, vss) - V(vdd, vss) / 2) / wen)) / 2,
+// multiplies the pairs' outputs and the X stage's drive, so that e = 0 leaves x, Z+ and Z-
+// without drive (x returns to ref through R1; Z+ and Z- keep only rzp, rzn, czp, czn), and
+// discharges the integrator to ref. The model takes no supply current: vdd and vss set the
+// enable's threshold only. Enabled (pd_n at vdd, 45 widths over the threshold at 1.8 V) e is
+// 1 to the last bit, so the enable changes no figure of an enabled run.
+//
 // The loop: the two pairs sum into an integrator (node vo, unity-gain frequency fc, DC gain
 // a0); vo drives x through the X stage, a transconductance 1/rx toward vo, whose copies drive
 // Z+ and Z-. Small signal, with rx much below the load: Vx = (d1 + beta3 Vy3) / (1 + s/(2 pi fc)).
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lapsyn_ddcc(y1, y2, y3, x, zp, zn, ref);
+module lapsyn_ddcc(y1, y2, y3, x, zp, zn, ref, pd_n, vdd, vss);
     inout y1, y2, y3, x, zp, zn, ref;
-    electrical y1, y2, y3, x, zp, zn, ref;
+    input pd_n, vdd, vss;
+    electrical y1, y2, y3, x, zp, zn, ref, pd_n, vdd, vss;
     electrical vo, izn;
 
     parameter real beta1  = 1.0     from (0:inf);   // Y1 gain to X
@@ -41,17 +50,22 @@ module lapsyn_ddcc(y1, y2, y3, x, zp, zn, ref);
     parameter real cy1    = 0.0     from [0:inf);   // input capacitances (F)
     parameter real cy2    = 0.0     from [0:inf);
     parameter real cy3    = 0.0     from [0:inf);
+    parameter real wen    = 0.02    from (0:inf);   // the enable's transition width (V)
+    parameter real goff   = 1.0     from (0:inf);   // integrator's discharge when off (S)
 
-    real d1, d2, p1, p2, ixd;
+    real e, d1, d2, p1, p2, ixd;
 
     analog begin
+        // the enable: 0 powered down, 1 on, smooth across half the supply
+        e = 0.5 * (1.0 + tanh((V(pd_n, vss) - 0.5 * V(vdd, vss)) / wen));
+
         // the pairs: pair 1 takes Y1 against Y2, pair 2 takes Y3 against X
         d1 = beta1 * V(y1, ref) - beta2 * V(y2, ref);
         d2 = beta3 * V(y3, ref) - V(x, ref) + vos;
 
-        // each pair's output, vs tanh(d / vs)
-        p1 = vs * tanh(d1 / vs);
-        p2 = vs * tanh(d2 / vs);
+        // each pair's output, vs tanh(d / vs), none when powered down
+        p1 = e * vs * tanh(d1 / vs);
+        p2 = e * vs * tanh(d2 / vs);
 
         // integrator: (1 / (2 pi fc)) dVo/dt + Vo / a0 = p1 + p2. One contribution a pair:
         // the OpenVAF on this machine dropped pair 1's small-signal term when both sat in one expression
@@ -59,10 +73,12 @@ module lapsyn_ddcc(y1, y2, y3, x, zp, zn, ref);
         I(vo, ref) <+ ddt(V(vo, ref)) / (`M_TWO_PI * fc) + V(vo, ref) / a0;
         I(vo, ref) <+ -p1;
         I(vo, ref) <+ -p2;
+        // powered down, the integrator's node returns to ref (1 - e is 0 when enabled)
+        I(vo, ref) <+ (1.0 - e) * goff * V(vo, ref);
 
         // X stage: drive into the X terminal (negative when it sources), saturating at ixmax,
-        // and the devices' own conductance, which no copy sees
-        ixd = -ixmax * tanh((V(vo, ref) - V(x, ref)) / (rx * ixmax));
+        // none when powered down, and the devices' own conductance, which no copy sees
+        ixd = -e * ixmax * tanh((V(vo, ref) - V(x, ref)) / (rx * ixmax));
         I(x, ref) <+ ixd + V(x, ref) / rox;
 
         // Z+: the 0.5 copy of the drive; Z-: the unity copy through the mirrors' pole
