@@ -1,23 +1,49 @@
 # seq.tcl: the wake-up sequencer's bench (rtl/tb_lapsyn_seq.sv) in Icarus, on the RTL and on
-# the flow's gate-level netlist, for signoff's bench seq (row seq_bench) and make test-rtl.
+# the flow's gate-level netlist, and the sequencer's RTL around the filter's Verilog-A model
+# (benches/seq_model.sp), for signoff's bench seq (row seq_bench) and make test-rtl.
 #
 #   tclsh scripts/seq.tcl
 #
 # Works in SIGNOFF_DIR, or in build/rtl outside signoff, and keeps each run's output there
-# (tb_lapsyn_seq.log, tb_lapsyn_seq_gl.log). The two runs:
+# (tb_lapsyn_seq.log, tb_lapsyn_seq_gl.log, model/, seq_model/). The three runs:
 #   rtl    rtl/lapsyn_seq.sv with the bench (iverilog -g2012)
 #   gate   build/flow/lapsyn_seq.final.v, the final netlist that flow/flow.tcl leaves, with
 #          the kit's sky130_fd_sc_hd functional cell models (FUNCTIONAL, a unit delay of
 #          1 ns in the flops) and the bench with GATE_LEVEL defined
+#   model  scripts/model.tcl at tt into model/ (the model card from the core, vmid and the
+#          buffer, and the model's comparison with the transistors), then benches/seq_model.sp
+#          through scripts/run.tcl in seq_model/: rtl/lapsyn_seq.sv compiled there, in Icarus
+#          through ngspice's d_cosim, driving the filter's model in one transient. Under
+#          signoff the corner is the bench's (no_corners: tt) and the cells are its netlist's,
+#          so the bench's stanza lists the filter's cells; elsewhere tt, 27 C, 1.8 V from
+#          build/netlist. The transient's file is checked here (doc/benches.md):
+#            - power-up with en low: every output low, the model's out and vmid at vss;
+#            - an output of the logic at its unknown level (vdig/2) for over 5 ns, after the
+#              start: one failure for each time it appears;
+#            - while en is high, each output's edges once, in order (pd_ref_n and pre, then
+#              pd_core_n, pre falling, rdy), each n + 2 to n + 3 clocks after en and n
+#              clocks after pd_ref_n (n = 0, 120, 160, 480), as the Icarus bench's normal wake;
+#            - rdy only after the model's out has settled: the settle time of scripts/
+#              settle.tcl (the wake bench's: the last exit from its level over 500 to 600 us
+#              after en, +-1 %) before rdy's rise;
+#            - clk stopped low, then en falling: every output low 50 ns after en's fall and
+#              none rising after it; the model's out and vmid within 1 % of vdd/2 of vss from
+#              1 us after the fall to the end (8 us).
+#          A stimulus that is not the deck's (en not rising and falling once, clk not stopped
+#          before en falls) is the bench's error, not a failure.
 # Prints, "name = number":
 #   rtl_failures    the bench's count on the RTL: a failed check, or an unknown (x or z)
 #                   output after the first reset, each counting as one
 #   gate_failures   the same on the netlist; a netlist built from another RTL than the
 #                   present rtl/lapsyn_seq.sv is not simulated and counts as one
+#   model_failures  the count of the checks above around the model
 #   failures        the sum
+#   model_settle_us the model's out: settle time after en, as the wake bench takes it
+#   model_rdy_us    rdy's rise after en in the same run
 # The benches' FAIL lines go to stderr. Exits 1 with no figure if the netlist or the RTL it
 # was built from is missing (run make flow), if a bench cannot be compiled or run, does not
-# finish, or does not print exactly one "failures = N" as its last line.
+# finish, or does not print exactly one "failures = N" as its last line, if the model's card
+# or its transient cannot be made, or if the transient's file is missing or malformed.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -57,6 +83,263 @@ proc run_bench {dir name tag opts srcs} {
     return $nfail
 }
 
+# The sequencer around the filter's model ------------------------------------------------
+
+source [file join $root scripts lib wrdata.tcl]
+
+# a failure of the model's run: one line on stderr, counted by the caller
+proc mfail {msg} {
+    global mfails
+    incr mfails
+    puts stderr "model: FAIL: $msg"
+}
+
+# Runs tclsh SCRIPT ARGS in a child's environment, and returns {rc output}: under signoff as
+# signoff set it (the corner's header and netlist) with SIGNOFF_DIR at sub; elsewhere with
+# scripts/run.tcl's own corner at tt, 27 C, 1.8 V and the cells of build/netlist. The
+# environment is restored after (TEMP is also the temporary folder of other tools).
+proc run_child {sub script args} {
+    global env root
+    set set [dict create SIGNOFF_DIR $sub]
+    set drop {}
+    if {![info exists env(SIGNOFF_HEADER)]} {
+        dict set set CORNER tt
+        dict set set TEMP 27
+        dict set set VDD 1.8
+        set drop {RC CORE}
+    }
+    set saved {}
+    foreach v [concat [dict keys $set] $drop] {
+        if {[info exists env($v)]} { lappend saved $v $env($v) }
+        unset -nocomplain env($v)
+    }
+    dict for {v x} $set { set env($v) $x }
+    set rc [catch {exec [info nameofexecutable] [file join $root scripts $script] {*}$args 2>@1} out]
+    foreach v [concat [dict keys $set] $drop] { unset -nocomplain env($v) }
+    foreach {v x} $saved { set env($v) $x }
+    return [list $rc $out]
+}
+
+# Crossings of vdig/2 by column v: a list of {time dir}, dir 1 rising, -1 falling,
+# interpolated.
+proc crossings {t v h} {
+    set out {}
+    set t0 [lindex $t 0]; set v0 [lindex $v 0]
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        if {($v0 < $h) != ($v1 < $h)} {
+            lappend out [list [expr {$t0 + ($t1 - $t0) * ($h - $v0) / ($v1 - $v0)}] \
+                              [expr {$v1 >= $h ? 1 : -1}]]
+        }
+        set t0 $t1; set v0 $v1
+    }
+    return $out
+}
+
+# the times of the crossings of direction dir within [a, b)
+proc edges {xs dir a b} {
+    set out {}
+    foreach x $xs {
+        lassign $x tx d
+        if {$d == $dir && $tx >= $a && $tx < $b} { lappend out $tx }
+    }
+    return $out
+}
+
+# the largest |v| over [a, b]
+proc maxabs {t v a b} {
+    lassign [wrdata::minmax $t $v $a $b] lo hi
+    return [expr {max(abs($lo), abs($hi))}]
+}
+
+# The model card at tt, the transient, and its checks; returns {failures settle_us rdy_us}.
+# Every step that cannot run ends the script with no figure.
+proc run_model {dir} {
+    global root env mfails
+    set mfails 0
+    set tclsh [info nameofexecutable]
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        if {![info exists env(SIGNOFF_PROCESS)] || $env(SIGNOFF_PROCESS) ne "tt"} {
+            fail "model: the model card is taken at tt, signoff gave process [expr {[info exists env(SIGNOFF_PROCESS)] ? $env(SIGNOFF_PROCESS) : {none}}]"
+        }
+        if {![info exists env(SIGNOFF_NETLIST)] || [catch {open $env(SIGNOFF_NETLIST)} fh]} {
+            fail "model: no cells from signoff (SIGNOFF_NETLIST)"
+        }
+        set cells [read $fh]; close $fh
+        foreach c {lapsyn_core lapsyn_vmid lapsyn_obuf} {
+            if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $cells]} {
+                fail "model: the bench's netlist has no $c: bench seq's stanza must list the filter's cells"
+            }
+        }
+    }
+
+    # 1. the model card at tt (scripts/model.tcl, its figures kept in model/model.out)
+    set mdir [file join $dir model]
+    file delete -force $mdir
+    file mkdir $mdir
+    lassign [run_child $mdir model.tcl] rc out
+    if {$rc} { fail "model: scripts/model.tcl failed: [string map {\n { / }} [string trim $out]]" }
+    set fh [open [file join $mdir model.out] w]; puts $fh $out; close $fh
+
+    # 2. the transient: the RTL compiled into the run folder, the card and the model beside it
+    set sdir [file join $dir seq_model]
+    file delete -force $sdir
+    file mkdir $sdir
+    foreach f {lapsyn_ddcc.osdi lapsyn_ddcc.mod} {
+        if {![file exists [file join $mdir $f]]} { fail "model: scripts/model.tcl wrote no $f" }
+        file copy [file join $mdir $f] [file join $sdir $f]
+    }
+    set vvp [file join $sdir seq_model.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl lapsyn_seq.sv] 2>@1} msg]} {
+        fail "model: iverilog failed: $msg"
+    }
+    if {![file exists $vvp]} { fail "model: iverilog wrote no $vvp" }
+    lassign [run_child $sdir run.tcl seq_model] rc out
+    if {$rc} { fail "model: benches/seq_model.sp failed: [string map {\n { / }} [string trim $out]]" }
+    # d_cosim runs on after Icarus could not load the design (a warning of mismatched port
+    # counts, the outputs held low): any warning or error in the log ends the run
+    set log [file join $sdir seq_model.log]
+    if {[catch {open $log} fh]} { fail "model: no log $log" }
+    set text [read $fh]; close $fh
+    foreach l [split $text \n] {
+        if {[regexp -nocase {warning|error|message:} $l]} {
+            fail "model: benches/seq_model.sp: [string trim $l] (see $log)"
+        }
+    }
+
+    # 3. the checks
+    set file [file join $sdir seq_model.txt]
+    if {[catch {
+        set d [wrdata::read $file]
+        set t [wrdata::scale $d {time}]
+        wrdata::check_monotonic $d $t 0
+        foreach c {en clk pd_ref_n pd_core_n pre rdy out vmid} { set w($c) [wrdata::column $d "v($c)"] }
+    } msg]} { fail "model: $msg" }
+    set tend [lindex $t end]
+    set vdig [tcl::mathfunc::max {*}$w(en)]
+    if {$vdig < 1.0 || $vdig > 2.5} { fail "model: en's high level $vdig V is no logic supply" }
+    set h [expr {$vdig / 2}]
+    set T 250e-9
+    set tol 5e-9
+
+    # the stimulus: en rises once and falls once, clk stops before en falls
+    set xen [crossings $t $w(en) $h]
+    if {[llength $xen] != 2 || [lindex $xen 0 1] != 1 || [lindex $xen 1 1] != -1} {
+        fail "model: $file: en does not rise once and fall once"
+    }
+    set ten [lindex $xen 0 0]
+    set tenf [lindex $xen 1 0]
+    set xclk [crossings $t $w(clk) $h]
+    set tclk [lindex $xclk end 0]
+    if {[llength $xclk] < 100 || [lindex $xclk end 1] != -1 || $tclk > $tenf - 0.5e-6} {
+        fail "model: $file: clk does not stop low before en falls"
+    }
+    if {$tenf - $ten < 600.5e-6 || $tend < $tenf + 5e-6} {
+        fail "model: $file: en high for under 600 us, or the run ends within 5 us of its fall"
+    }
+
+    set outs {pd_ref_n pd_core_n pre rdy}
+    foreach o $outs { set x($o) [crossings $t $w($o) $h] }
+    set band [expr {0.01 * $vdig / 2}]
+
+    # power-up with en low: outputs low, the model off
+    foreach o $outs {
+        if {[lindex [wrdata::minmax $t $w($o) 10e-9 $ten] 1] >= 0.1 * $vdig} {
+            mfail "power-up with en low: $o not low before en rose"
+        }
+    }
+    foreach n {out vmid} {
+        set m [maxabs $t $w($n) 1e-6 $ten]
+        if {$m > $band} {
+            mfail [format "power-up with en low: the model's %s at %.4g V, expected within %.4g V of vss" $n $m $band]
+        }
+    }
+
+    # unknown outputs: over 5 ns between 20 and 80 % of vdig, each time counted once
+    foreach o $outs {
+        set t0 -1
+        foreach tk $t vk $w($o) {
+            if {$vk > 0.2 * $vdig && $vk < 0.8 * $vdig} {
+                if {$t0 < 0} { set t0 $tk; set counted 0 }
+                if {!$counted && $tk - $t0 > 5e-9} {
+                    mfail [format "unknown output: %s at %.3g V from %.4f us" $o $vk [expr {$t0 * 1e6}]]
+                    set counted 1
+                }
+            } else {
+                set t0 -1
+            }
+        }
+    }
+
+    # the wake: each edge once, on its count
+    set want {pd_ref_n {1 0} pd_core_n {1 0} pre {1 1} rdy {1 0}}
+    set ok 1
+    foreach o $outs {
+        set rise($o) [edges $x($o) 1 $ten $tenf]
+        set fall($o) [edges $x($o) -1 $ten $tenf]
+        lassign [dict get $want $o] nr nf
+        if {[llength $rise($o)] != $nr || [llength $fall($o)] != $nf} {
+            mfail "wake: $o rose [llength $rise($o)] and fell [llength $fall($o)] times with en high, expected $nr and $nf"
+            set ok 0
+        }
+    }
+    # rdy's first rise with en high, or the run's end if it never rose
+    set rdy_us [expr {([llength $rise(rdy)] ? [lindex $rise(rdy) 0] : $tend) * 1e6 - $ten * 1e6}]
+    if {$ok} {
+        set tref [lindex $rise(pd_ref_n) 0]
+        set elist [list "pd_ref_n rise" $tref 0 "pre rise" [lindex $rise(pre) 0] 0 \
+            "pd_core_n rise" [lindex $rise(pd_core_n) 0] 120 "pre fall" [lindex $fall(pre) 0] 160 \
+            "rdy rise" [lindex $rise(rdy) 0] 480]
+        foreach {name te n} $elist {
+            set dt [expr {$te - $ten}]
+            if {$dt <= ($n + 2) * $T || $dt > ($n + 3) * $T + $tol} {
+                mfail [format "wake: %s %.4f us after en, expected over %.4f and at most %.4f us" \
+                    $name [expr {$dt * 1e6}] [expr {($n + 2) * $T * 1e6}] [expr {($n + 3) * $T * 1e6}]]
+            }
+            if {abs($te - $tref - $n * $T) > $tol} {
+                mfail [format "wake: %s %.4f us after pd_ref_n, expected %.4f us" \
+                    $name [expr {($te - $tref) * 1e6}] [expr {$n * $T * 1e6}]]
+            }
+        }
+    }
+
+    # rdy only once the model's out has settled (scripts/settle.tcl on the wake, up to 600.5 us
+    # after en; the model takes no supply current, so its current column is 0)
+    set wfile [file join $sdir seq_model_wake.txt]
+    set fh [open $wfile w]
+    puts $fh "time out idd"
+    foreach tk $t vk $w(out) {
+        puts $fh "$tk $vk 0"
+        if {$tk >= $ten + 600.5e-6} break
+    }
+    close $fh
+    if {[catch {exec $tclsh [file join $root scripts settle.tcl] -col out -icol idd \
+                    -en $ten -vdd [expr {2 * $h}] $wfile 2>@1} sout]} {
+        fail "model: settle.tcl: $sout"
+    }
+    if {![regexp -line {^t_settle_us = (\S+)$} $sout -> settle_us]} { fail "model: settle.tcl printed no t_settle_us" }
+    if {$rdy_us <= $settle_us} {
+        mfail [format "rdy %.4f us after en, before the model's out settled (%.4f us)" $rdy_us $settle_us]
+    }
+
+    # power-down with clk stopped: outputs low within 50 ns, none rising after, the model off
+    foreach o $outs {
+        lassign [wrdata::interp $t $w($o) [expr {$tenf + 50e-9}]] v
+        if {$v >= 0.1 * $vdig} {
+            mfail [format "clk stopped: %s at %.3g V 50 ns after en fell, expected low" $o $v]
+        }
+        if {[llength [edges $x($o) 1 $tenf $tend]]} {
+            mfail "clk stopped: $o rose after en fell"
+        }
+    }
+    foreach n {out vmid} {
+        set m [maxabs $t $w($n) [expr {$tenf + 1e-6}] $tend]
+        if {$m > $band} {
+            mfail [format "clk stopped: the model's %s at %.4g V after en fell, expected within %.4g V of vss" $n $m $band]
+        }
+    }
+    return [list $mfails $settle_us $rdy_us]
+}
+
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build rtl]}]
 file mkdir $dir
 
@@ -82,6 +365,11 @@ if {[slurp $built] ne [slurp $rtl]} {
         [list [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] $net $bench]]
 }
 
+lassign [run_model $dir] n_model settle_us rdy_us
+
 puts "rtl_failures = $n_rtl"
 puts "gate_failures = $n_gate"
-puts "failures = [expr {$n_rtl + $n_gate}]"
+puts "model_failures = $n_model"
+puts "failures = [expr {$n_rtl + $n_gate + $n_model}]"
+puts [format "model_settle_us = %.6g" $settle_us]
+puts [format "model_rdy_us = %.6g" $rdy_us]

@@ -85,6 +85,45 @@ the clock stopped (DR9); from the first reset on, an unknown (x or z) output cou
 failure each time it appears. scripts/seq.tcl compiles and runs it, prints `failures = N`
 (the FAIL lines on stderr), and fails with no figure if it cannot compile, run or finish.
 
+## Sequencer around the model (seq, benches/seq_model.sp)
+
+The third run of bench seq. scripts/model.tcl makes the model card at tt in the bench's
+folder (the core, vmid and the buffer from the bench's cells; its comparison with the
+transistors runs too, and its figures stay in model/model.out), and rtl/lapsyn_seq.sv is
+compiled there. One ngspice transient runs the RTL in Icarus through d_cosim (clk 4 MHz from
+d_osc) on the enables of the filter's model (spice/lapsyn_model.spice), in quiet at vmid
+through 10 kohm and 2 pF on out: en low for 10 us, high from 10.037 us to 612 us; at
+611.2 us an AND gate stops clk low, and en falls with clk stopped; the run ends at 620 us.
+The model answers its enables (pd_ref_n: vmid; pd_core_n: the MDO-DDCC's drive and the
+buffer), each through 10 ns and smooth across vdd/2, and is exactly the AC bench's model when
+they are high. The deck measures nothing; scripts/seq.tcl reads its file and counts one
+failure for each of:
+
+- an output high, or the model's out or vmid more than 1 % of vdd/2 off vss, before en rises;
+- an output at the bridge's unknown level (vdig/2) for over 5 ns: d_cosim passes an x that
+  appears after the start so, but shows neither an x at the start nor a z (both read 0), which
+  the reset test of the Icarus runs covers;
+- with en high, an output whose edges are not pd_ref_n and rdy rising once, pd_core_n rising
+  once, pre rising and falling once; an edge off its count (n + 2 to n + 3 clocks after en,
+  5 ns allowed for the bridges, and n clocks after pd_ref_n: n = 0, 120, 160, 480), which
+  holds the order;
+- rdy rising before the model's out has settled: scripts/settle.tcl on out up to 600.5 us
+  after en, as the wake bench takes it (level over 500 to 600 us, last exit from +-1 %, a
+  level off vdd/2 or drifting counting as never settled);
+- with clk stopped, an output not low 50 ns after en fell or rising after; the model's out or
+  vmid more than 1 % of vdd/2 off vss from 1 us after the fall to the end.
+
+A stimulus that is not the deck's (en not rising and falling once, clk not stopped low before
+en falls), a warning or error in ngspice's log (d_cosim runs on with its outputs low when
+Icarus cannot load the design) or a missing or malformed file ends the bench with an error and
+no figure. seq.tcl prints model_failures, adds it into failures, and prints model_settle_us
+and model_rdy_us. At tt (model card from the schematic, `signoff sim signoff/lapsyn.toml
+seq`): out settles 30.72 us after en, when the buffer's enable follows pd_core_n, and rdy
+rises at 120.72 us; the run takes about a minute, nearly all of it the model card. Checked
+by hand on copies: the fault no_async_clear fails two of these checks (pd_core_n high after
+en fell, and the model's out still up) and one_flop_sync five (every edge one clock early);
+a buffer pole made 3000 times slower in the model (settling at 307 us) fails the rdy check.
+
 ## Other decks
 
 ac (f0, Q and gain from scripts/f0q.tcl), thd (harmonics 2 to 10 over the last 10 of 35
