@@ -37,7 +37,14 @@ exactly once (DR11): a probe with none or several prints -180, which fails its r
 **pmo**: lapsyn_obuf alone into 2 pF; probe 1 between the first-stage output and the
 second-stage input (the Miller and class-AB paths), probe 2 in the feedback wire; pm_deg is
 the worse of pm_first_deg and pm_fb_deg. It also prints the class-AB headroom
-(vds_float_mv, DR4), quiescent and supply current and offset.
+(vds_float_mv, DR4), quiescent and supply current and offset. Its planted fault,
+tests/faults/small_miller_cap.patch, draws Cc 10 x 10 um, a quarter of its 0.8 pF (block 4
+stays a schematic once the core is drawn, DR23). Schematic, `signoff sim signoff/lapsyn.toml
+pmo` on a patched copy: pm_deg 27.5 at tt (clean 68.6), 22.4 to 33.5 over the five corners
+(clean 66.2 to 71.6), ugf_mhz 13.1 at tt (clean 4.4); signoff's faults check reports it
+caught by pm_out_buffer. The same copy's `tclsh scripts/model.tcl` at tt moves the model's
+buffer pole p_fob, ob_f3db_mhz 22.00 (clean 7.13), while f0_err_pct stays 0.363 and
+q_err_pct goes from 0.200 to 0.225.
 
 **pmv** (row pm_vmid, DR18): lapsyn_vmid with the whole filter on vmid (C's and Ct's bottom
 plates, R1's return, the pre switches, off), the operating point from the wake-up. No one
@@ -119,8 +126,8 @@ Icarus cannot load the design) or a missing or malformed file ends the bench wit
 no figure. seq.tcl prints model_failures, adds it into failures, and prints model_settle_us
 and model_rdy_us. At tt (model card from the schematic, `signoff sim signoff/lapsyn.toml
 seq`): out settles 30.72 us after en, when the buffer's enable follows pd_core_n, and rdy
-rises at 120.72 us; the run takes about a minute, nearly all of it the model card. Checked
-by hand on copies: the fault no_async_clear fails two of these checks (pd_core_n high after
+rises at 120.72 us; the run takes about a minute, nearly all of it the model card. Run on
+copies of the tree: the fault no_async_clear fails two of these checks (pd_core_n high after
 en fell, and the model's out still up) and one_flop_sync five (every edge one clock early);
 a buffer pole made 3000 times slower in the model (settling at 307 us) fails the rdy check.
 
