@@ -198,3 +198,10 @@ schematic, the five corners of the specification's check unless named.
     had no term from pair 1, so x followed only Y3 in AC and the synthetic inductor vanished.
     Fix: each pair's output in a variable and a contribution of its own. The model then read
     f0 0.36 % and Q 0.20 % from the transistors at tt (schematic core, signoff sim model).
+39. **The sequencer-around-the-model transient stopped at the power-down** (benches/seq_model.sp
+    at tt: "Timestep too small" on vmid's source 3 ns after en fell; an earlier run with other
+    timing had passed). Cause: the model's enables took the logic's 1 ns edge straight into a
+    tanh 20 mV wide, so vmid fell 0.9 V in about 10 ps behind 11 ohm into C's and Ct's bottom
+    plates. Fix: each enable of spice/lapsyn_model.spice through 10 kohm and 1 pF (10 ns);
+    enabled, the enables still read exactly 1, and the model bench's figures at tt did not
+    move (f0_err_pct 0.363438, q_err_pct 0.200377).
