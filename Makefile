@@ -73,7 +73,7 @@ test-tcl:
 	tclsh tests/all.tcl
 
 # the sequencer's bench in Icarus (scripts/seq.tcl, also signoff's bench seq)
-test-rtl: flow
+test-rtl: netlist flow
 	@mkdir -p build/rtl
 	tclsh scripts/seq.tcl | tee build/rtl/seq.out
 	@grep -q '^failures = 0$$' build/rtl/seq.out
@@ -143,13 +143,14 @@ lvs: $(GDS) build/netlist/lapsyn_core.spice
 # extraction (capacitance and coupling on, no resistance); "extract no all" with capacitance
 # and coupling turned back on gave node capacitances some 50 times signoff's (doc/failures.md); a
 # subckt lapsyn_core in the schematic's port order (the order in which lapsyn_core.tcl makes
-# its ports); Magic's "**FLOATING" notes are dropped, which ngspice can't read
+# its ports); Magic's "**FLOATING" notes are dropped, which ngspice can't read, and the '#'
+# of its node names, which broke run.tcl's nodesets (the wake-up's operating point)
 pex: $(GDS)
 	printf '%s\n' 'load lapsyn_core' 'select top cell' 'flatten lapsyn_core_cflat' \
 	  'load lapsyn_core_cflat' 'select top cell' 'extract all' 'ext2spice lvs' 'ext2spice cthresh 0' \
 	  'ext2spice -o lapsyn_core.pex.spice' 'quit -noprompt' \
 	  | (cd build/layout && $(MAGIC)) > build/layout/pex.log 2>&1
-	sed -i -e 's/ \*\*FLOATING$$//' -e 's/^\.subckt lapsyn_core_cflat /.subckt lapsyn_core /' \
+	sed -i -e 's/ \*\*FLOATING$$//' -e 's/#//g' -e 's/^\.subckt lapsyn_core_cflat /.subckt lapsyn_core /' \
 	  -e '1i * lapsyn_core: capacitance-only extraction of layout/lapsyn_core.tcl, written by make pex' \
 	  build/layout/lapsyn_core.pex.spice
 	@grep -m1 '^\.subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi$$' build/layout/lapsyn_core.pex.spice \

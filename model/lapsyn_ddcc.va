@@ -5,8 +5,9 @@
 //   Iz+  = +alpha1 Ix          (the 0.5 copy)
 //   Iz-  = -alpha2 Ix          (the unity copy, through its mirrors' pole fp)
 // with the departures that set the synthetic inductor's loss (the loss table of the plan):
-// the X devices' own conductance 1/rox, which the copies do not see (design-review finding
-// DR1); the Z outputs' resistance and capacitance; the input capacitances. Large signal: each
+// the X devices' own conductance 1/rox and the capacitance at x, whose currents the copies
+// carry as if they were R1's (design-review finding DR1); the Z outputs' resistance and
+// capacitance; the input capacitances. Large signal: each
 // differential pair passes its input through vs tanh(v / vs), the X stage's drive saturates
 // at +-ixmax. Continuous-time constructs only (OpenVAF).
 //
@@ -40,6 +41,7 @@ module lapsyn_ddcc(y1, y2, y3, x, zp, zn, ref, pd_n, vdd, vss);
     parameter real rx     = 1e3     from (0:inf);   // X stage: 1 / transconductance (ohm)
     parameter real ixmax  = 20e-6   from (0:inf);   // X stage: largest drive (A)
     parameter real rox    = 1e8     from (0:inf);   // X devices' own resistance (ohm)
+    parameter real cx     = 0.0     from [0:inf);   // capacitance at x (F)
     parameter real alpha1 = 0.5     from (0:inf);   // Z+ copy
     parameter real alpha2 = 1.0     from (0:inf);   // Z- copy
     parameter real fp     = 50e6    from (0:inf);   // Z- mirrors' pole (Hz)
@@ -77,9 +79,10 @@ module lapsyn_ddcc(y1, y2, y3, x, zp, zn, ref, pd_n, vdd, vss);
         I(vo, ref) <+ (1.0 - e) * goff * V(vo, ref);
 
         // X stage: drive into the X terminal (negative when it sources), saturating at ixmax,
-        // none when powered down, and the devices' own conductance, which no copy sees
+        // none when powered down. The devices' own conductance and the capacitance at x draw
+        // on the drive too, so the copies carry their currents as if they were R1's (DR1)
         ixd = -e * ixmax * tanh((V(vo, ref) - V(x, ref)) / (rx * ixmax));
-        I(x, ref) <+ ixd + V(x, ref) / rox;
+        I(x, ref) <+ ixd + V(x, ref) / rox + cx * ddt(V(x, ref));
 
         // Z+: the 0.5 copy of the drive; Z-: the unity copy through the mirrors' pole
         I(zp, ref) <+ alpha1 * ixd + V(zp, ref) / rzp + czp * ddt(V(zp, ref));

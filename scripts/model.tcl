@@ -23,7 +23,8 @@
 #     model's own stage (R1 = 1 / m_ir1, x's current into vmid per volt).
 #   alpha1 = -m_izp, alpha2 = m_izn: the currents of a and t per ampere into x, at 1 kHz.
 #   fp: the phase of the Z- current behind the Z+ current's at 5 MHz, fp = f / tan(lag).
-#   rox = 1 / (m_ix - m_ir1): x's admittance with the loop opened at o / oi, less R1's.
+#   rox = 1 / (m_ix - m_ir1): x's admittance with the loop opened at o / oi, less R1's;
+#     cx = m_cx_ff, its imaginary part at 100 kHz less the part that leaves through R1.
 #   rzp = 1 / m_ga, czp = m_ca_ff; rzn = 1 / m_gt, czn = m_ct_ff: each node's own admittance,
 #     loop opened (Z output and Y input together; the card puts all of it on the Z side).
 #   vs = (span / 2) / gm0 of each pair's DC transfer (the tanh that has that slope and
@@ -123,7 +124,7 @@ if {![file exists $osdi]} { fail "openvaf wrote no $osdi" }
 # 2. the parameters
 set p [bench model_par]
 set a [bench model_aux]
-foreach k {m_vos_mv m_b13 m_ph13_1m m_b2 m_izp m_izn m_phzp_5m m_phzn_5m m_ix m_ir1 m_ga
+foreach k {m_vos_mv m_b13 m_ph13_1m m_b2 m_izp m_izn m_phzp_5m m_phzn_5m m_ix m_ir1 m_cx_ff m_ga
            m_ca_ff m_gt m_ct_ff m_p1_span_na m_p1_gm0_us m_p2_span_na m_p2_gm0_us
            m_ix_hi_ua m_ix_lo_ua} {
     set $k [need $p $k model_par]
@@ -153,6 +154,7 @@ set card [list \
     beta1 [expr {$m_b13 / 2}] beta2 $m_b2 beta3 [expr {$m_b13 / 2}] \
     vos [expr {$m_vos_mv * 1e-3}] fc $fc a0 1e4 vs [expr {($vs1 + $vs2) / 2}] \
     rx $rx ixmax [expr {min($m_ix_hi_ua, $m_ix_lo_ua) * 1e-6}] rox [expr {1.0 / $gox}] \
+    cx [expr {max(0.0, $m_cx_ff) * 1e-15}] \
     alpha1 [expr {-$m_izp}] alpha2 $m_izn fp $fp \
     rzp [expr {1.0 / $m_ga}] rzn [expr {1.0 / $m_gt}] \
     czp [expr {$m_ca_ff * 1e-15}] czn [expr {$m_ct_ff * 1e-15}]]
