@@ -9,6 +9,7 @@
 #   make layout drc lvs pex    the drawn core (layout/*.tcl) in build/layout: Magic DRC, netgen
 #                     LVS against the core's schematic netlist, capacitance-only extraction
 #   make layout-png   doc/layout/lapsyn_core.png from the core's GDS (KLayout)
+#   make datasheet    doc/datasheet.md and its plots from a signoff run (DS_RUN) and plot runs
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -153,6 +154,17 @@ pex: $(GDS)
 # the layout's picture for the docs (generator: doc/layout/lapsyn_core_png.py)
 layout-png: $(GDS)
 	$(PYTHON_EXE) doc/layout/lapsyn_core_png.py $(GDS) doc/layout/lapsyn_core.png
+
+# ---- the datasheet ---------------------------------------------------------------------
+# scripts/datasheet.tcl writes doc/datasheet.md and doc/datasheet/*.png from the finished
+# signoff run in DS_RUN (`signoff run signoff/lapsyn.toml` first) and its own plot runs in
+# build/datasheet, which take the header and cells (the core's extraction) of that run. The
+# model's THD plot takes the card that make model writes at tt; the layout's picture, the GDS.
+DS_RUN ?= build/signoff/lapsyn
+.PHONY: datasheet
+datasheet: netlist rtl layout
+	$(MAKE) model CORNER=tt TEMP=27 VDD=1.8
+	tclsh scripts/datasheet.tcl $(DS_RUN)
 
 clean:
 	rm -rf build

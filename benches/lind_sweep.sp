@@ -1,0 +1,33 @@
+lapsyn lind_sweep: Q and inductance of the synthetic inductor from 10 kHz to 1 MHz (a plot)
+* The circuit of benches/lind.sp (lapsyn_core with C, bias, vmid and pre, no Ct or Rt; 1 A AC
+* into t; 1 GH inductors hold t and a at vmid at DC only), swept instead of taken at one
+* frequency: ql = Im Z / Re Z, signed, and leq_mh = Im Z / w. For the datasheet's plot of QL
+* against frequency (scripts/datasheet.tcl); lind.sp's 100 kHz point is the row's figure.
+* The 1 GH inductors are 628 Mohm at 100 kHz against Z near 180 kohm: they lower QL there
+* by under 0.1 %, and by more at the sweep's low end (63 Mohm at 10 kHz).
+vdd vdd 0 {vdd}
+vpdr pd_ref_n 0 dc {vdd} pwl(0 0 10u 0 10.01u {vdd})
+vpdc pd_core_n 0 dc {vdd} pwl(0 0 40u 0 40.01u {vdd})
+vpre pre 0 dc 0 pwl(0 0 10u 0 10.01u {vdd} 50u {vdd} 50.01u 0)
+xbias vdd 0 pd_ref_n ib_in ib_out ib_ob ib_vm lapsyn_bias
+xvmid vdd 0 pd_ref_n ib_vm vmid lapsyn_vmid
+xcore vdd 0 pd_core_n ib_in ib_out t a x vmid o o lapsyn_core
+xc a vmid sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6
+xpre vdd 0 pre t a vmid lapsyn_pre
+lanct t vmid 1e9
+lanca a vmid 1e9
+iin vmid t dc 0 ac 1
+.control
+set num_threads=1
+save v(t) v(vmid)
+op
+ac dec 50 10k 1meg
+let z = v(t) - v(vmid)
+let ql = imag(z)/real(z)
+let leq_mh = imag(z)/(2*pi*real(frequency))*1e3
+meas ac ql_100k find ql at=100e3
+set wr_singlescale
+set wr_vecnames
+wrdata lind_sweep.txt ql leq_mh
+.endc
+.end
