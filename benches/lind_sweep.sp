@@ -3,8 +3,8 @@ lapsyn lind_sweep: Q and inductance of the synthetic inductor from 10 kHz to 1 M
 * into t; 1 GH inductors hold t and a at vmid at DC only), swept instead of taken at one
 * frequency: ql = Im Z / Re Z, signed, and leq_mh = Im Z / w. For the datasheet's plot of QL
 * against frequency (scripts/datasheet.tcl); lind.sp's 100 kHz point is the row's figure.
-* The 1 GH inductors are 628 Mohm at 100 kHz against Z near 180 kohm: they lower QL there
-* by under 0.1 %, and by more at the sweep's low end (63 Mohm at 10 kHz).
+* The 1 GH inductors are lossless and 3.5e9 times the synthetic inductor's 0.29 H: with 1e11 H
+* instead, ql_100k came out the same to seven digits (tt, extracted core).
 vdd vdd 0 {vdd}
 vpdr pd_ref_n 0 dc {vdd} pwl(0 0 10u 0 10.01u {vdd})
 vpdc pd_core_n 0 dc {vdd} pwl(0 0 40u 0 40.01u {vdd})

@@ -98,6 +98,29 @@ filter itself. Its first transient takes 10 ns steps and cannot see a ring of te
 an enabled copy also takes a 5 uA step with 20 ps steps: vmid_hf_dip_mv, vmid_hf_over_pct and
 vmid_hf_pp_uv, the swing left 1 to 1.5 us after the step, which a ringing loop keeps).
 
+## Plot-only decks of the datasheet (lind_sweep, model_thd)
+
+Two decks that no row judges; scripts/datasheet.tcl (make datasheet) runs them for its plots,
+through scripts/run.tcl like every other deck.
+
+**lind_sweep**: the circuit of lind (the inductor alone, 1 A AC into t, 1 GH inductors holding
+t and a at vmid at DC), swept from 10 kHz to 1 MHz at 50 points a decade: ql = Im Z / Re Z,
+signed, and leq_mh = Im Z / w, written to lind_sweep.txt; it prints ql_100k, which is lind's
+figure at the same point. The 1 GH inductors are lossless and 3.5e9 times the synthetic
+inductor's 0.29 H: with 1e11 H instead, ql_100k came out the same to seven digits (tt,
+extracted core, the signoff run's netlists). Past the inductor's self-resonance with the
+capacitance at t, Im Z turns negative and QL means nothing.
+
+**model_thd**: the filter on the Verilog-A model (spice/lapsyn_model.spice, as model_ac), driven
+as thd drives the transistors: a 100 kHz tone on vmid through 10 kohm from 60 us for 35
+periods, 2 pF on out, Gear integration, 20 ns steps. The model needs no wake-up (its operating
+point is the working one), so pre stays low. One run per amplitude in a .control loop
+(alterparam amp, reset), 50 mVpp to 1.6 Vpp in steps of sqrt(2); each writes
+model_thd_N.txt and prints amp_vpp_N. The generator runs scripts/thd.tcl on each file
+(harmonics 2 to 10 over the last 10 periods, the residue apart), as the thd bench does. The
+deck reads the model card (lapsyn_ddcc.mod) and the compiled model (lapsyn_ddcc.osdi) from its
+run folder, where the generator copies them from make model's build/model/tt_27_1.8.
+
 ## Figures from the benches on this page
 
 Schematic, each from `signoff sim signoff/lapsyn.toml BENCH --corner C` on this branch:
