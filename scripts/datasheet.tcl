@@ -736,11 +736,12 @@ set ac_tt [dict get $aclegend tt]
 set d {}
 lappend d "<!-- written by scripts/datasheet.tcl (make datasheet) from the signoff run in $runrel and the plot runs in build/datasheet; do not edit -->"
 lappend d "# lapsyn: 100 kHz band-pass filter, datasheet" ""
-lappend d "Generated $now from $tree. Rows: the signoff run in $runrel (report.json of $rundate," \
-    "verdict SIGNOFF $verdict). Plots: the plot runs of this generator in build/datasheet, made at" \
-    "the same time from the same netlists as that run (each caption names its run). Figures are" \
-    "from the transistors with the drawn core's extraction (capacitance only) unless a row or a" \
-    "caption names the schematic or the model. $changedtext" ""
+lappend d "Generated $now from $tree." "" \
+    "Rows: the signoff run in $runrel (report.json of $rundate, verdict SIGNOFF $verdict). Plots:" \
+    "this generator's plot runs in build/datasheet, made after that run with its netlists (each" \
+    "caption names its run). Figures are from the transistors with the drawn core's extraction" \
+    "(capacitance only) unless a row or a caption names the schematic or the model." \
+    "$changedtext" ""
 
 lappend d "## What it is" ""
 lappend d "lapsyn is a band-pass filter IP on SKY130 that selects the 100 kHz excitation carrier in the" \
