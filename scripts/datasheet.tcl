@@ -281,12 +281,14 @@ foreach row $table {
         set wh $where
     }
     if {$worst eq ""} { set wtext "none" } else { set wtext "$worst$u ($wh)" }
+    set nv [expr {[dict exists $vals $name] ? [llength [dict get $vals $name]] : 0}]
+    set range [expr {$nv > 1 ? "$least to $greatest ($nv runs)" : "-"}]
     set kind [dict get $r origin]
     if {[dict exists $r stretch] && [dict get $r stretch]} { append kind ", stretch" }
     set verd $status
     if {[dict exists $it pending]} { append verd "; pending" }
     if {[dict exists $r samples]} { append about " ([dict get $r samples] samples)" }
-    lappend rowlines "| $name | $about | $kind | $limit$u | $wtext | $tt | $src | $verd |"
+    lappend rowlines "| $name | $about | $kind | $limit$u | $wtext | $range | $tt | $src | $verd |"
 }
 
 # ---------------------------------------------------------------- pins
@@ -437,7 +439,7 @@ if {[file isfile $mcf]} {
 } else {
     if {![dict exists $vals q_inductor_mc]} { fail "$valf: no q_inductor_mc values, and no $mcf" }
     foreach e [dict get $vals q_inductor_mc] { lappend qls [lindex $e 1] }
-    set mcsrc "the signoff run in $runrel, row q_inductor_mc: [llength $qls] fixed-seed mismatch samples at tt (make sweep-mc's doc/sweep-mc/tt.csv did not exist)"
+    set mcsrc "the signoff run in $runrel, row q_inductor_mc: [llength $qls] fixed-seed mismatch samples at tt (make sweep-mc's doc/sweep-mc/tt.csv did not exist when this was generated)"
     set mcsrcshort "signoff run, q_inductor_mc, [llength $qls] samples"
 }
 if {[llength $qls] < 2} { fail "fewer than two QL samples" }
@@ -787,18 +789,19 @@ lappend d ""
 
 lappend d "## Figures, row by row" ""
 lappend d "Every row of the specification's check (locked) and the project's own rows, from the signoff" \
-    "run in $runrel: the limit, the worst figure and where signoff found it, the figure at tt, the" \
+    "run in $runrel: the limit, the worst figure and where signoff found it, the spread over the" \
+    "corners or samples, the figure at tt, the" \
     "netlists that run simulated, and signoff's verdict in its own words (\"pending\": the row" \
     "stands in signoff/pending, quoted below). Source: \"extracted core\" is the core's" \
     "capacitance-only extraction with every other block schematic, read from the cells file of" \
     "the run that gave the worst figure; \"schematic\" is every block schematic. Mismatch rows are" \
-    "fixed-seed samples at tt. signoff's notes name [join $spicecells {, }] as \"simulated from the SPICE" \
-    "netlist, with no layout extracted\" and lapsyn_core, which has a layout, among none; its" \
-    "status words read \"on the schematic\" for every transistor row all the same, and are quoted as" \
-    "printed. thd_in_tune and ovl_in_tune set their own point through scripts/run.tcl with no" \
-    "header of signoff's, and their cells file holds the core's schematic. Overall verdict: SIGNOFF" \
-    "$verdict." ""
-lappend d "| row | what | kind | limit | worst (where) | tt | source | signoff |" "|---|---|---|---|---|---|---|---|"
+    "fixed-seed samples at tt. signoff's report notes [join $spicecells {, }] as \"simulated from" \
+    "the SPICE netlist, with no layout extracted\" and names lapsyn_core in no such note; its status" \
+    "words read \"on the schematic\" for the transistor rows all the same, and are quoted as printed." \
+    "thd_in_tune and ovl_in_tune set their own point through scripts/run.tcl, with no header or" \
+    "cells of signoff's, and the cells file of their run holds the core's schematic. Overall" \
+    "verdict: SIGNOFF $verdict." ""
+lappend d "| row | what | kind | limit | worst (where) | least to greatest | tt | source | signoff |" "|---|---|---|---|---|---|---|---|---|"
 lappend d {*}$rowlines ""
 
 lappend d "## Noise per source" ""
@@ -824,12 +827,13 @@ lappend d "!\[THD against input amplitude\](datasheet/thd_amplitude.png)" "" \
     "in build/model/tt_27_1.8 from $modelcore), THD from scripts/thd.tcl over the last 10 of 35" \
     "periods as the thd bench takes it; the dotted curve is the residue, the bins that are no" \
     "harmonic. The transistors: plot run build/datasheet/thd_tt (benches/thd.sp, extracted core)," \
-    "[format %.1f $tr_thd] dB at 200 mVpp, where the model gives [format %.1f $model_thd200] dB: the model's tanh pairs" \
-    "and drive limit do not carry the transistors' distortion, and its THD is not a stand-in for" \
-    "theirs.[expr {[llength $resid_over] ? " At [join $resid_over {, }] mVpp the model's residue exceeds its harmonics: its output there is no distorted copy of the tone, and the THD figure means nothing." : ""}]" ""
+    "[format %.1f $tr_thd] dB at 200 mVpp, where the model gives [format %.1f $model_thd200] dB: the model's large-signal" \
+    "terms (the pairs' tanh, the X stage's drive limit) distort far less than the transistors, and" \
+    "its THD is no stand-in for theirs.[expr {[llength $resid_over] ? " At [join $resid_over { and }] mVpp the model's residue exceeds its harmonics: its output there is no distorted copy of the tone, and the THD figure means nothing." : ""}]" ""
 lappend d "!\[Wake-up\](datasheet/wake.png)" "" \
     "**Wake-up at tt.** Plot run build/datasheet/wake_tt (benches/wake.sp: vdd steady, en at 10 us," \
-    "the sequencer's RTL through d_cosim, quiet input); source: extracted core. The grey lines are" \
+    "the enables at the edges of the sequencer's RTL, run first in Icarus through d_cosim; quiet" \
+    "input); source: extracted core. The grey lines are" \
     "the sequencer's edges, the red line the last exit from the 1 % band about the settled level" \
     "([format %.3f $wk(level_v)] V): [format %.1f $wk(t_settle_us)] us after en; supply current [format %.1f $wk(idd_ua)] uA, the mean over 500 to 600 us." ""
 lappend d "!\[QL against frequency\](datasheet/ql_frequency.png)" "" \
