@@ -111,27 +111,34 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $fh
     set env(SPICE_USERINIT_DIR) $dir
-    # the leaf cells as signoff lists them; lapsyn_core's netlist is the schematic one that
-    # make writes (blocks 2 and 3, R1 and R2), or with CORE=extracted the capacitance-only
-    # extraction of the drawn core that make pex writes
-    set core [expr {[info exists env(CORE)] ? $env(CORE) : "schematic"}]
-    set nl {}
-    foreach c {lapsyn_bias lapsyn_vmid lapsyn_pre lapsyn_core lapsyn_obuf} {
-        set f [file join $root build netlist $c.spice]
-        if {$c eq "lapsyn_core"} {
-            switch -- $core {
-                schematic {}
-                extracted { set f [file join $root build layout lapsyn_core.pex.spice] }
-                default { fail "CORE must be schematic or extracted, not '$core'" }
+    # a bench of signoff's that sets its own point (no_corners, SIGNOFF_HEADER taken away)
+    # still simulates the cells signoff hands it: the drawn core's extraction, not the
+    # schematic (design-review finding DR20). Elsewhere, the leaf cells as signoff lists them;
+    # lapsyn_core's netlist is the schematic one that make writes (blocks 2 and 3, R1 and R2),
+    # or with CORE=extracted the capacitance-only extraction of the drawn core (make pex).
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        if {![file readable $env(SIGNOFF_NETLIST)]} { fail "cannot read SIGNOFF_NETLIST $env(SIGNOFF_NETLIST)" }
+        set cells $env(SIGNOFF_NETLIST)
+    } else {
+        set core [expr {[info exists env(CORE)] ? $env(CORE) : "schematic"}]
+        set nl {}
+        foreach c {lapsyn_bias lapsyn_vmid lapsyn_pre lapsyn_core lapsyn_obuf} {
+            set f [file join $root build netlist $c.spice]
+            if {$c eq "lapsyn_core"} {
+                switch -- $core {
+                    schematic {}
+                    extracted { set f [file join $root build layout lapsyn_core.pex.spice] }
+                    default { fail "CORE must be schematic or extracted, not '$core'" }
+                }
             }
+            if {![file readable $f]} { fail "no netlist $f: run make netlist (or make pex)" }
+            lappend nl $f
         }
-        if {![file readable $f]} { fail "no netlist $f: run make netlist (or make pex)" }
-        lappend nl $f
+        set cells [file join $dir cells.spice]
+        set fh [open $cells w]
+        foreach f $nl { set g [open $f]; puts $fh [read $g]; close $g }
+        close $fh
     }
-    set cells [file join $dir cells.spice]
-    set fh [open $cells w]
-    foreach f $nl { set g [open $f]; puts $fh [read $g]; close $g }
-    close $fh
 }
 
 # the deck, with the corner's models and cells in place of its own
