@@ -205,3 +205,25 @@ schematic, the five corners of the specification's check unless named.
     plates. Fix: each enable of spice/lapsyn_model.spice through 10 kohm and 1 pF (10 ns);
     enabled, the enables still read exactly 1, and the model bench's figures at tt did not
     move (f0_err_pct 0.363438, q_err_pct 0.200377).
+
+## The drawn core (layout/*.tcl, make pex)
+
+40. **make pex's netlist gave node capacitances some 50 times signoff's** (the first pex rule:
+    `extract no all` with capacitance and coupling turned back on, the core's subcells extracted
+    in place; a 9.8 pF total at a against 0.18 pF in signoff's extraction of the same GDS).
+    Cause: not found to the option; Magic's default extraction of the flattened core agrees
+    with signoff's net by net (a 184.2 fF, t 135.5 fF, x 130.6 fF). Fix: make pex flattens the
+    core and extracts with Magic's defaults (`extract all`, `ext2spice lvs`, `cthresh 0`).
+41. **The extracted core latched in every bench with a wake-up operating point** (make pex's
+    netlist through scripts/run.tcl, CORE=extracted: ac at tt read f0 56.4 kHz, Q 8.2, gain
+    +4.4 dB; the core alone and model_par agreed with signoff's extraction). Cause: Magic's
+    internal node names end in '#'; the wake-up's last values become `.nodeset` lines, which
+    ngspice did not apply to those nodes, so the operating point fell into the filter's second,
+    latched solution. Also Magic's `**FLOATING` notes stopped ngspice. Fix: make pex drops the
+    '#' and the notes: ac at tt 93.883 kHz against signoff's 93.889.
+42. **The model read f0 4.2 % low at ff 105 C on the extracted core** (signoff run on the first
+    drawn core: model_f0 1.8 to 4.2 %, against 0.3 to 1.3 % on the schematic). Cause: the
+    wiring at x (x's capacitance 79 fF on the schematic, 242 fF drawn) draws on the X drive,
+    and the copies carry its current as they carry R1's; the model had no capacitance at x.
+    Fix: the model's cx, measured on the core alone as x's capacitance less what leaves through
+    R1: model_f0 0.43 to 1.85 % at the five corners (signoff sim model, extracted core).
