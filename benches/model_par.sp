@@ -54,6 +54,9 @@ reset
 ac dec 10 1k 10meg
 let m_izp = real(i(va)[0])
 let m_izn = real(i(vt)[0])
+let m_ir1i = real(i(vmid)[0])
+let m_vxi = real(v(x)[0])
+print m_ir1i m_vxi
 let m_phzp_5m = cph(i(va))[37]
 let m_phzn_5m = cph(i(vt))[37]
 print m_izp m_izn m_phzp_5m m_phzn_5m

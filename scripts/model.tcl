@@ -21,7 +21,9 @@
 #   vos: x - vmid with t and a at vmid.
 #   fc: from the phase of x / a at 1 MHz, fc = f / tan(-phase), times (1 + rx / R1) for the
 #     model's own stage (R1 = 1 / m_ir1, x's current into vmid per volt).
-#   alpha1 = -m_izp, alpha2 = m_izn: the currents of a and t per ampere into x, at 1 kHz.
+#   alpha1 = -m_izp / d, alpha2 = m_izn / d: the currents of a and t per ampere into x, at
+#     1 kHz, over d = 1 - m_ir1i - m_vxi / rox, the share of that ampere that the X drive
+#     takes (the loop holds x only to its finite gain: the rest leaves through R1 and rox).
 #   fp: the phase of the Z- current behind the Z+ current's at 5 MHz, fp = f / tan(lag).
 #   rox = 1 / (m_ix - m_ir1): x's admittance with the loop opened at o / oi, less R1's;
 #     cx = m_cx_ff, its imaginary part at 100 kHz less the part that leaves through R1.
@@ -124,7 +126,7 @@ if {![file exists $osdi]} { fail "openvaf wrote no $osdi" }
 # 2. the parameters
 set p [bench model_par]
 set a [bench model_aux]
-foreach k {m_vos_mv m_b13 m_ph13_1m m_b2 m_izp m_izn m_phzp_5m m_phzn_5m m_ix m_ir1 m_cx_ff m_ga
+foreach k {m_vos_mv m_b13 m_ph13_1m m_b2 m_izp m_izn m_ir1i m_vxi m_phzp_5m m_phzn_5m m_ix m_ir1 m_cx_ff m_ga
            m_ca_ff m_gt m_ct_ff m_p1_span_na m_p1_gm0_us m_p2_span_na m_p2_gm0_us
            m_ix_hi_ua m_ix_lo_ua} {
     set $k [need $p $k model_par]
@@ -148,6 +150,10 @@ if {$gox <= 0} { fail "x's admittance less R1's is not positive ($gox S)" }
 foreach {g k} [list $m_ga m_ga $m_gt m_gt] {
     if {$g <= 0} { fail "the node admittance $k is not positive ($g S)" }
 }
+# the share of the current into x that the X drive takes (the rest leaves through R1 and the
+# devices' own conductance, since the loop holds x only to its finite gain)
+set idrv [expr {1.0 - $m_ir1i - $m_vxi * $gox}]
+if {$idrv <= 0.5} { fail "the X drive takes $idrv of the current into x: the loop does not hold x" }
 set vs1 [expr {$m_p1_span_na * 1e-9 / 2 / ($m_p1_gm0_us * 1e-6)}]
 set vs2 [expr {$m_p2_span_na * 1e-9 / 2 / ($m_p2_gm0_us * 1e-6)}]
 set card [list \
@@ -155,7 +161,7 @@ set card [list \
     vos [expr {$m_vos_mv * 1e-3}] fc $fc a0 1e4 vs [expr {($vs1 + $vs2) / 2}] \
     rx $rx ixmax [expr {min($m_ix_hi_ua, $m_ix_lo_ua) * 1e-6}] rox [expr {1.0 / $gox}] \
     cx [expr {max(0.0, $m_cx_ff) * 1e-15}] \
-    alpha1 [expr {-$m_izp}] alpha2 $m_izn fp $fp \
+    alpha1 [expr {-$m_izp / $idrv}] alpha2 [expr {$m_izn / $idrv}] fp $fp \
     rzp [expr {1.0 / $m_ga}] rzn [expr {1.0 / $m_gt}] \
     czp [expr {$m_ca_ff * 1e-15}] czn [expr {$m_ct_ff * 1e-15}]]
 set fh [open [file join $dir lapsyn_ddcc.mod] w]
