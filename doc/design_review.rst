@@ -102,3 +102,78 @@ revision of block 3.
 
 Done: the table is rewritten from the operating point of the built schematic and the review's
 dump; the netlists' comments were updated with the sizes.
+
+Review of the overload release (doc/overload-release.md)
+========================================================
+
+One fresh reviewer read the specification, the plan, the design review's findings and the
+proposal (a detector of x above 0.8 vdd and a re-run of the pre phase by the sequencer), and
+hunted faults at the limits with simulations of the drawn core's extraction (its own scratch
+decks; no project file changed): the five corners, the in-tune point, the crossings ss -40 C
+1.62 V with low R and C and ff 105 C 1.62 V with high R and C; bursts of 0.5 to 1.8 Vpp at f0
+and at 0.5, 0.7 and 1.4 f0; the closed loop with an ideal detector and a copy of the proposed
+logic through d_cosim. Not checked by it: mismatch, the comparator's offset, delay and
+kick-back, the synchroniser's analog metastability, other burst lengths, ff 105 C 1.98 V with
+the other crossings, vdig apart from vdd, the flow's rows, power-down current and THD with the
+detector attached.
+
+What held: every failed state found had x at about 0.9 vdd or above at its peak (1.462 V at
+1.62 V, 1.629 V at 1.8 V, 1.790 V at 1.98 V); none with x low. A 10 us pre pulse brings x to
+within 1 mV of vmid 2 us into it in every failed state, the DC latches and the operating-point
+latches included, and afterwards the amplitude at f0 matches the reference. Closed loop with
+an ideal detector: tt 1.8 Vpp two release cycles, rdy back at 295 us; ss_hot two cycles, 297
+us; in tune 0.5 Vpp one cycle, 282 us. No false trigger: x stays at or below 1.08 V during the
+core's start with pre held, and peaks at 0.926 V (vth 1.296 V) at 200 mVpp in tune. A stuck
+ovd fails the wake rows. en low during a release clears every output within 50 ns.
+
+1. The comparator as described does not work at the corners
+-----------------------------------------------------------
+
+An NMOS pair with a PMOS mirror load and an inverter, inputs near 0.8 vdd: at ss_cold the pair
+sits in triode (gates 1.296 V, mirror diode 0.471 V) and trips 107 mV early; at ff_hot the
+output node cannot fall below 0.94 V and the inverter never switches. Asked: an L 0.15 PMOS
+mirror and a matched PMOS common-source second stage with a 1 uA NMOS sink (trip within 0.5,
+4.5 and 18.5 mV of vth at ss_cold, tt, ff_hot in the reviewer's deck); a block bench printing
+the trip point at the five corners and the crossings.
+
+2. d_cosim in the analog loop fails intermittently
+--------------------------------------------------
+
+With the logic through d_cosim in the filter's transient, ngspice printed "time reversal ... in
+Icarus Shim VPI" four times at tt and at the in-tune point: Icarus cannot back up when the
+analog step is rejected, so the logic may act on a rejected step, and run.tcl fails the bench
+on the error line. Run time was fine (25 to 28 s for 600 us). Asked: in the analog loop, the
+sequencer as XSPICE's own digital primitives, which back up with the analog step, from a
+netlist of the same logic, with a check that it gives the RTL's edges; d_cosim stays for the
+seq bench.
+
+3. The ovl figure can pass a failed filter
+------------------------------------------
+
+At ss -40 C 1.62 V with low R and C (f0 127 kHz) a 0.8 Vpp burst leaves an oscillation at
+63 kHz (out 0.43 to 1.15 V) whose f0 component is 141.2 mVpp against 143.3: amp_err_pct 1.5 %,
+within the row. Asked: recover.tcl also compares the residue (out less its f0 component) over
+the same window with the reference run's, with a test case of a sustained off-frequency
+oscillation under a right f0 amplitude.
+
+4. An ovd pulse across pre's fall gives pre a 250 ns runt
+--------------------------------------------------------
+
+ovd high 38 to 41 us after en: pre falls at 50.625 us and rises at 50.875 us. Asked: decide a
+clock earlier (reload from T_PRE - 1) or hold ovd off for the synchroniser's depth after pre
+falls; a seq case that no pre pulse is shorter than 10 us.
+
+5. The blanking threshold in the note is wrong
+----------------------------------------------
+
+x reaches vth near 0.85 Vpp at tt and 0.5 Vpp in tune (x 1.394 V; ovd 41 us into the burst),
+not 1.2 Vpp; and at tt (0.8 Vpp) and ss_cold (0.5 Vpp) the filter failed with x under vth
+during the burst and crossed it only once the oscillation had grown. Asked: state 0.5 to 0.85
+Vpp; no case may assume that ovd fires during the burst.
+
+6. The divider's current in power-down
+--------------------------------------
+
+A 1 uA divider left on draws about 1.2 uA at ff_hot against ipd_fast_hot's 500 nA (197 nA
+today). Asked: a switch in the divider, ovd forced low when the detector is off, the detector
+in the pd bench.
