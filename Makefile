@@ -10,6 +10,7 @@
 #                     LVS against the core's schematic netlist, capacitance-only extraction
 #   make layout-png   doc/layout/lapsyn_core.png from the core's GDS (KLayout)
 #   make datasheet    doc/datasheet.md and its plots from a signoff run (DS_RUN) and plot runs
+#   make sweep-mc     the long Monte Carlo runs on the extracted core, into doc/sweep-mc/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -20,7 +21,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SIM_BENCHES ?= ac thd wake
 
-.PHONY: all netlist rtl sim blocks model flow test-tcl test-rtl signoff check clean layout drc lvs pex layout-png
+.PHONY: all netlist rtl sim blocks model flow test-tcl test-rtl signoff check clean layout drc lvs pex layout-png sweep-mc datasheet
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -169,6 +170,12 @@ layout-png: $(GDS)
 # model's THD plot takes the card that make model writes at tt; the layout's picture, the GDS.
 DS_RUN ?= build/signoff/lapsyn
 .PHONY: datasheet
+# the long Monte Carlo runs on the drawn core's extraction (scripts/sweep_mc.tcl), recorded in
+# doc/sweep-mc/: 200 mismatch samples of lind, ac and wake at tt, 100 at ss_cold and ff_hot,
+# 100 of ac and lind under the kit's global process Monte Carlo; one thread a run over the cores
+sweep-mc: netlist rtl layout pex
+	CORE=extracted tclsh scripts/sweep_mc.tcl
+
 datasheet: netlist rtl layout
 	$(MAKE) model CORNER=tt TEMP=27 VDD=1.8
 	tclsh scripts/datasheet.tcl $(DS_RUN)
