@@ -24,8 +24,9 @@ if {$have_out} {
 namespace eval core {
     # the core's ports, in the order of the schematic's subckt line
     variable ports {vdd vss pd_n ib_in ib_out t a x vmid o oi}
-    # the channel's tracks, bottom to top (nets the array needs nearest to it)
-    variable tracks {vss vdd pd_n ib_in ib_out o oi x t a vmid}
+    # the channel's tracks, bottom to top (nets the array needs nearest to it); '-' is an
+    # empty slot: the X loop's o and oi and the signals x, t, a never run side by side
+    variable tracks {vss vdd pd_n ib_in ib_out - o - - oi - - x - - t - - a - vmid}
     variable pitch 1.2
 }
 
@@ -73,7 +74,7 @@ proc core::draw {have_out} {
     # ---- the channel ---------------------------------------------------------------------
     set i 0
     foreach n $tracks { set ty($n) [expr {$y0 + $pitch * $i}]; set txs($n) {}; incr i }
-    set xport -8.0
+    set tnets [lsearch -all -inline -not -exact $tracks -]
     set stubs {}
     foreach p $pins {
         lassign $p n ly x1 y1 x2 y2 dir
@@ -98,19 +99,21 @@ proc core::draw {have_out} {
         lappend stubs [list $x $yp $ty($n) $n]
     }
     set missing {}
-    foreach n $tracks {
+    foreach n $tnets {
         if {[llength $txs($n)] == 0} {
             # BLOCK 3: oi and ib_out reach only block 3
             if {$have_out || $n ni {oi ib_out}} { error "core: no connection to track $n" }
             lappend missing $n
             continue
         }
-        lay::wire metal4 0.6 $xport $ty($n) [tcl::mathfunc::max {*}$txs($n)] $ty($n)
+        # each track runs only from its first tap to its last
+        set xl($n) [expr {[tcl::mathfunc::min {*}$txs($n)] - 0.3}]
+        lay::wire metal4 0.6 $xl($n) $ty($n) [expr {[tcl::mathfunc::max {*}$txs($n)] + 0.3}] $ty($n)
     }
     # the core's ports on the tracks' left ends
     foreach n $ports {
         if {$n in $missing} { continue }
-        lay::pin $n metal4 $xport [expr {$ty($n) - 0.3}] [expr {$xport + 0.6}] [expr {$ty($n) + 0.3}] inout
+        lay::pin $n metal4 $xl($n) [expr {$ty($n) - 0.3}] [expr {$xl($n) + 0.6}] [expr {$ty($n) + 0.3}] inout
     }
     select top cell
 }

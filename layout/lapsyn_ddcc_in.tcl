@@ -168,7 +168,8 @@ proc ddin::draw {} {
         set x0 [expr {$lay::D(DT_c,x) - (6 * 1.93 + 5 * $gap) / 2.0}]
         lassign [row $rn $x0 $c vss $units] insts xe top
         set xmax [expr {max($xmax, $xe)}]
-        set ctop [lay::channel $ch [expr {$top + 1.2}] {fa fb y1 y2 y3 xf sa1 sa2 sb1 sb2}]
+        # the inputs' tracks (y1 y3 = a, y2 = t, xf = x) each between two others, never side by side
+        set ctop [lay::channel $ch [expr {$top + 1.2}] {y1 fa y2 fb y3 sa1 xf sa2 sb1 sb2}]
         wire_row $insts $ch
         set c [expr {$ctop + 1.6}]
     }
@@ -240,15 +241,15 @@ proc ddin::draw {} {
         sb1  {C0 C1 C2 C3} {}
         sb2  {C0 C1 C2 C3} {}
         y1   {C2 C3}       input
-        y2   {C2 C3}       input
-        y3   {C2 C3}       input
-        xf   {C2 C3}       input
         ibt  {C1 C7}       {}
+        y2   {C2 C3}       input
         pd   {C1 C4 C7}    {}
+        y3   {C2 C3}       input
+        ib   {C4}          inout
+        xf   {C2 C3}       input
+        pd_n {C4 C7}       input
         fa   {C2 C3 C6 C7} {}
         fb   {C2 C3 C6 C7} {}
-        ib   {C4}          inout
-        pd_n {C4 C7}       input
         vbp  {C4 C6 C7}    {}
         vcp  {C4 C7}       {}
         vcn  {C4 C5 C7}    {}

@@ -44,6 +44,16 @@ namespace eval ddo {
     variable special {} ;# CC's top plate: {net x y} joined by metal 4
 }
 
+# channel track pitch (um): 0.3 um metal 2 at 0.8 leaves 0.5 um between neighbours (2.5
+# times the minimum), which keeps the sidewall coupling between tracks low
+set ddo::tp 0.8
+# the spine's slots, nearest the rows first: the ports, with empty slots ('-') between X, Z+
+# and Z- so that no two of them run side by side; the other nets of more than one row follow
+set ddo::spine_ports {vdd vss pd_n ib o - x - - zp - - zn -}
+# nets joined on a local trunk near their devices instead of the spine, with the preferred x
+# of the trunk: the Z- mirrors' gates, the X loop's nodes
+set ddo::local_pref {dmn 58.0 dmp 62.0 op 85.0 vab 90.0 ptc 57.0 ptc2 100.0 nrep 106.0}
+
 proc ddo::g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc ddo::um {v} { return [format %.3fum [g $v]] }
 # the generators place a device's fixed bounding box (its guard ring's centre lines) with its
@@ -291,13 +301,13 @@ set ddo::rows {
     }}
     {n {
         {n MNB 96 4 12 {o nrep vss}}
+        {n MSN4 0.5 0.15 1 {dmn pd vss}}
         {n MND2 96 4 12 {nrep nrep vss}}
         {n MIN 0.5 0.15 1 {pd pd_n vss}}
         {n MSB 0.5 0.15 1 {ib pd vss}}
         {n MSN1 0.5 0.15 1 {o pd vss}}
         {n MSN2 0.5 0.15 1 {vab pd vss}}
         {n MSN3 0.5 0.15 1 {vcno pd vss}}
-        {n MSN4 0.5 0.15 1 {dmn pd vss}}
         {n MSN5 0.5 0.15 1 {nrep pd vss}}
         {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
     }}
@@ -327,13 +337,13 @@ set ddo::rows {
         {p MPMIC 20 0.5 2 {dmp vcpo2 spm}}
         {p MPMO 16 1 4 {spo dmp rpo}}
         {p MPMOC 20 0.5 2 {zn vcpo2 spo}}
+        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
         {p MPTC 160 0.5 8 {op vcpt ptc}}
         {p MPT2C 160 0.5 8 {nrep vcpt ptc2}}
         {p MIP 1 0.15 1 {pd pd_n vdd}}
         {p MSP1 0.5 0.15 1 {op pd_n vdd}}
         {p MSP2 0.5 0.15 1 {vbo pd_n vdd}}
         {p MSP3 0.5 0.15 1 {vcpo pd_n vdd}}
-        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
         {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
         {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
         {c CC {vdd op}}
@@ -342,6 +352,7 @@ set ddo::rows {
 
 proc ddo::build {} {
     variable rows; variable cols; variable rowtop; variable mosspan; variable special; variable ports
+    variable tp; variable spine_ports; variable local_pref
     catch {array unset cols}; catch {array unset rowtop}; set special {}
     # rows and their channels, bottom to top
     set base 0.0
@@ -363,20 +374,63 @@ proc ddo::build {} {
         foreach s $special { if {[lindex $s 0] == $i && [lindex $s 1] ni $nets} { lappend nets [lindex $s 1] } }
         set y0 [expr {$rowtop($i) + 1.2}]
         set k 0
-        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * 0.5}]]]; incr k }
-        set base [g [expr {$y0 + $k * 0.5 + 1.0}]]
+        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * $tp}]]]; incr k }
+        set base [g [expr {$y0 + $k * $tp + 1.0}]]
         incr i
     }
     set ytop [g [expr {$base + 1.0}]]
     # the spine: nets of more than one channel, the ports and the rails
     set rowsof [dict create]
     foreach t $trk { dict lappend rowsof [lindex $t 1] [lindex $t 0] }
-    set spine $ports
-    dict for {n rs} $rowsof { if {[llength [lsort -unique $rs]] > 1 && $n ni $spine} { lappend spine $n } }
+    set spine $spine_ports
+    foreach n $ports { if {$n ni $spine} { error "ddo: port $n not in spine_ports" } }
+    dict for {n rs} $rowsof {
+        if {[llength [lsort -unique $rs]] > 1 && $n ni $spine && ![dict exists $local_pref $n]} { lappend spine $n }
+    }
     set sx [dict create]
     set j 0
-    foreach n $spine { dict set sx $n [g [expr {-1.5 - $j * 0.7}]]; incr j }
+    foreach n $spine { if {$n ne "-"} { dict set sx $n [g [expr {-1.5 - $j * 0.7}]] }; incr j }
     set xleft [expr {-1.5 - $j * 0.7}]
+    set spine [lsearch -all -inline -not -exact $spine -]
+    # local trunks: a net of the Z- mirrors or the X loop that joins rows near the devices
+    # rises on metal 3 at the first x from its preferred one that is clear (0.7 um) of every
+    # other net's column and local trunk over its height
+    set m3 {}
+    foreach i [array names cols] {
+        foreach c $cols($i) {
+            lassign $c cn x y0
+            foreach t $trk { if {[lindex $t 0] == $i && [lindex $t 1] eq $cn} { set yt [lindex $t 2] } }
+            lappend m3 [list $cn $x [expr {min($y0, $yt) - 0.2}] [expr {max($y0, $yt) + 0.2}]]
+        }
+    }
+    foreach sp $special {
+        lassign $sp si sn x y0
+        lappend m3 [list CC [expr {$x - 8.0}] [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]] [list CC [expr {$x + 8.0}] [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]]
+        for {set xx [expr {$x - 7.5}]} {$xx < $x + 8.0} {set xx [expr {$xx + 0.5}]} { lappend m3 [list CC $xx [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]] }
+    }
+    set lx [dict create]
+    dict for {n pref} $local_pref {
+        set ys {}
+        foreach t $trk { if {[lindex $t 1] eq $n} { lappend ys [lindex $t 2] } }
+        if {[llength $ys] == 0} { error "ddo: local trunk $n has no track" }
+        set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set yb [expr {$n in $ports ? $ytop : [tcl::mathfunc::max {*}$ys] + 0.2}]
+        set found {}
+        for {set k 0} {$k < 400 && $found eq {}} {incr k} {
+            set x [g [expr {$pref + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]]
+            set ok 1
+            foreach m $m3 {
+                lassign $m mn mx m0 m1
+                if {$mn ne $n && abs($mx - $x) < 0.7 && $m0 < $yb && $m1 > $ya} { set ok 0; break }
+            }
+            if {$ok} { set found $x }
+        }
+        if {$found eq {}} { error "ddo: no clear x for the local trunk $n near $pref" }
+        dict set lx $n $found
+        lappend m3 [list $n $found $ya $yb]
+        rect metal3 [expr {$found - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] [expr {$found + 0.17}] [expr {$yb - 0.2 + 0.17}]
+        puts [format "lapsyn_ddcc_out: local trunk %s at x %.2f, y %.2f to %.2f" $n $found $ya $yb]
+    }
     # columns up to their tracks; tracks from the spine (or the first column) to the last column
     set ylo [dict create]; set yhi [dict create]
     foreach t $trk {
@@ -394,6 +448,11 @@ proc ddo::build {} {
             if {$si != $i || $sn ne $n} continue
             rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] [expr {$y + 0.25}]
             via3 $x $y; via2 $x $y
+            lappend xs $x
+        }
+        if {[dict exists $lx $n]} {
+            set x [dict get $lx $n]
+            via2 $x $y
             lappend xs $x
         }
         if {[dict exists $sx $n]} {

@@ -16,7 +16,8 @@
 # row 3 left to right. Within a row its units are joined on metal 2 alternately at the top and
 # bottom heads, R1 at 0.5 um into a head and R2 at 1.5 um, so that a join passes over the other
 # string's heads untouched; from row to row on metal 3 beside the array. The ends, all at the
-# bottom edge: x and t at the left, vmid and a at the right, vss at the far left. Dummies: both heads on their
+# bottom edge: vmid and t at the left, x and a at the right (next to the blocks' X and Z+
+# ports), vss at the far left. Dummies: both heads on their
 # guard ring, which is vss; the rings of all units abut into one tap grid, tied to vss
 # through the dummies' ring contacts and a metal-1 rail along every row edge.
 
@@ -92,7 +93,7 @@ proc rarr::draw {} {
     set xcol(R1,L) -1.2; set xcol(R2,L) -2.2
     set xcol(R1,R) [expr {$xr + 1.2}]; set xcol(R2,R) [expr {$xr + 2.2}]
     set off(R1) 0.55; set off(R2) 1.5
-    set ends {R1 {x vmid} R2 {t a}}
+    set ends {R1 {vmid x} R2 {t a}}
     foreach s {R1 R2} {
         set prev {}
         for {set r 0} {$r < 3} {incr r} {
