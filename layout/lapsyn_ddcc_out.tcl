@@ -47,6 +47,9 @@ namespace eval ddo {
 # channel track pitch (um): 0.3 um metal 2 at 0.8 leaves 0.5 um between neighbours (2.5
 # times the minimum), which keeps the sidewall coupling between tracks low
 set ddo::tp 0.8
+# metal-1 coverage (%) of a multi-finger device's source and drain strips, each from its own
+# end (see ddo::mos)
+set ddo::cov 60
 # the spine's slots, nearest the rows first: the ports, with empty slots ('-') between X, Z+
 # and Z- so that no two of them run side by side; the other nets of more than one row follow
 set ddo::spine_ports {vdd vss pd_n ib o - x - - zp - - zn -}
@@ -102,6 +105,13 @@ proc ddo::mos {row name type w l nf x0 y0 nets {dummy 0}} {
     set cy [g [expr {$y0 + 0.085 + $gy / 2.0}]]
     set dev [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set pars [dict merge [sky130::${dev}_defaults] [list w [g $h] l $l nf $nf viagb 100]]
+    if {$nf > 1 && !$dummy && $h >= 2.0} {
+        # metal 1 on the source strips over their upper part only, on the drain strips over
+        # their lower part only (the bars sit at +-h/4): neighbouring source and drain strips
+        # face each other on metal 1 over a fifth of the finger, not all of it
+        dict set pars viasrc +$::ddo::cov
+        dict set pars viadrn -$::ddo::cov
+    }
     at [expr {$x0 + 0.085}] [expr {$y0 + 0.085}]
     magic::gencell sky130::$dev $name {*}$pars
     select clear
@@ -288,6 +298,7 @@ set ddo::rows {
         {n MNMD 16 1 4 {smn dmn rnd}}
         {n MNMOC 10 0.5 2 {zn vcno2 smo}}
         {n MNMO 16 1 4 {smo dmn rno}}
+        {n MSN4 0.5 0.15 1 {dmn pd vss}}
         {n MAB 60 0.5 12 {op vab o}}
         {n MDAB 5 0.5 1 {vab vab vd1}}
         {n MD1 32 0.5 1 {vd1 vd1 sd1}}
@@ -298,29 +309,6 @@ set ddo::rows {
         {n MN4 4 2 1 {vcpt ib vss}}
         {n MNCO 0.42 3 1 {vcno vcno rcno}}
         {n MNCO2 0.42 3 1 {vcno2 vcno2 rcn}}
-    }}
-    {n {
-        {n MNB 96 4 12 {o nrep vss}}
-        {n MSN4 0.5 0.15 1 {dmn pd vss}}
-        {n MND2 96 4 12 {nrep nrep vss}}
-        {n MIN 0.5 0.15 1 {pd pd_n vss}}
-        {n MSB 0.5 0.15 1 {ib pd vss}}
-        {n MSN1 0.5 0.15 1 {o pd vss}}
-        {n MSN2 0.5 0.15 1 {vab pd vss}}
-        {n MSN3 0.5 0.15 1 {vcno pd vss}}
-        {n MSN5 0.5 0.15 1 {nrep pd vss}}
-        {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
-    }}
-    {p {
-        {p MPT 96 4 12 {ptc vbo vdd}}
-        {p MPT2 96 4 12 {ptc2 vbo vdd}}
-        {p MPD 8 4 1 {vbo vbo vdd}}
-        {p MPAB 8 4 1 {vab vbo vdd}}
-        {p MP3 8 4 1 {vcno vbo vdd}}
-        {p MP4 8 4 1 {vcno2 vbo vdd}}
-        {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
-        {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
-        {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
     }}
     {p {
         {p DP1  120 0.18 8 dummy}
@@ -347,6 +335,28 @@ set ddo::rows {
         {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
         {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
         {c CC {vdd op}}
+    }}
+    {n {
+        {n MNB 96 4 12 {o nrep vss}}
+        {n MND2 96 4 12 {nrep nrep vss}}
+        {n MIN 0.5 0.15 1 {pd pd_n vss}}
+        {n MSB 0.5 0.15 1 {ib pd vss}}
+        {n MSN1 0.5 0.15 1 {o pd vss}}
+        {n MSN2 0.5 0.15 1 {vab pd vss}}
+        {n MSN3 0.5 0.15 1 {vcno pd vss}}
+        {n MSN5 0.5 0.15 1 {nrep pd vss}}
+        {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
+    }}
+    {p {
+        {p MPT 96 4 12 {ptc vbo vdd}}
+        {p MPT2 96 4 12 {ptc2 vbo vdd}}
+        {p MPD 8 4 1 {vbo vbo vdd}}
+        {p MPAB 8 4 1 {vab vbo vdd}}
+        {p MP3 8 4 1 {vcno vbo vdd}}
+        {p MP4 8 4 1 {vcno2 vbo vdd}}
+        {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
+        {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
+        {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
     }}
 }
 
