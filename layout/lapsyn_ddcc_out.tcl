@@ -50,6 +50,9 @@ set ddo::tp 0.8
 # metal-1 coverage (%) of a multi-finger device's source and drain strips, each from its own
 # end (see ddo::mos)
 set ddo::cov 60
+# nets given the lowest tracks of their channel (the shortest columns): the Z- mirrors' gates
+# and cascode nodes, the outputs
+set ddo::near {dmn dmp spm smn spo smo nn pm x zp zn}
 # the spine's slots, nearest the rows first: the ports, with empty slots ('-') between X, Z+
 # and Z- so that no two of them run side by side; the other nets of more than one row follow
 set ddo::spine_ports {vdd vss pd_n ib o - x - - zp - - zn -}
@@ -382,6 +385,11 @@ proc ddo::build {} {
         set nets {}
         foreach c $cols($i) { if {[lindex $c 0] ni $nets} { lappend nets [lindex $c 0] } }
         foreach s $special { if {[lindex $s 0] == $i && [lindex $s 1] ni $nets} { lappend nets [lindex $s 1] } }
+        # the Z- mirrors' nodes and the outputs on the lowest tracks, nearest the devices
+        variable near
+        set first {}
+        foreach n $near { if {$n in $nets} { lappend first $n } }
+        set nets [concat $first [lmap n $nets { expr {$n in $first ? [continue] : $n} }]]
         set y0 [expr {$rowtop($i) + 1.2}]
         set k 0
         foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * $tp}]]]; incr k }
