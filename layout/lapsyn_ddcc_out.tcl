@@ -58,7 +58,7 @@ set ddo::near {dmn dmp spm smn spo smo nn pm x zp zn}
 set ddo::spine_ports {vdd vss pd_n ib o - x - - zp - - zn -}
 # nets joined on a local trunk near their devices instead of the spine, with the preferred x
 # of the trunk: the Z- mirrors' gates, the X loop's nodes
-set ddo::local_pref {dmn 58.0 dmp 62.0 op 85.0 vab 90.0 ptc 57.0 ptc2 100.0 nrep 106.0}
+set ddo::local_pref {dmn 56.59 dmp 62.0 op 85.0 vab 90.0 ptc 57.0 ptc2 100.0 nrep 106.0}
 
 proc ddo::g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc ddo::um {v} { return [format %.3fum [g $v]] }
