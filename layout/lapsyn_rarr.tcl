@@ -137,8 +137,9 @@ proc rarr::draw {} {
             lay::via2 $xc $yout
             set prev $yout
         }
-        # the string's last end, beside the row-to-row columns down to the bottom edge
-        set xe [expr {$xc + 2.0}]
+        # the string's last end, beside the row-to-row columns down to the bottom edge; R2's
+        # (a) 2 um from R1's (x), so that the two ends do not run side by side
+        set xe [expr {$xc + ($s eq "R2" ? 3.0 : 2.0)}]
         lay::wire metal2 0.3 $xc $prev $xe $prev
         lay::via2 $xe $prev
         lay::wire metal3 0.3 $xe -2.0 $xe $prev
