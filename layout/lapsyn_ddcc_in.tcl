@@ -235,6 +235,7 @@ proc ddin::draw {} {
     # ---- trunks at the right edge; ports at the top edge -------------------------------------
     set ytop [expr {$c7top + 1.5}]
     set xt [expr {$xmax + 1.5}]
+    # the inputs' trunks (y1 y3 = a, y2 = t, xf = x) each between two bias or supply nets
     set trunks {
         sa1  {C0 C1 C2 C3} {}
         sa2  {C0 C1 C2 C3} {}

@@ -11,12 +11,14 @@
 #   R0  resistors, bank A (L 32 segments): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO;
 #       bank B (L 21.7): RND RNO RPD RPO
 #   R1  resistors, bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP
-#   R2  NMOS: dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy, their cascodes, the Z- mirror, MAB MD1 MDAB,
-#       the bias mirrors MBD MN1..MN4 MNCO MNCO2
-#   R3  NMOS: the sinks MNB MND2, the pd switches
-#   R4  PMOS: MPT MPT2, the bias mirrors
-#   R5  PMOS: dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy, their cascodes, the Z- mirror, MPTC MPT2C,
-#       the pd_n switches; CC
+#   R2  NMOS: dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy, their cascodes, the Z- mirror and its pd
+#       switch MSN4, MAB MD1 MDAB, the bias mirrors MBD MN1..MN4 MNCO MNCO2
+#   R3  PMOS: dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy, their cascodes, the Z- mirror and its pd_n
+#       switch MSP4, MPTC MPT2C, the other pd_n switches; CC
+#   R4  NMOS: the sinks MNB MND2, the pd switches
+#   R5  PMOS: MPT MPT2, the bias mirrors
+# The two rows of output units face each other across one channel, so that the Z- mirrors'
+# gates (dmn, dmp) and the X stage's gate (op) join both rows over that channel alone.
 # Matching: the five output units of each side sit in one row in the order Z- X Z+ X Z- (M X Z
 # X M) with a dummy at each end. X (2, 4), Z- (1, 5) and Z+ (3) share one centroid, the middle
 # unit, so a linear gradient cancels in both ratios; X sits next to Z+ so that a quadratic
@@ -29,12 +31,20 @@
 #
 # Wiring (one layer, one direction):
 #   metal 1  the devices' own strips and gate straps; the rail under each row that joins the
-#            guard rings' bottom metal (vss in R0..R3, vdd in R4 and R5)
-#   metal 2  horizontal: source and drain bars inside a device, the tracks of a channel
+#            guard rings' bottom metal (vss in R0, R1, R2, R4; vdd in R3 and R5)
+#   metal 2  horizontal: source and drain bars inside a device, the tracks of a channel (pitch
+#            0.8 um)
 #   metal 3  vertical: a column from each terminal up to its net's track in the channel above
-#            the row; the spine's trunks. A column never crosses another net on metal 3.
+#            the row; the spine's trunks; the local trunks. A column never crosses another net
+#            on metal 3.
 #   metal 4  CC's top plate to its track
 # A source on its row's rail is tied to the guard ring inside the device.
+#
+# Wiring capacitance (the Z- mirrors' pole and the X loop feel it; doc/layout.md): the nets of
+# the Z- mirrors (dmn, dmp) and of the X loop (op, vab, ptc, ptc2, nrep) rise on local trunks
+# beside their devices instead of the spine; the Z- mirrors' nodes and the outputs take the
+# lowest tracks of their channel; X, Z+ and Z- have empty spine slots between them; a
+# multi-finger device's source and drain strips carry metal 1 from opposite ends only.
 
 namespace eval ddo {
     variable cols      ;# cols(row) = list of {net x y0}: columns from terminals up to the channel
@@ -109,9 +119,10 @@ proc ddo::mos {row name type w l nf x0 y0 nets {dummy 0}} {
     set dev [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set pars [dict merge [sky130::${dev}_defaults] [list w [g $h] l $l nf $nf viagb 100]]
     if {$nf > 1 && !$dummy && $h >= 2.0} {
-        # metal 1 on the source strips over their upper part only, on the drain strips over
-        # their lower part only (the bars sit at +-h/4): neighbouring source and drain strips
-        # face each other on metal 1 over a fifth of the finger, not all of it
+        # metal 1 on the source strips (even, the generator's drains) over their upper 60 %
+        # only, on the drain strips over their lower 60 % (the bars sit at +-h/4): neighbouring
+        # source and drain strips face each other on metal 1 over a fifth of the finger, not
+        # all of it
         dict set pars viasrc +$::ddo::cov
         dict set pars viadrn -$::ddo::cov
     }

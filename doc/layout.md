@@ -23,18 +23,85 @@ resistor marker and metal 1 to 4.
 | cell | origin (um) | size (um) | ports |
 |---|---|---|---|
 | lapsyn_ddcc_in (block 2) | 0, 0 | 114.1 x 175.7 | top edge: metal-3 trunks, vdd/vss metal 2 |
-| lapsyn_ddcc_out (block 3) | 145, 0 | 186.6 x 214.4 | top edge, metal 3 |
+| lapsyn_ddcc_out (block 3) | 145, 0 | 185.9 x 245.0 | top edge, metal 3 |
 | lapsyn_rarr (R1, R2) | 6, 234.26 | 132.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
-| lapsyn_core | | 309.9 x 268.2 | left end of the channel, metal 4 |
+| lapsyn_core | | 305.9 x 310.9 | each track's left end, metal 4 |
 
 The blocks sit side by side at the bottom with their ports on their top edges; the array
-sits above them with its ports on its bottom edge. Between them runs one channel of eleven
-metal-4 tracks, one a net (bottom to top: vss vdd pd_n ib_in ib_out o oi x t a vmid, pitch
-1.2 um). Every block port rises (the array's drop) on metal 3 to its net's track; the script
-stops with an error if two such stubs would meet. The core's ports are labelled on the
-tracks' left ends and made in the schematic's order (vdd vss pd_n ib_in ib_out t a x vmid
-o oi). Block 2: y1 = a, y2 = t, y3 = a, xf = x, o = o, ib = ib_in. Block 3: o = oi, x = x,
-zp = a, zn = t, ib = ib_out. o and oi stay two ports, joined outside the core.
+sits above them with its ports on its bottom edge. Between them runs one channel of metal-4
+tracks at a pitch of 1.2 um, one a net, with empty slots (bottom to top: vss vdd pd_n ib_in
+ib_out, one empty, o, two empty, oi, two empty, x, two empty, t, two empty, a, one empty,
+vmid), so that o, oi, x, t and a never run side by side. Every block port rises (the array's
+drops) on metal 3 to its net's track; the script stops with an error if two such stubs would
+meet. Each track runs only from its first tap to its last, and the core's port is labelled on
+its left end; the ports are made in the schematic's order (vdd vss pd_n ib_in ib_out t a x
+vmid o oi). Block 2: y1 = a, y2 = t, y3 = a, xf = x, o = o, ib = ib_in. Block 3: o = oi, x =
+x, zp = a, zn = t, ib = ib_out. o and oi stay two ports, joined outside the core. The array's
+x and a ends are at its right end, above the blocks' ports, so only t's track crosses the
+core (from the array's left end).
+
+### Wiring capacitance where the circuit feels it
+
+The first drawn core moved the circuit away from its plan (design-review finding DR2 asks the
+Z- mirrors' pole fp >= 20 MHz at ss_cold): every net ran through long metal-2 channels and a
+spine of trunks, side by side at 0.2 um (block 3's channels) to 0.6 um apart. The changes:
+
+1. Block 3: dmn, dmp (the Z- mirrors' gates) and op, vab, ptc, ptc2, nrep (the X loop) on
+   local trunks beside their devices, not the spine; MSN4 and MSP4 (the mirrors' pd
+   switches) beside the mirrors; channel pitch 0.5 to 0.8 um; empty spine slots between X,
+   Z+ and Z-. Block 2: the inputs' tracks and trunks each between two other nets. The core:
+   empty slots between o, oi, x, t, a in the channel, each track only between its taps, R1's
+   x end at the array's right end.
+2. Block 3: multi-finger devices' source and drain strips on metal 1 from opposite ends.
+3. Block 3: the PMOS units' row moved down, right above the NMOS units' row (the rows were
+   R0 R1 R2 R3 R4 R5 with the units in R2 and R5; the sinks' and MPT's rows now sit above).
+4. Block 3: the Z- mirrors' nodes and the outputs on the lowest tracks of their channels; dmn's
+   trunk beside MPMC's drain. The array's a end 2 um from its x end.
+
+How they were weighed: the extraction's capacitors were struck out net by net (on signoff's
+extraction of the first core, scratch decks in build/, not committed) and the Z- pole read as
+model_par reads it. At ss_cold, fp 10.9 MHz with every capacitor, 29.2 MHz with none; striking
+the couplings of x to t and a alone gave 15.1 MHz, those of dmn 14.1, of dmp 12.5, of the bias
+nets vcno, vcno2, vcpo, vcpo2 13.2, of nn and pm 12.7. With the Z- mirrors' gates seen through
+their degenerated sources, the gate capacitance of MNMD, MNMO (MPMD, MPMO) is bootstrapped and
+the wires at dmn and dmp set much of the pole.
+
+Wiring capacitance of some nets (signoff's extraction, every capacitor at the net, fF):
+
+| net | first core | after 1 | after 1 to 4 (make pex) |
+|---|---|---|---|
+| xout dmn | 110.4 | 52.7 | 46 (after 3) |
+| xout dmp | 80.5 | 53.1 | 47 (after 3) |
+| x | 130.7 | 107.5 | |
+| a | 184.2 | 148.1 | |
+| t | 135.5 | 113.8 | |
+| oi | 139.4 | 107.3 | |
+| xout op | 169.8 | 143.5 | |
+
+fp and fc at ss_cold, extracted core, `signoff sim signoff/lapsyn.toml model --corner
+ss_cold` (the model card's figures), and the scratch deck on make pex between them:
+
+| state | fp (MHz) | fc (MHz) | run |
+|---|---|---|---|
+| first core | 10.78 | 3.64 | signoff sim |
+| after 1 | 17.17 | 3.89 | signoff sim |
+| after 2 | 17.8 | 3.87 | scratch deck |
+| after 3 | 18.1 | 3.90 | scratch deck |
+| after 4 | 19.42 | 3.91 | signoff sim |
+| schematic | 28.5 | 4.68 | scratch deck |
+
+The filter on the extracted core after 1 to 4 (`signoff sim signoff/lapsyn.toml BENCH
+--corner C`, one bench at a time): pm_x_loop 55.5 degrees at ff_cold (first core 53.3, the
+schematic 58.2; ugf 3.70 MHz); q_filter 6.54 at ff_cold (first core 6.86, the schematic 6.22;
+f0 126.4 kHz); f0 71.77 kHz at ss_hot (q 6.12). `signoff run signoff/lapsyn_core.toml`: SIGNOFF
+PASS (DRC with both decks, LVS, extraction, core_q_inductor, the fault r2_unit_dropped
+caught). Not reached: fp >= 20 MHz at ss_cold (19.4), pm >= 57 degrees and q <= 6.5 at
+ff_cold. Not run on this state: the other benches and corners, `signoff run
+signoff/lapsyn.toml`.
+
+Next, not tried: the PMOS units row's Z- mirror terminals dropping into the channel below
+(the dmp track and dmn's column above that row would go), and a net-by-net weighing of the X
+loop's capacitance for pm_x_loop.
 
 ## Block 2: lapsyn_ddcc_in (the MDO-DDCC's input)
 
@@ -50,6 +117,10 @@ sizes, each from the kit's generator (w is one finger's width), with its guard r
 | N5 | MNCA MNMA MNMB MNCB (the NMOS cascode mirror) | vss |
 | P1 | MPA MPB (nine 8 um fingers each) | vdd, one n-well with P2 |
 | P2 | MCA MCB MP4 MPD MP3 MPC MIP MSP1 MSP2 | vdd |
+
+The inputs' tracks in channels C2 and C3 (y1 y3 = a, y2 = t, xf = x) and their trunks at the
+right edge each sit between two other nets, never side by side (channel order y1 fa y2 fb y3
+sa1 xf sa2 sb1 sb2; trunk order y1 ibt y2 pd y3 ib xf pd_n).
 
 Wiring, one direction a layer: metal 1 for the devices' strips and the rail under each row
 (it joins the guard rings' bottom metal and takes every terminal on that rail straight
@@ -88,8 +159,8 @@ gradient must move both strings alike; R1 and R2 alternate along nearly every ro
 
 Each string runs in series in its order: row 1 left to right, row 2 right to left, row 3 left
 to right, joined on metal 2 at alternate heads (R1 0.55 um, R2 1.5 um into a head) and from
-row to row on metal 3 beside the array. Ends at the bottom edge: x and t at the left, vmid
-and a at the right, vss at the far left.
+row to row on metal 3 beside the array. Ends at the bottom edge: vmid and t at the left, x
+and a at the right (a 2 um beyond x), vss at the far left.
 
 ## Make targets
 
@@ -148,8 +219,8 @@ On the commit that added this section, with Magic 8.3.629 and netgen 1.5.321:
   about 0.65 % lower); one RA segment of L 21: 10.72 kohm against 10.18 kohm (+5.2 %), and
   RA, RB are drawn as ten such segments, each with its own contacts. f0_typical and the THD
   rows on the extracted core will show it.
-- **Area.** 310 x 268 um, much of it empty above block 2 and left of the array; the channel
-  and the array could sit lower once block 3 is shorter or turned.
+- **Area.** 306 x 311 um (95,084 um2 by signoff), much of it empty above block 2 and left of
+  the array; block 3 grew by 30 um in height with its wider channel pitch.
 - The pairs' and tails' dummies are tied wholly to vss; the RA/RB row has no dummy
   segments at its ends.
 
@@ -168,23 +239,38 @@ trunks runs on the left. It joins the channels and takes the eight ports up to t
 |---|---|---|
 | R0 | resistor bank A (segments of L 32): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO; bank B (L 21.7): RND RNO RPD RPO | p-sub, vss rail |
 | R1 | bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP | p-sub, vss rail |
-| R2 | NMOS units dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy; cascodes; Z- mirror; MAB MDAB MD1; bias mirrors | vss rail |
-| R3 | MNB MND2 (the 12 uA sinks); the pd switches | vss rail |
-| R4 | MPT MPT2; bias mirrors MPD MPAB MP3 MP4 MPCT MPCO MPCO2 | vdd rail, one n-well |
-| R5 | PMOS units dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy; cascodes; Z- mirror; MPTC MPT2C; the pd_n switches; CC | vdd rail, one n-well |
+| R2 | NMOS units dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy; cascodes; Z- mirror and its pd switch MSN4; MAB MDAB MD1; bias mirrors | vss rail |
+| R3 | PMOS units dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy; cascodes; Z- mirror and its pd_n switch MSP4; MPTC MPT2C; the other pd_n switches; CC | vdd rail, one n-well |
+| R4 | MNB MND2 (the 12 uA sinks); the other pd switches | vss rail |
+| R5 | MPT MPT2; bias mirrors MPD MPAB MP3 MP4 MPCT MPCO MPCO2 | vdd rail, one n-well |
+
+The two rows of output units face each other across R2's channel, so that the Z- mirrors'
+gates dmn and dmp and the X stage's gate op join both rows over that one channel.
 
 Layers and directions:
 
 - **Metal 1:** the devices' own strips and gate straps. A rail under each row joins the
   guard rings' bottom metal.
 - **Metal 2:** horizontal only. It carries the source and drain bars inside each device and
-  the channel tracks (pitch 0.5 um).
+  the channel tracks (pitch 0.8 um). In each channel the Z- mirrors' nodes (dmn dmp spm smn
+  spo smo nn pm) and the outputs (x zp zn) take the lowest tracks, nearest the devices.
 - **Metal 3:** vertical only. It carries one column from each terminal up to its net's
-  track, and the spine's trunks (pitch 0.7 um).
+  track, the spine's trunks (pitch 0.7 um) and the local trunks. The ports' slots in the
+  spine are vdd vss pd_n ib o, one empty, x, two empty, zp, two empty, zn, one empty.
+- **Local trunks.** dmn, dmp (the Z- mirrors' gates) and op, vab, ptc, ptc2, nrep (the X
+  loop) leave the spine: each rises on a metal-3 trunk at the first x from a preferred one
+  (beside its devices) that is 0.7 um clear of every other net's column and local trunk over
+  its height; the script prints where each went.
+- **Source and drain strips.** In every multi-finger device (not the dummies) with fingers of
+  2 um or more, the generator's metal 1 (and its contacts to the local interconnect) covers
+  the source strips over their upper 60 % and the drain strips over their lower 60 %, where
+  the bars (at +-W/4) take them; neighbouring source and drain strips face each other on
+  metal 1 over a fifth of the finger instead of all of it.
 - **Metal 4:** only CC's top plate, which goes up to its track.
 
 A device's terminals always leave upwards, into the channel above its row. A net used in
-more than one row, or a port, gets a spine trunk (41 trunks). A source on the row's rail is
+more than one row, or a port, gets a spine trunk (34 trunks) unless it is one of the seven on
+local trunks. A source on the row's rail is
 tied to the guard ring inside its device.
 
 Every MOS keeps the kit generator's own guard ring. The PMOS rows also get one n-well over
@@ -239,19 +325,20 @@ Magic 8.3.629 and netgen 1.5.321, from a work loop in build/ (not committed).
 - **Not run.** KLayout DRC, extraction of capacitance and the benches on the extracted
   block were not run.
 
-Cell bounding box: x -29.69 to 156.885 um, y -0.18 to 214.26 um, about 186.6 x 214.4 um. The
-pins are 0.34 x 1.0 um metal-3 rectangles at the top edge, each `port make`:
+Cell bounding box (after the wiring-capacitance changes below): x -28.99 to 156.885 um, y
+-0.18 to 244.86 um, about 185.9 x 245.0 um. The pins are 0.34 x 1.0 um metal-3 rectangles at
+the top edge, each `port make`:
 
 | port | x (um) | y (um) |
 |---|---|---|
-| vdd | -1.670 to -1.330 | 213.26 to 214.26 |
-| vss | -2.370 to -2.030 | 213.26 to 214.26 |
-| pd_n | -3.070 to -2.730 | 213.26 to 214.26 |
-| ib | -3.770 to -3.430 | 213.26 to 214.26 |
-| o | -4.470 to -4.130 | 213.26 to 214.26 |
-| x | -5.170 to -4.830 | 213.26 to 214.26 |
-| zp | -5.870 to -5.530 | 213.26 to 214.26 |
-| zn | -6.570 to -6.230 | 213.26 to 214.26 |
+| vdd | -1.670 to -1.330 | 243.86 to 244.86 |
+| vss | -2.370 to -2.030 | 243.86 to 244.86 |
+| pd_n | -3.070 to -2.730 | 243.86 to 244.86 |
+| ib | -3.770 to -3.430 | 243.86 to 244.86 |
+| o | -4.470 to -4.130 | 243.86 to 244.86 |
+| x | -5.870 to -5.530 | 243.86 to 244.86 |
+| zp | -7.970 to -7.630 | 243.86 to 244.86 |
+| zn | -10.070 to -9.730 | 243.86 to 244.86 |
 
 The script prints the bounding box and the pins each time it runs.
 
