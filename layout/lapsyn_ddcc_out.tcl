@@ -11,12 +11,14 @@
 #   R0  resistors, bank A (L 32 segments): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO;
 #       bank B (L 21.7): RND RNO RPD RPO
 #   R1  resistors, bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP
-#   R2  NMOS: dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy, their cascodes, the Z- mirror, MAB MD1 MDAB,
-#       the bias mirrors MBD MN1..MN4 MNCO MNCO2
-#   R3  NMOS: the sinks MNB MND2, the pd switches
-#   R4  PMOS: MPT MPT2, the bias mirrors
-#   R5  PMOS: dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy, their cascodes, the Z- mirror, MPTC MPT2C,
-#       the pd_n switches; CC
+#   R2  NMOS: dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy, their cascodes, the Z- mirror and its pd
+#       switch MSN4, MAB MD1 MDAB, the bias mirrors MBD MN1..MN4 MNCO MNCO2
+#   R3  PMOS: dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy, their cascodes, the Z- mirror and its pd_n
+#       switch MSP4, MPTC MPT2C, the other pd_n switches; CC
+#   R4  NMOS: the sinks MNB MND2, the pd switches
+#   R5  PMOS: MPT MPT2, the bias mirrors
+# The two rows of output units face each other across one channel, so that the Z- mirrors'
+# gates (dmn, dmp) and the X stage's gate (op) join both rows over that channel alone.
 # Matching: the five output units of each side sit in one row in the order Z- X Z+ X Z- (M X Z
 # X M) with a dummy at each end. X (2, 4), Z- (1, 5) and Z+ (3) share one centroid, the middle
 # unit, so a linear gradient cancels in both ratios; X sits next to Z+ so that a quadratic
@@ -29,12 +31,20 @@
 #
 # Wiring (one layer, one direction):
 #   metal 1  the devices' own strips and gate straps; the rail under each row that joins the
-#            guard rings' bottom metal (vss in R0..R3, vdd in R4 and R5)
-#   metal 2  horizontal: source and drain bars inside a device, the tracks of a channel
+#            guard rings' bottom metal (vss in R0, R1, R2, R4; vdd in R3 and R5)
+#   metal 2  horizontal: source and drain bars inside a device, the tracks of a channel (pitch
+#            0.8 um)
 #   metal 3  vertical: a column from each terminal up to its net's track in the channel above
-#            the row; the spine's trunks. A column never crosses another net on metal 3.
+#            the row; the spine's trunks; the local trunks. A column never crosses another net
+#            on metal 3.
 #   metal 4  CC's top plate to its track
 # A source on its row's rail is tied to the guard ring inside the device.
+#
+# Wiring capacitance (the Z- mirrors' pole and the X loop feel it; doc/layout.md): the nets of
+# the Z- mirrors (dmn, dmp) and of the X loop (op, vab, ptc, ptc2, nrep) rise on local trunks
+# beside their devices instead of the spine; the Z- mirrors' nodes and the outputs take the
+# lowest tracks of their channel; X, Z+ and Z- have empty spine slots between them; a
+# multi-finger device's source and drain strips carry metal 1 from opposite ends only.
 
 namespace eval ddo {
     variable cols      ;# cols(row) = list of {net x y0}: columns from terminals up to the channel
@@ -43,6 +53,22 @@ namespace eval ddo {
     variable mosspan   ;# mosspan(row) = {x0 x1 y0 y1} of the row's MOS (PMOS rows: one n-well)
     variable special {} ;# CC's top plate: {net x y} joined by metal 4
 }
+
+# channel track pitch (um): 0.3 um metal 2 at 0.8 leaves 0.5 um between neighbours (2.5
+# times the minimum), which keeps the sidewall coupling between tracks low
+set ddo::tp 0.8
+# metal-1 coverage (%) of a multi-finger device's source and drain strips, each from its own
+# end (see ddo::mos)
+set ddo::cov 60
+# nets given the lowest tracks of their channel (the shortest columns): the Z- mirrors' gates
+# and cascode nodes, the outputs
+set ddo::near {dmn dmp spm smn spo smo nn pm x zp zn}
+# the spine's slots, nearest the rows first: the ports, with empty slots ('-') between X, Z+
+# and Z- so that no two of them run side by side; the other nets of more than one row follow
+set ddo::spine_ports {vdd vss pd_n ib o - x - - zp - - zn -}
+# nets joined on a local trunk near their devices instead of the spine, with the preferred x
+# of the trunk: the Z- mirrors' gates, the X loop's nodes
+set ddo::local_pref {dmn 56.59 dmp 62.0 op 85.0 vab 90.0 ptc 57.0 ptc2 100.0 nrep 106.0}
 
 proc ddo::g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc ddo::um {v} { return [format %.3fum [g $v]] }
@@ -92,6 +118,14 @@ proc ddo::mos {row name type w l nf x0 y0 nets {dummy 0}} {
     set cy [g [expr {$y0 + 0.085 + $gy / 2.0}]]
     set dev [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set pars [dict merge [sky130::${dev}_defaults] [list w [g $h] l $l nf $nf viagb 100]]
+    if {$nf > 1 && !$dummy && $h >= 2.0} {
+        # metal 1 on the source strips (even, the generator's drains) over their upper 60 %
+        # only, on the drain strips over their lower 60 % (the bars sit at +-h/4): neighbouring
+        # source and drain strips face each other on metal 1 over a fifth of the finger, not
+        # all of it
+        dict set pars viasrc +$::ddo::cov
+        dict set pars viadrn -$::ddo::cov
+    }
     at [expr {$x0 + 0.085}] [expr {$y0 + 0.085}]
     magic::gencell sky130::$dev $name {*}$pars
     select clear
@@ -278,6 +312,7 @@ set ddo::rows {
         {n MNMD 16 1 4 {smn dmn rnd}}
         {n MNMOC 10 0.5 2 {zn vcno2 smo}}
         {n MNMO 16 1 4 {smo dmn rno}}
+        {n MSN4 0.5 0.15 1 {dmn pd vss}}
         {n MAB 60 0.5 12 {op vab o}}
         {n MDAB 5 0.5 1 {vab vab vd1}}
         {n MD1 32 0.5 1 {vd1 vd1 sd1}}
@@ -288,29 +323,6 @@ set ddo::rows {
         {n MN4 4 2 1 {vcpt ib vss}}
         {n MNCO 0.42 3 1 {vcno vcno rcno}}
         {n MNCO2 0.42 3 1 {vcno2 vcno2 rcn}}
-    }}
-    {n {
-        {n MNB 96 4 12 {o nrep vss}}
-        {n MND2 96 4 12 {nrep nrep vss}}
-        {n MIN 0.5 0.15 1 {pd pd_n vss}}
-        {n MSB 0.5 0.15 1 {ib pd vss}}
-        {n MSN1 0.5 0.15 1 {o pd vss}}
-        {n MSN2 0.5 0.15 1 {vab pd vss}}
-        {n MSN3 0.5 0.15 1 {vcno pd vss}}
-        {n MSN4 0.5 0.15 1 {dmn pd vss}}
-        {n MSN5 0.5 0.15 1 {nrep pd vss}}
-        {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
-    }}
-    {p {
-        {p MPT 96 4 12 {ptc vbo vdd}}
-        {p MPT2 96 4 12 {ptc2 vbo vdd}}
-        {p MPD 8 4 1 {vbo vbo vdd}}
-        {p MPAB 8 4 1 {vab vbo vdd}}
-        {p MP3 8 4 1 {vcno vbo vdd}}
-        {p MP4 8 4 1 {vcno2 vbo vdd}}
-        {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
-        {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
-        {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
     }}
     {p {
         {p DP1  120 0.18 8 dummy}
@@ -327,21 +339,44 @@ set ddo::rows {
         {p MPMIC 20 0.5 2 {dmp vcpo2 spm}}
         {p MPMO 16 1 4 {spo dmp rpo}}
         {p MPMOC 20 0.5 2 {zn vcpo2 spo}}
+        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
         {p MPTC 160 0.5 8 {op vcpt ptc}}
         {p MPT2C 160 0.5 8 {nrep vcpt ptc2}}
         {p MIP 1 0.15 1 {pd pd_n vdd}}
         {p MSP1 0.5 0.15 1 {op pd_n vdd}}
         {p MSP2 0.5 0.15 1 {vbo pd_n vdd}}
         {p MSP3 0.5 0.15 1 {vcpo pd_n vdd}}
-        {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
         {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
         {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
         {c CC {vdd op}}
+    }}
+    {n {
+        {n MNB 96 4 12 {o nrep vss}}
+        {n MND2 96 4 12 {nrep nrep vss}}
+        {n MIN 0.5 0.15 1 {pd pd_n vss}}
+        {n MSB 0.5 0.15 1 {ib pd vss}}
+        {n MSN1 0.5 0.15 1 {o pd vss}}
+        {n MSN2 0.5 0.15 1 {vab pd vss}}
+        {n MSN3 0.5 0.15 1 {vcno pd vss}}
+        {n MSN5 0.5 0.15 1 {nrep pd vss}}
+        {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
+    }}
+    {p {
+        {p MPT 96 4 12 {ptc vbo vdd}}
+        {p MPT2 96 4 12 {ptc2 vbo vdd}}
+        {p MPD 8 4 1 {vbo vbo vdd}}
+        {p MPAB 8 4 1 {vab vbo vdd}}
+        {p MP3 8 4 1 {vcno vbo vdd}}
+        {p MP4 8 4 1 {vcno2 vbo vdd}}
+        {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
+        {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
+        {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
     }}
 }
 
 proc ddo::build {} {
     variable rows; variable cols; variable rowtop; variable mosspan; variable special; variable ports
+    variable tp; variable spine_ports; variable local_pref
     catch {array unset cols}; catch {array unset rowtop}; set special {}
     # rows and their channels, bottom to top
     set base 0.0
@@ -361,22 +396,70 @@ proc ddo::build {} {
         set nets {}
         foreach c $cols($i) { if {[lindex $c 0] ni $nets} { lappend nets [lindex $c 0] } }
         foreach s $special { if {[lindex $s 0] == $i && [lindex $s 1] ni $nets} { lappend nets [lindex $s 1] } }
+        # the Z- mirrors' nodes and the outputs on the lowest tracks, nearest the devices
+        variable near
+        set first {}
+        foreach n $near { if {$n in $nets} { lappend first $n } }
+        set nets [concat $first [lmap n $nets { expr {$n in $first ? [continue] : $n} }]]
         set y0 [expr {$rowtop($i) + 1.2}]
         set k 0
-        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * 0.5}]]]; incr k }
-        set base [g [expr {$y0 + $k * 0.5 + 1.0}]]
+        foreach n $nets { lappend trk [list $i $n [g [expr {$y0 + $k * $tp}]]]; incr k }
+        set base [g [expr {$y0 + $k * $tp + 1.0}]]
         incr i
     }
     set ytop [g [expr {$base + 1.0}]]
     # the spine: nets of more than one channel, the ports and the rails
     set rowsof [dict create]
     foreach t $trk { dict lappend rowsof [lindex $t 1] [lindex $t 0] }
-    set spine $ports
-    dict for {n rs} $rowsof { if {[llength [lsort -unique $rs]] > 1 && $n ni $spine} { lappend spine $n } }
+    set spine $spine_ports
+    foreach n $ports { if {$n ni $spine} { error "ddo: port $n not in spine_ports" } }
+    dict for {n rs} $rowsof {
+        if {[llength [lsort -unique $rs]] > 1 && $n ni $spine && ![dict exists $local_pref $n]} { lappend spine $n }
+    }
     set sx [dict create]
     set j 0
-    foreach n $spine { dict set sx $n [g [expr {-1.5 - $j * 0.7}]]; incr j }
+    foreach n $spine { if {$n ne "-"} { dict set sx $n [g [expr {-1.5 - $j * 0.7}]] }; incr j }
     set xleft [expr {-1.5 - $j * 0.7}]
+    set spine [lsearch -all -inline -not -exact $spine -]
+    # local trunks: a net of the Z- mirrors or the X loop that joins rows near the devices
+    # rises on metal 3 at the first x from its preferred one that is clear (0.7 um) of every
+    # other net's column and local trunk over its height
+    set m3 {}
+    foreach i [array names cols] {
+        foreach c $cols($i) {
+            lassign $c cn x y0
+            foreach t $trk { if {[lindex $t 0] == $i && [lindex $t 1] eq $cn} { set yt [lindex $t 2] } }
+            lappend m3 [list $cn $x [expr {min($y0, $yt) - 0.2}] [expr {max($y0, $yt) + 0.2}]]
+        }
+    }
+    foreach sp $special {
+        lassign $sp si sn x y0
+        lappend m3 [list CC [expr {$x - 8.0}] [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]] [list CC [expr {$x + 8.0}] [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]]
+        for {set xx [expr {$x - 7.5}]} {$xx < $x + 8.0} {set xx [expr {$xx + 0.5}]} { lappend m3 [list CC $xx [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]] }
+    }
+    set lx [dict create]
+    dict for {n pref} $local_pref {
+        set ys {}
+        foreach t $trk { if {[lindex $t 1] eq $n} { lappend ys [lindex $t 2] } }
+        if {[llength $ys] == 0} { error "ddo: local trunk $n has no track" }
+        set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set yb [expr {$n in $ports ? $ytop : [tcl::mathfunc::max {*}$ys] + 0.2}]
+        set found {}
+        for {set k 0} {$k < 400 && $found eq {}} {incr k} {
+            set x [g [expr {$pref + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]]
+            set ok 1
+            foreach m $m3 {
+                lassign $m mn mx m0 m1
+                if {$mn ne $n && abs($mx - $x) < 0.7 && $m0 < $yb && $m1 > $ya} { set ok 0; break }
+            }
+            if {$ok} { set found $x }
+        }
+        if {$found eq {}} { error "ddo: no clear x for the local trunk $n near $pref" }
+        dict set lx $n $found
+        lappend m3 [list $n $found $ya $yb]
+        rect metal3 [expr {$found - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] [expr {$found + 0.17}] [expr {$yb - 0.2 + 0.17}]
+        puts [format "lapsyn_ddcc_out: local trunk %s at x %.2f, y %.2f to %.2f" $n $found $ya $yb]
+    }
     # columns up to their tracks; tracks from the spine (or the first column) to the last column
     set ylo [dict create]; set yhi [dict create]
     foreach t $trk {
@@ -394,6 +477,11 @@ proc ddo::build {} {
             if {$si != $i || $sn ne $n} continue
             rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] [expr {$y + 0.25}]
             via3 $x $y; via2 $x $y
+            lappend xs $x
+        }
+        if {[dict exists $lx $n]} {
+            set x [dict get $lx $n]
+            via2 $x $y
             lappend xs $x
         }
         if {[dict exists $sx $n]} {
