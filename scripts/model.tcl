@@ -31,8 +31,10 @@
 #     loop opened (Z output and Y input together; the card puts all of it on the Z side).
 #   vs = (span / 2) / gm0 of each pair's DC transfer (the tanh that has that slope and
 #     span), the mean of the two pairs; ixmax: the smaller of the X stage's two drive limits.
-#   rx = 1 kohm and a0 = 1e4: the model's own constructs (its stage and integrator), not
-#     measured; rx is 1 % of R1 and fc is corrected for it.
+#   rx = 10 kohm and a0 = 1e4: the model's own constructs (its stage and integrator), not
+#     measured; fc is corrected for rx (about 9 % of R1). With rx at 1 kohm the stage's tanh
+#     saturated within 11 mV and, with cx, put a pole near 13 GHz at x: the sequencer's
+#     transient around the model stopped at the core's enable (doc/failures.md).
 # A run that fails, or a figure that is missing, fails the bench with no figure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -135,7 +137,7 @@ foreach k {m_vmid_off_mv m_vmid_zout_ohm m_ob_f3db} { set $k [need $a $k model_a
 
 # 3. the card
 set pi 3.141592653589793
-set rx 1e3
+set rx 1e4
 set r1 [expr {1.0 / $m_ir1}]
 set ph [expr {-$m_ph13_1m}]
 if {$ph <= 0} { fail "x / a at 1 MHz leads ($m_ph13_1m rad): no pole to fit" }

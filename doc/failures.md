@@ -227,3 +227,10 @@ schematic, the five corners of the specification's check unless named.
     and the copies carry its current as they carry R1's; the model had no capacitance at x.
     Fix: the model's cx, measured on the core alone as x's capacitance less what leaves through
     R1: model_f0 0.43 to 1.85 % at the five corners (signoff sim model, extracted core).
+43. **The sequencer's transient around the model stopped at the core's enable** ("Timestep too
+    small" at 40.75 us on vmid's source, benches/seq_model.sp, with a card from the schematic
+    core). Cause: the model's cx (item 42) at x behind an X stage of 1 kohm whose tanh
+    saturates within 11 mV: a pole near 13 GHz at x and a drive that switches off within a few
+    mV at the enable's step. With cx = 0, or the stage at 3 or 10 kohm, the run passed. Fix:
+    rx = 10 kohm (fc corrected for it): model at tt f0_err_pct 0.41 % (schematic core), 0.30 %
+    (extracted).
