@@ -28,6 +28,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_input_delay 0.0 -clock clk [get_ports en]
 set_false_path -from [get_ports en] -to [all_registers -async_pins]
 
+# ovd (the overload detector's comparator, asynchronous to clk) reaches only the D of its
+# synchroniser's first flop (rtl/lapsyn_seq.sv); an input delay of 0 times that one path
+# against the clock as en's, a reference only.
+set_input_delay 0.0 -clock clk [get_ports ovd]
+
 # Outputs: the filter's power-down and precharge switches and rdy, 20 fF of wire and gates.
 # en falling must bring them low within 50 ns with the clock stopped (design review,
 # finding DR9; the sequencer's bench checks it too), and each clocked edge lands within

@@ -16,6 +16,22 @@
 //   rdy            rises at T_RDY      120 us: the counter stops here
 // Relative to en rising, each edge comes two to three clock periods later
 // (synchroniser). Every output is a flop's Q: no decoding glitches.
+//
+// Overload release (the overload-release proposal, with its review's finding 4):
+// ovd, high while the core's x is above 0.8 vdd, passes a two-flop synchroniser
+// cleared by en, as en's own. It is heeded only on a clock edge with the count
+// at or past T_OVD = T_PRE + (T_PRE - T_CORE), 10 us after pre's fall: before
+// that, t and a are held (the core's start may take x anywhere) or were just
+// released. On such an edge with the synchronised ovd high the sequencer takes
+// the state of the edge at count T_CORE: pre high, rdy low, pd_ref_n and
+// pd_core_n high, the count at T_CORE + 1. pre then falls T_PRE - T_CORE clocks
+// (10 us) after this edge, and rdy rises T_RDY - T_PRE clocks (80 us) after
+// that, as in a wake. So each pulse of pre, high or low, lasts at least
+// T_PRE - T_CORE clocks (10 us): no runt. ovd held high keeps rdy low and
+// repeats the release every 20 us (10 us held, 10 us free); a latch keeps ovd
+// high, or an oscillation through vth raises it every cycle, so one is always
+// seen at the next heeded edge. An ovd pulse that ends within 10 us of pre's
+// fall is not seen.
 module lapsyn_seq #(
     parameter int T_CORE = 120,   // 30 us at 4 MHz
     parameter int T_PRE  = 160,   // 40 us
@@ -24,18 +40,25 @@ module lapsyn_seq #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic ovd,
     output logic pd_ref_n,
     output logic pd_core_n,
     output logic pre,
     output logic rdy
 );
 
-    // Elaboration checks: the edges in order, the counter wide enough.
-    if (!(0 < T_CORE && T_CORE < T_PRE && T_PRE < T_RDY && T_RDY < 2 ** W)) begin : gen_bad_params
-        $error("lapsyn_seq: need 0 < T_CORE < T_PRE < T_RDY < 2**W");
+    // ovd is heeded from T_PRE - T_CORE clocks after pre's fall
+    localparam int T_OVD = 2 * T_PRE - T_CORE;
+
+    // Elaboration checks: the edges in order, the counter wide enough, ovd heeded
+    // before the counter stops.
+    if (!(0 < T_CORE && T_CORE < T_PRE && T_PRE < T_RDY && T_RDY < 2 ** W && T_OVD <= T_RDY))
+    begin : gen_bad_params
+        $error("lapsyn_seq: need 0 < T_CORE < T_PRE < T_RDY < 2**W, 2 T_PRE - T_CORE <= T_RDY");
     end
 
-    logic         en_s1, en_s2;   // synchroniser
+    logic         en_s1, en_s2;   // synchroniser of en
+    logic         ovd_s1, ovd_s2; // synchroniser of ovd
     logic [W-1:0] cnt;            // cycles since pd_ref_n rose, stops at T_RDY
 
     always_ff @(posedge clk or negedge en) begin
@@ -50,19 +73,37 @@ module lapsyn_seq #(
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
+            ovd_s1 <= 1'b0;
+            ovd_s2 <= 1'b0;
+        end else begin
+            ovd_s1 <= ovd;
+            ovd_s2 <= ovd_s1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
             cnt       <= '0;
             pd_ref_n  <= 1'b0;
             pd_core_n <= 1'b0;
             pre       <= 1'b0;
             rdy       <= 1'b0;
         end else if (en_s2) begin
-            // On the n-th clock edge after pd_ref_n rose, cnt = n; each output
-            // registers its comparison, so its edge lands on its count.
-            if (cnt != W'(T_RDY)) cnt <= cnt + 1'b1;
             pd_ref_n  <= 1'b1;
-            pd_core_n <= (cnt >= W'(T_CORE));
-            pre       <= (cnt <  W'(T_PRE));
-            rdy       <= (cnt >= W'(T_RDY));
+            if (ovd_s2 && cnt >= W'(T_OVD)) begin
+                // overload release: the edge at count T_CORE again
+                cnt       <= W'(T_CORE + 1);
+                pd_core_n <= 1'b1;
+                pre       <= 1'b1;
+                rdy       <= 1'b0;
+            end else begin
+                // On the n-th clock edge after pd_ref_n rose, cnt = n; each output
+                // registers its comparison, so its edge lands on its count.
+                if (cnt != W'(T_RDY)) cnt <= cnt + 1'b1;
+                pd_core_n <= (cnt >= W'(T_CORE));
+                pre       <= (cnt <  W'(T_PRE));
+                rdy       <= (cnt >= W'(T_RDY));
+            end
         end
     end
 

@@ -8,6 +8,18 @@
 //   3. en low for 20 us during a wake, with the clock running: the same;
 //   4. en falling with clk stopped (low, after a whole wake; high, mid-wake):
 //      every output low within 50 ns, then a clean wake from zero.
+// Cases of the overload release (ovd; the overload-release proposal and its review's
+// finding 4), ovd driven 60 ns after the clock edges counted from pd_ref_n's rise, each
+// output's every edge checked on its count:
+//   5. ovd pulses before pre's first fall and within 10 us after it: ignored;
+//   6. a 1 us ovd pulse after pre's fall, and a one-clock pulse after rdy: each re-runs
+//      the pre phase (pre high 10 us, rdy low, rdy again 80 us after pre falls);
+//   7. ovd across pre's fall (the review's runt case), and ovd from before the fall to
+//      past the first heeded count: no runt, the release 10 us after the fall;
+//   8. ovd held high: rdy stays low, pre repeats 10 us high and 10 us low;
+//   9. en low during a release: every output low within 50 ns, then a clean wake.
+// In every case, every pulse of pre with en high, high or low, lasts at least
+// T_PRE - T_CORE clocks (10 us).
 // From the first reset (en low at power-up) to the end, an unknown (x or z) output
 // counts as one failure each time it appears, seen at every change of the outputs and
 // every clock edge.
@@ -24,16 +36,17 @@ module tb_lapsyn_seq;
 
     logic clk = 1'b0, run = 1'b1;
     logic en;                             // x until time 0, then 0: a falling edge
+    logic ovd = 1'b0;                     // the overload detector's output
     logic pd_ref_n, pd_core_n, pre, rdy;
     int   failures = 0;
 
 `ifdef GATE_LEVEL
     lapsyn_seq dut (                      // built with the RTL's default counts
-        .clk(clk), .en(en),
+        .clk(clk), .en(en), .ovd(ovd),
         .pd_ref_n(pd_ref_n), .pd_core_n(pd_core_n), .pre(pre), .rdy(rdy));
 `else
     lapsyn_seq #(.T_CORE(T_CORE), .T_PRE(T_PRE), .T_RDY(T_RDY), .W(10)) dut (
-        .clk(clk), .en(en),
+        .clk(clk), .en(en), .ovd(ovd),
         .pd_ref_n(pd_ref_n), .pd_core_n(pd_core_n), .pre(pre), .rdy(rdy));
 `endif
 
@@ -71,6 +84,7 @@ module tb_lapsyn_seq;
     endtask
 
     task automatic start_log();
+        q_pre_r.delete(); q_pre_f.delete(); q_rdy_r.delete(); q_rdy_f.delete();
         n_ref_r = 0; n_ref_f = 0; n_core_r = 0; n_core_f = 0;
         n_pre_r = 0; n_pre_f = 0; n_rdy_r = 0; n_rdy_f = 0;
     endtask
@@ -83,6 +97,30 @@ module tb_lapsyn_seq;
     always @(negedge pd_core_n) n_core_f++;
     always @(negedge pre)       begin n_pre_f++; t_pre_f = $realtime; end
     always @(negedge rdy)       n_rdy_f++;
+
+    // Every edge of pre and rdy in a case of the overload release (start_log clears them).
+    realtime q_pre_r[$], q_pre_f[$], q_rdy_r[$], q_rdy_f[$];
+    always @(posedge pre) q_pre_r.push_back($realtime);
+    always @(negedge pre) q_pre_f.push_back($realtime);
+    always @(posedge rdy) q_rdy_r.push_back($realtime);
+    always @(negedge rdy) q_rdy_f.push_back($realtime);
+
+    // No runt on pre (review of the overload release, finding 4): with en high since the
+    // pulse began, every pulse of pre, high or low, lasts T_PRE - T_CORE clocks or more.
+    realtime t_en_up = 0.0, t_pre_up = 0.0, t_pre_dn = 0.0;
+    always @(posedge en) t_en_up = $realtime;
+    always @(posedge pre) begin
+        if (en && t_pre_dn > t_en_up && $realtime - t_pre_dn < (T_PRE - T_CORE) * TCLK - 1.0)
+            fail($sformatf("pre low for %0.3f us only, expected at least %0.3f us",
+                           ($realtime - t_pre_dn) / 1000.0, (T_PRE - T_CORE) * TCLK / 1000.0));
+        t_pre_up = $realtime;
+    end
+    always @(negedge pre) begin
+        if (en && t_pre_up > t_en_up && $realtime - t_pre_up < (T_PRE - T_CORE) * TCLK - 1.0)
+            fail($sformatf("pre high for %0.3f us only, expected at least %0.3f us",
+                           ($realtime - t_pre_up) / 1000.0, (T_PRE - T_CORE) * TCLK / 1000.0));
+        t_pre_dn = $realtime;
+    end
 
     // An edge n clocks into the sequence must come n + 2 to n + 3 clocks after en:
     // two in the synchroniser, and up to one to the first clock edge.
@@ -167,6 +205,68 @@ module tb_lapsyn_seq;
         full_wake({name, ": restart"});
     endtask
 
+    // The cases of the overload release --------------------------------------------------
+
+    // Raise en off the clock grid and wait for pd_ref_n's rise (count 0).
+    task automatic ovd_start();
+        start_log();
+        #(37.0);
+        en = 1'b1;
+        @(posedge pd_ref_n);
+    endtask
+
+    // ovd high from 60 ns after the clock edge at count a to 60 ns after count b.
+    task automatic ovd_pulse(input int a, input int b);
+        #(t_ref_r + a * TCLK + 60.0 - $realtime);
+        ovd = 1'b1;
+        #(t_ref_r + b * TCLK + 60.0 - $realtime);
+        ovd = 1'b0;
+    endtask
+
+    // wait to 100 ns after the clock edge at count n
+    task automatic to_count(input int n);
+        #(t_ref_r + n * TCLK + 100.0 - $realtime);
+    endtask
+
+    // The edges of one output in a case (sel: 0 pre rising, 1 pre falling, 2 rdy rising,
+    // 3 rdy falling) against the first n counts of want.
+    int want[16];
+    task automatic check_edges(input string name, input int sel, input int n);
+        string   what;
+        int      m;
+        realtime tk;
+        case (sel)
+            0: begin what = "pre rose"; m = q_pre_r.size(); end
+            1: begin what = "pre fell"; m = q_pre_f.size(); end
+            2: begin what = "rdy rose"; m = q_rdy_r.size(); end
+            default: begin what = "rdy fell"; m = q_rdy_f.size(); end
+        endcase
+        if (m != n) begin
+            fail($sformatf("%s: %s %0d times, expected %0d", name, what, m, n));
+        end else begin
+            for (int k = 0; k < n; k++) begin
+                case (sel)
+                    0: tk = q_pre_r[k];
+                    1: tk = q_pre_f[k];
+                    2: tk = q_rdy_r[k];
+                    default: tk = q_rdy_f[k];
+                endcase
+                if (tk - t_ref_r < want[k] * TCLK - 0.5 || tk - t_ref_r > want[k] * TCLK + 0.5)
+                    fail($sformatf("%s: %s (%0d) %0.3f us after pd_ref_n, expected %0.3f us", name,
+                                   what, k + 1, (tk - t_ref_r) / 1000.0, want[k] * TCLK / 1000.0));
+            end
+        end
+    endtask
+
+    // pd_ref_n and pd_core_n: one rise each (on their counts), no fall, in a case
+    task automatic check_enables(input string name);
+        if (n_ref_r != 1 || n_ref_f != 0 || n_core_r != 1 || n_core_f != 0)
+            fail($sformatf("%s: edges pd_ref_n %0d/%0d pd_core_n %0d/%0d (rise/fall), expected 1/0 1/0",
+                           name, n_ref_r, n_ref_f, n_core_r, n_core_f));
+        else
+            check_span({name, ": pd_core_n rise"}, t_core_r, T_CORE);
+    endtask
+
     initial begin
         // Power-up with en low: outputs cleared without any clock edge (en goes
         // from x to 0, which the clear sees as a falling edge, as a level would),
@@ -221,10 +321,129 @@ module tb_lapsyn_seq;
         check_all_low("clock restarted with en low");
         full_wake("wake after the mid-wake stopped-clock case");
 
+        drop_en("after the stopped-clock cases");
+        #(3000.0);
+        ovd_cases();
+
         if ((^{pd_ref_n, pd_core_n, pre, rdy}) === 1'bx && unknown == '0)
             fail("unknown output at the end of the bench");
         $display("failures = %0d", failures);
         $finish(0);
     end
+
+    task automatic ovd_cases();
+        string name;
+
+        // 5. pulses before pre's first fall (5 us into the wake, and 25 to 48.75 us, the
+        //    last one heeded at count 197): a wake as without them
+        name = "ovd before pre's fall and within 10 us after it";
+        ovd_start();
+        ovd_pulse(20, 24);
+        ovd_pulse(100, 195);
+        to_count(T_RDY + 20);
+        check_enables(name);
+        want[0] = 0;
+        check_edges(name, 0, 1);
+        want[0] = T_PRE;
+        check_edges(name, 1, 1);
+        want[0] = T_RDY;
+        check_edges(name, 2, 1);
+        check_edges(name, 3, 0);
+        drop_en(name);
+        #(3000.0);
+
+        // 6. a 1 us pulse after pre's fall (sampled from count 251, heeded at 253), a
+        //    one-clock pulse after rdy (heeded at 703): each a pre phase of 40 clocks,
+        //    rdy 320 clocks after pre's fall
+        name = "ovd pulses after pre's fall and after rdy";
+        ovd_start();
+        ovd_pulse(250, 254);
+        ovd_pulse(700, 701);
+        to_count(1100);
+        check_enables(name);
+        want[0] = 0;
+        want[1] = 253;
+        want[2] = 703;
+        check_edges(name, 0, 3);
+        want[0] = T_PRE;
+        want[1] = 293;
+        want[2] = 743;
+        check_edges(name, 1, 3);
+        want[0] = 613;
+        want[1] = 1063;
+        check_edges(name, 2, 2);
+        want[0] = 703;
+        check_edges(name, 3, 1);
+        drop_en(name);
+        #(3000.0);
+
+        // 7a. ovd across pre's fall, 37.5 to 42.5 us (the review's case): no runt, a wake
+        //     as without it
+        name = "ovd across pre's fall";
+        ovd_start();
+        ovd_pulse(150, 170);
+        to_count(T_RDY + 20);
+        check_enables(name);
+        want[0] = 0;
+        check_edges(name, 0, 1);
+        want[0] = T_PRE;
+        check_edges(name, 1, 1);
+        want[0] = T_RDY;
+        check_edges(name, 2, 1);
+        check_edges(name, 3, 0);
+        drop_en(name);
+        #(3000.0);
+
+        // 7b. ovd from 37.5 to 52.5 us: heeded first at count 200, 10 us after the fall
+        name = "ovd from before pre's fall to past the first heeded count";
+        ovd_start();
+        ovd_pulse(150, 210);
+        to_count(600);
+        check_enables(name);
+        want[0] = 0;
+        want[1] = 2 * T_PRE - T_CORE;
+        check_edges(name, 0, 2);
+        want[0] = T_PRE;
+        want[1] = 3 * T_PRE - 2 * T_CORE;
+        check_edges(name, 1, 2);
+        want[0] = 3 * T_PRE - 2 * T_CORE + T_RDY - T_PRE;
+        check_edges(name, 2, 1);
+        check_edges(name, 3, 0);
+        drop_en(name);
+        #(3000.0);
+
+        // 8. ovd held high from count 300: pre 40 clocks high and 40 low from count 303
+        //    on, rdy never high
+        name = "ovd held high";
+        ovd_start();
+        #(t_ref_r + 300 * TCLK + 60.0 - $realtime);
+        ovd = 1'b1;
+        to_count(1000);
+        check_enables(name);
+        want[0] = 0;
+        for (int k = 1; k < 10; k++) want[k] = 303 + (k - 1) * 2 * (T_PRE - T_CORE);
+        check_edges(name, 0, 10);
+        want[0] = T_PRE;
+        for (int k = 1; k < 10; k++) want[k] = 303 + (k - 1) * 2 * (T_PRE - T_CORE) + T_PRE - T_CORE;
+        check_edges(name, 1, 10);
+        check_edges(name, 2, 0);
+        check_edges(name, 3, 0);
+        drop_en(name);
+        ovd = 1'b0;
+        #(3000.0);
+
+        // 9. en low 2.5 us into a release (pulse heeded at count 253), then a clean wake
+        name = "en low during a release";
+        ovd_start();
+        ovd_pulse(250, 254);
+        to_count(263);
+        if (!(pd_ref_n && pd_core_n && pre && !rdy))
+            fail($sformatf("%s: state %b%b%b%b before en fell, expected pd_ref_n pd_core_n pre rdy = 1110",
+                           name, pd_ref_n, pd_core_n, pre, rdy));
+        drop_en(name);
+        #(3000.0);
+        check_all_low({name, ": 3 us after en fell"});
+        full_wake({name, ": wake after it"});
+    endtask
 
 endmodule
