@@ -14,8 +14,9 @@
 //   5. ovd pulses before pre's first fall and within 10 us after it: ignored;
 //   6. a 1 us ovd pulse after pre's fall, and a one-clock pulse after rdy: each re-runs
 //      the pre phase (pre high 10 us, rdy low, rdy again 80 us after pre falls);
-//   7. ovd across pre's fall (the review's runt case), and ovd from before the fall to
-//      past the first heeded count: no runt, the release 10 us after the fall;
+//   7. ovd across pre's fall (the review's runt case), a pulse just before the fall that
+//      the logic sees one clock after it, and ovd from before the fall to past the first
+//      heeded count: no runt, the release 10 us after the fall;
 //   8. ovd held high: rdy stays low, pre repeats 10 us high and 10 us low;
 //   9. en low during a release: every output low within 50 ns, then a clean wake.
 // In every case, every pulse of pre with en high, high or low, lasts at least
@@ -382,6 +383,23 @@ module tb_lapsyn_seq;
         name = "ovd across pre's fall";
         ovd_start();
         ovd_pulse(150, 170);
+        to_count(T_RDY + 20);
+        check_enables(name);
+        want[0] = 0;
+        check_edges(name, 0, 1);
+        want[0] = T_PRE;
+        check_edges(name, 1, 1);
+        want[0] = T_RDY;
+        check_edges(name, 2, 1);
+        check_edges(name, 3, 0);
+        drop_en(name);
+        #(3000.0);
+
+        // 7c. a pulse just before pre's fall, seen first by the logic one clock after it
+        //     (sampled at counts 159 and 160): ignored, no runt
+        name = "ovd just before pre's fall";
+        ovd_start();
+        ovd_pulse(158, 160);
         to_count(T_RDY + 20);
         check_enables(name);
         want[0] = 0;
