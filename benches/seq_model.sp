@@ -28,7 +28,10 @@ aosc cnt clk_o osc4m
 .model osc4m d_osc(cntl_array=[0 2] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
 aclk [clk_o run_d] clk_d dand
 .model dand d_and(rise_delay=1n fall_delay=1n)
-aseq [clk_d en_d] [pd_ref_n_d pd_core_n_d pre_d rdy_d] useq
+* ovd tied low: the model has no overload detector (its x does not clip as the core's)
+aovd ovd_d dlow
+.model dlow d_pulldown
+aseq [clk_d en_d ovd_d] [pd_ref_n_d pd_core_n_d pre_d rdy_d] useq
 .model useq d_cosim simulation="ivlng" sim_args=["seq_model.vvp"]
 adac [pd_ref_n_d pd_core_n_d pre_d rdy_d clk_d] [pd_ref_n pd_core_n pre rdy clk] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdig} out_undef={vdig/2})

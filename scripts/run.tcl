@@ -19,9 +19,11 @@
 #                 last value becomes a .nodeset for the deck's own operating point. The
 #                 filter has a second, latched DC solution that ngspice finds from zero;
 #                 the wake-up, as on the chip, reaches the one the filter works at.
-#   *seq: DECK    before the deck, DECK (the sequencer's RTL through d_cosim) runs alone and
-#                 the enable edges it prints become PWL sources in seq.spice, which the
-#                 deck includes from its run folder.
+#   *seq: xspice  before the deck, scripts/seq_xspice.tcl writes the sequencer (rtl/
+#                 lapsyn_seq.sv through yosys) as XSPICE digital primitives into seq.spice,
+#                 subcircuit lapsyn_seq_x, which the deck includes from its run folder and
+#                 runs in its own transients (d_cosim cannot back up with a rejected analog
+#                 step: review of the overload release, finding 2).
 #   *cells: none  the deck takes no cells (a model's deck: its own subcircuits only).
 #   *post: CMD    runs after ngspice, in the run folder ($VDD is the corner's supply);
 #                 its figures are printed too.
@@ -154,7 +156,10 @@ foreach l [lrange $lines 1 end] {
     set lt [string trim $l]
     if {[regexp -nocase {^\*op:\s*wake\s+(\S+)} $lt -> t]} { set op $t }
     if {[regexp -nocase {^\*post:\s*(.+)$} $lt -> c]} { lappend posts $c }
-    if {[regexp -nocase {^\*seq:\s*(\S+)$} $lt -> c]} { set seq [file join $root $c] }
+    if {[regexp -nocase {^\*seq:\s*(\S+)$} $lt -> c]} {
+        if {$c ne "xspice"} { fail "$deckfile: *seq: takes xspice, not '$c'" }
+        set seq xspice
+    }
     if {[regexp -nocase {^\*cells:\s*none$} $lt]} { set nocells 1 }
     if {[regexp -nocase {^\.lib\s} $lt]} continue
     if {[regexp -nocase {^\.end$} $lt]} continue
@@ -179,7 +184,7 @@ set tail [list ".param vdd=$vdd" ".param vdig=$vdd" ".end"]
 
 # d_cosim reads the sequencer from the run folder (ngspice lowers the case of a path)
 set vvp [file join $root build rtl lapsyn_seq.vvp]
-if {$seq ne "" || [regexp {lapsyn_seq\.vvp} $text]} {
+if {[regexp {lapsyn_seq\.vvp} $text]} {
     if {![file exists $vvp]} { fail "$vvp is missing: run make rtl" }
     file delete [file join $dir lapsyn_seq.vvp]
     file link -symbolic [file join $dir lapsyn_seq.vvp] $vvp
@@ -201,27 +206,12 @@ proc ngspice {dir name deck} {
     return $log
 }
 
-# the sequencer alone, through d_cosim: its edges for the deck
-if {$seq ne ""} {
-    set fh [open $seq]; set stext [split [read $fh] \n]; close $fh
-    set sdeck [list [lindex $stext 0]]
-    foreach l [lrange $stext 1 end] {
-        if {[regexp -nocase {^\s*\.end\s*$} $l]} continue
-        lappend sdeck $l
+# the sequencer as XSPICE primitives, for the deck's .include seq.spice
+if {$seq eq "xspice"} {
+    if {[catch {exec [info nameofexecutable] [file join $root scripts seq_xspice.tcl] \
+                    -o [file join $dir seq.spice] 2>@1} err]} {
+        fail "scripts/seq_xspice.tcl failed: $err"
     }
-    lappend sdeck ".param vdig=$vdd" ".end"
-    set slog [ngspice $dir seq $sdeck]
-    foreach k {seq_ref seq_core seq_pre_up seq_pre_down} {
-        if {![regexp -line "^$k\\s*=\\s*(\\S+)" $slog -> t($k)]} { fail "$seq printed no $k" }
-    }
-    set fh [open [file join $dir seq.spice] w]
-    puts $fh "* written by scripts/run.tcl from the edges of lapsyn_seq in $seq"
-    puts $fh "vpdr pd_ref_n 0 pwl(0 0 $t(seq_ref) 0 [expr {$t(seq_ref) + 1e-9}] {vdig})"
-    puts $fh "vpdc pd_core_n 0 pwl(0 0 $t(seq_core) 0 [expr {$t(seq_core) + 1e-9}] {vdig})"
-    puts $fh "vpre pre 0 pwl(0 0 $t(seq_pre_up) 0 [expr {$t(seq_pre_up) + 1e-9}] {vdig} $t(seq_pre_down) {vdig} [expr {$t(seq_pre_down) + 1e-9}] 0)"
-    close $fh
-    # the sequencer's own figures
-    foreach k {seq_ref seq_core seq_pre_up seq_pre_down} { lappend seqfig "${k}_us = [expr {$t($k)*1e6}]" }
 }
 
 # the wake-up that selects the operating point
@@ -241,7 +231,6 @@ if {$op ne ""} {
 
 set log [ngspice $dir $bench [concat $pre $circuit $control $tail]]
 set out {}
-if {[info exists seqfig]} { set out $seqfig }
 foreach l [split $log \n] {
     if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $l -> n v]} {
         lappend out "$n = $v"

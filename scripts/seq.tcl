@@ -10,6 +10,12 @@
 #   gate   build/flow/lapsyn_seq.final.v, the final netlist that flow/flow.tcl leaves, with
 #          the kit's sky130_fd_sc_hd functional cell models (FUNCTIONAL, a unit delay of
 #          1 ns in the flops) and the bench with GATE_LEVEL defined
+#   xspice scripts/seq_xspice.tcl's netlist of XSPICE primitives (the sequencer in the
+#          benches of the filter that close the loop through ovd: ovl, wake) and the RTL in
+#          Icarus through d_cosim, side by side on one stimulus of en and ovd in ngspice
+#          (benches/lib/seq_x.sp) in xspice/: each output's edges must be the RTL's, the
+#          same count, the same directions, each within 5 ns (the netlist's gates switch in
+#          1 ns; a clock period is 250 ns)
 #   model  scripts/model.tcl at tt into model/ (the model card from the core, vmid and the
 #          buffer, and the model's comparison with the transistors), then benches/seq_model.sp
 #          through scripts/run.tcl in seq_model/: rtl/lapsyn_seq.sv compiled there, in Icarus
@@ -36,6 +42,7 @@
 #                   output after the first reset, each counting as one
 #   gate_failures   the same on the netlist; a netlist built from another RTL than the
 #                   present rtl/lapsyn_seq.sv is not simulated and counts as one
+#   xspice_failures the XSPICE netlist's edges that are not the RTL's (see xspice above)
 #   model_failures  the count of the checks above around the model
 #   failures        the sum
 #   model_settle_us the model's out: settle time after en, as the wake bench takes it
@@ -340,6 +347,70 @@ proc run_model {dir} {
     return [list $mfails $settle_us $rdy_us]
 }
 
+# The sequencer as XSPICE primitives against its RTL ------------------------------------
+
+# scripts/seq_xspice.tcl's netlist and the RTL in Icarus through d_cosim, side by side on one
+# stimulus (benches/lib/seq_x.sp) in xspice/; returns the count of failures: per output, a
+# count of edges that differs, or an edge more than 5 ns from the RTL's or of the other
+# direction, one each; an output of the RTL with fewer than two edges (nothing compared), one.
+# Every step that cannot run ends the script with no figure.
+proc run_xspice {dir} {
+    global root mfails
+    set mfails 0
+    set xdir [file join $dir xspice]
+    file delete -force $xdir
+    file mkdir $xdir
+    if {[catch {exec [info nameofexecutable] [file join $root scripts seq_xspice.tcl] \
+                    -o [file join $xdir seq_x.spice] 2>@1} msg]} {
+        fail "xspice: scripts/seq_xspice.tcl failed: $msg"
+    }
+    set vvp [file join $xdir seq_x.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl lapsyn_seq.sv] 2>@1} msg]} {
+        fail "xspice: iverilog failed: $msg"
+    }
+    file copy [file join $root benches lib seq_x.sp] [file join $xdir seq_x.sp]
+    if {[catch {exec sh -c "cd '$xdir' && ngspice -b seq_x.sp > seq_x.log 2>&1"} msg]} {
+        fail "xspice: ngspice failed on benches/lib/seq_x.sp ($msg); see [file join $xdir seq_x.log]"
+    }
+    set fh [open [file join $xdir seq_x.log]]; set text [read $fh]; close $fh
+    foreach l [split $text \n] {
+        if {[regexp -nocase {warning|error|message:|aborted} $l]} {
+            fail "xspice: benches/lib/seq_x.sp: [string trim $l] (see [file join $xdir seq_x.log])"
+        }
+    }
+    set file [file join $xdir seq_x.txt]
+    if {[catch {
+        set d [wrdata::read $file]
+        set t [wrdata::scale $d {time}]
+        wrdata::check_monotonic $d $t 0
+        foreach o {pdr pdc pre rdy} {
+            set r($o) [wrdata::column $d "v(r$o)"]
+            set x($o) [wrdata::column $d "v(x$o)"]
+        }
+    } msg]} { fail "xspice: $msg" }
+    if {[lindex $t end] < 579e-6} { fail "xspice: $file ends at [lindex $t end] s, before 579 us" }
+    foreach o {pdr pdc pre rdy} n {pd_ref_n pd_core_n pre rdy} {
+        set er [crossings $t $r($o) 0.9]
+        set ex [crossings $t $x($o) 0.9]
+        if {[llength $er] < 2} {
+            mfail "xspice: the RTL's $n has [llength $er] edges in the stimulus, nothing to compare"
+            continue
+        }
+        if {[llength $er] != [llength $ex]} {
+            mfail "xspice: $n has [llength $ex] edges, the RTL's [llength $er]"
+            continue
+        }
+        foreach a $er b $ex {
+            if {[lindex $a 1] != [lindex $b 1] || abs([lindex $a 0] - [lindex $b 0]) > 5e-9} {
+                mfail [format "xspice: %s %s at %.4f us, the RTL's %s at %.4f us" $n \
+                    [expr {[lindex $b 1] > 0 ? "rises" : "falls"}] [expr {[lindex $b 0] * 1e6}] \
+                    [expr {[lindex $a 1] > 0 ? "rise" : "fall"}] [expr {[lindex $a 0] * 1e6}]]
+            }
+        }
+    }
+    return $mfails
+}
+
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build rtl]}]
 file mkdir $dir
 
@@ -365,11 +436,13 @@ if {[slurp $built] ne [slurp $rtl]} {
         [list [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] $net $bench]]
 }
 
+set n_xspice [run_xspice $dir]
 lassign [run_model $dir] n_model settle_us rdy_us
 
 puts "rtl_failures = $n_rtl"
 puts "gate_failures = $n_gate"
+puts "xspice_failures = $n_xspice"
 puts "model_failures = $n_model"
-puts "failures = [expr {$n_rtl + $n_gate + $n_model}]"
+puts "failures = [expr {$n_rtl + $n_gate + $n_xspice + $n_model}]"
 puts [format "model_settle_us = %.6g" $settle_us]
 puts [format "model_rdy_us = %.6g" $rdy_us]
