@@ -28,6 +28,13 @@
 #   f0_khz           f0
 #   a0_ac_ratio      A0 over the amplitude that the AC sweep predicts, |g(f0)| times
 #                    the drive's amplitude in the reference run over the same periods
+#   resid_err_mv     the residue against the reference's (review of the overload
+#                    release, finding 3): over the same whole periods, on the same 64
+#                    points a period, each run's output less its component at f0 (its DC
+#                    and everything off f0 kept), and the largest |difference| of the two,
+#                    in mV. A filter that recovered gives the reference's waveform, so
+#                    near 0; a sustained oscillation off f0 (which may leave the f0
+#                    amplitude right) or a DC shift gives about its own peak.
 #
 # A dead filter prints figures too, which fail: if the sweep's largest sample is at
 # either of its ends (no resonance in it), or if the run without the burst gives less
@@ -70,6 +77,27 @@ proc recover::phasor {t y f a n} {
         incr k
     }
     return [list [expr {2.0 * $re / $ns}] [expr {2.0 * $im / $ns}]]
+}
+# The largest |difference| of the two outputs' residues (each less its component at f over
+# n whole periods from a), on ppp points a period.
+proc recover::residue {tr yr tb yb f a n} {
+    variable ppp
+    set pi [expr {acos(-1.0)}]
+    set dt [expr {1.0 / $f / $ppp}]
+    set ns [expr {$n * $ppp}]
+    lassign [recover::phasor $tr $yr $f $a $n] rr ir
+    lassign [recover::phasor $tb $yb $f $a $n] rb ib
+    set dre [expr {$rb - $rr}]
+    set dim [expr {$ib - $ir}]
+    set m 0.0
+    set k 0
+    foreach vr [wrdata::resample $tr $yr $a $dt $ns 0.5] vb [wrdata::resample $tb $yb $a $dt $ns 0.5] {
+        set ph [expr {2.0 * $pi * (($k % $ppp) + 0.5) / $ppp}]
+        set d [expr {abs($vb - $vr - ($dre * cos($ph) - $dim * sin($ph)))}]
+        if {$d > $m} { set m $d }
+        incr k
+    }
+    return $m
 }
 proc recover::amp {t y f a n} {
     lassign [recover::phasor $t $y $f $a $n] re im
@@ -179,6 +207,7 @@ proc recover::main {argv} {
         error "$file: no burst before [format %.6g [expr {$tb * 1e6}]] us: its drive over the last period before is [format %.6g $dburst] V at f0, against [format %.6g $db] V after"
     }
     set ratio [expr {$a0 / ($g0 * $dr)}]
+    set resid [recover::residue $tr $yr $tb_ $yb $f0 $a $n]
 
     if {!$resonant || $ratio < 0.5} {
         # dead: no resonance in the sweep, or the reference run is not the swept filter
@@ -216,7 +245,8 @@ proc recover::main {argv} {
         f0_khz       [expr {$f0 / 1e3}] \
         a0_mvpp      [expr {2e3 * $a0}] \
         a_mvpp       [expr {2e3 * $a1}] \
-        a0_ac_ratio  $ratio]
+        a0_ac_ratio  $ratio \
+        resid_err_mv [expr {1e3 * $resid}]]
 }
 
 wrdata::main recover.tcl { recover::main $argv }

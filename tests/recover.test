@@ -25,13 +25,17 @@ proc recover {file {ref rec_ref.txt} {ac rec_ac.txt} args} {
 # same for the output and the drive and for both runs, so ratios keep only about 4e-5 of
 # that: amp_err_pct to 0.001, a0_ac_ratio to 0.001, and t_recover to 0.1 us (4e-5 of
 # the amplitude is 0.04 us at tau 20 us, where the error falls 1e-3 a microsecond).
+# resid_err_mv to 0.6 mV: where the two runs' outputs differ at f0 (the latched case: 6.35
+# against 70 mV), the linear reading misses up to (w h)^2 / 8 of the difference between the
+# samples, 0.45 mV at h = 0.4 us; equal outputs read equally.
 proc rec_checks {case} {
     list [list amp_err_pct [ans $case amp_err_pct] 0.001] \
          [list t_recover_us [ans $case t_recover_us] 0.1] \
          [list f0_khz [ans $case f0_khz] 1e-6] \
          [list a0_mvpp [ans $case a0_mvpp] [expr {0.005 * [ans $case a0_mvpp]}]] \
          [list a_mvpp [ans $case a_mvpp] [expr {0.005 * [ans $case a_mvpp]}]] \
-         [list a0_ac_ratio [ans $case a0_ac_ratio] 0.001]
+         [list a0_ac_ratio [ans $case a0_ac_ratio] 0.001] \
+         [list resid_err_mv [ans $case resid_err_mv] 0.6]
 }
 
 # ------------------------------------------------------------------ recoveries
@@ -52,6 +56,10 @@ test recover-1.3 {a slow recovery (tau 60 us): back near 349 us, 2.1 % off in th
 
 test recover-1.4 {an output that the burst leaves untouched never leaves the band: t_recover 0} -body {
     figures [recover rec_immune.txt] [rec_checks rec_immune]
+} -result ok
+
+test recover-1.5 {a sustained oscillation off f0 under a right f0 amplitude: amp_err_pct near 0, the residue 300 mV} -body {
+    figures [recover rec_offosc.txt] [rec_checks rec_offosc]
 } -result ok
 
 # ------------------------------------------------------------------ latched and dead

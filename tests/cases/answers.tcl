@@ -93,6 +93,7 @@ set answers {
         a0_mvpp 140
         a_mvpp 140.0000566
         a0_ac_ratio 1.000080536
+        resid_err_mv 9.204470029e-05
     }
     rec_anti {
         amp_err_pct 2.325233972e-05
@@ -101,6 +102,7 @@ set answers {
         a0_mvpp 140
         a_mvpp 139.9999674
         a0_ac_ratio 1.000080536
+        resid_err_mv 5.240263894e-05
     }
     rec_slow {
         amp_err_pct 2.097705461
@@ -109,6 +111,7 @@ set answers {
         a0_mvpp 140
         a_mvpp 142.9367876
         a0_ac_ratio 1.000080536
+        resid_err_mv 1.342275141
     }
     rec_latched {
         amp_err_pct 90.92857143
@@ -117,6 +120,16 @@ set answers {
         a0_mvpp 140
         a_mvpp 12.7
         a0_ac_ratio 1.000080536
+        resid_err_mv 100
+    }
+    rec_offosc {
+        amp_err_pct 3.965082231e-13
+        t_recover_us 400
+        f0_khz 94.5
+        a0_mvpp 140
+        a_mvpp 140
+        a0_ac_ratio 1.000080536
+        resid_err_mv 299.9421721
     }
     rec_immune {
         amp_err_pct 0
@@ -125,6 +138,7 @@ set answers {
         a0_mvpp 140
         a_mvpp 140
         a0_ac_ratio 1.000080536
+        resid_err_mv 0
     }
     rec_small {
         amp_err_pct 100
@@ -133,6 +147,7 @@ set answers {
         a0_mvpp 20
         a_mvpp 20.00006447
         a0_ac_ratio 0.1428686481
+        resid_err_mv 0.0001048881468
     }
     rec_lp {
         amp_err_pct 100
@@ -141,5 +156,6 @@ set answers {
         a0_mvpp 97.20821742
         a_mvpp 97.20821742
         a0_ac_ratio 1
+        resid_err_mv 0
     }
 }

@@ -377,6 +377,7 @@ write_case tran_complex.txt {time v(out) v(out)} \
 #   {tone A t0 t1}            A sin(th)
 #   {decay D tau phi t0 t1}   D exp(-(t - t0)/tau) sin(th + phi)
 #   {dc c t0 t1}              c
+#   {sine A fo t0 t1}         A sin(2 pi fo (t - 100 us)), a tone off f
 # with th = 2 pi f (t - 100 us). The answers come from the closed form of each term's
 # component at f over a window (rec_phasor), not from the samples: the per-period
 # amplitude over the period that ends at t, and the amplitude over the whole periods in
@@ -414,7 +415,13 @@ proc rec_j {a b p q ts w} {
 }
 # Component at f of a waveform's terms over [a, b] (b - a whole periods):
 # (2 / (b - a)) times the integral of y(u) exp(-j th(u)) du; the constant 0.9 V adds nothing.
+# rec_cphasor gives it as {re im} (y's component at f is Re{P exp(j th)}), rec_phasor its
+# magnitude.
 proc rec_phasor {terms f a b} {
+    lassign [rec_cphasor $terms $f $a $b] re im
+    return [expr {hypot($re, $im)}]
+}
+proc rec_cphasor {terms f a b} {
     global pi
     set w [expr {2.0 * $pi * $f}]
     set acc {0.0 0.0}
@@ -425,6 +432,7 @@ proc rec_phasor {terms f a b} {
             tone { lassign $term - amp t0 t1 }
             decay { lassign $term - amp tau phi t0 t1 }
             dc { lassign $term - amp t0 t1 }
+            sine { lassign $term - amp fo t0 t1 }
         }
         set lo [expr {max($a, $t0)}]
         set hi [expr {min($b, $t1)}]
@@ -444,11 +452,18 @@ proc rec_phasor {terms f a b} {
             dc {
                 set v [c_mul [rec_j $lo $hi 0.0 1 $t0 $w] [list $amp 0.0]]
             }
+            sine {
+                # A sin(tho) exp(-j th) = A (exp(-j (1 - r) th) - exp(-j (1 + r) th)) / (2 j)
+                set r [expr {double($fo) / $f}]
+                set v [c_sub [rec_j $lo $hi 0.0 [expr {1.0 - $r}] $t0 $w] \
+                             [rec_j $lo $hi 0.0 [expr {1.0 + $r}] $t0 $w]]
+                set v [c_mul $v [list 0.0 [expr {-0.5 * $amp}]]]
+            }
         }
         set acc [c_add $acc $v]
     }
     lassign $acc re im
-    return [expr {2.0 * hypot($re, $im) / ($b - $a)}]
+    return [list [expr {2.0 * $re / ($b - $a)}] [expr {2.0 * $im / ($b - $a)}]]
 }
 proc rec_value {terms f t} {
     global pi rec_ton
@@ -467,6 +482,12 @@ proc rec_value {terms f t} {
             dc {
                 lassign $term - amp t0 t1
                 if {$t >= $t0 && $t < $t1} { set v [expr {$v + $amp}] }
+            }
+            sine {
+                lassign $term - amp fo t0 t1
+                if {$t >= $t0 && $t < $t1} {
+                    set v [expr {$v + $amp * sin(2.0 * $pi * $fo * ($t - $rec_ton))}]
+                }
             }
         }
     }
@@ -493,16 +514,27 @@ proc rec_rows {out drive f t0 t1 h1 h2 {extra {}}} {
 # The answers of a case: out and ref are the outputs' terms, f the tone, g the sweep's
 # gain at f, dr the drive's amplitude.
 proc rec_answers {out ref f g dr {dead 0}} {
-    global rec_tb
+    global rec_tb rec_ton pi
     set per [expr {1.0 / $f}]
     set n [expr {int(floor(100e-6 * $f + 1e-9))}]
     set a [expr {$rec_tb + 300e-6}]
     set a0 [rec_phasor $ref $f $a [expr {$a + $n * $per}]]
     set a1 [rec_phasor $out $f $a [expr {$a + $n * $per}]]
     set ratio [expr {$a0 / ($g * $dr)}]
+    # the residues' largest difference, on the script's points (64 a period, mid-points)
+    lassign [rec_cphasor $out $f $a [expr {$a + $n * $per}]] rb ib
+    lassign [rec_cphasor $ref $f $a [expr {$a + $n * $per}]] rr ir
+    set resid 0.0
+    for {set k 0} {$k < 64 * $n} {incr k} {
+        set t [expr {$a + ($k + 0.5) * $per / 64}]
+        set th [expr {2.0 * $pi * $f * ($t - $rec_ton)}]
+        set d [expr {[rec_value $out $f $t] - [rec_value $ref $f $t] - (($rb - $rr) * cos($th) - ($ib - $ir) * sin($th))}]
+        set resid [expr {max($resid, abs($d))}]
+    }
+    set resid [expr {1e3 * $resid}]
     if {$dead} {
         return [dict create amp_err_pct 100.0 t_recover_us 400.0 f0_khz [expr {$f / 1e3}] \
-            a0_mvpp [expr {2e3 * $a0}] a_mvpp [expr {2e3 * $a1}] a0_ac_ratio $ratio]
+            a0_mvpp [expr {2e3 * $a0}] a_mvpp [expr {2e3 * $a1}] a0_ac_ratio $ratio resid_err_mv $resid]
     }
     # err(t) = | |P(t)| - |P0(t)| | / |P0(t)| - 0.02 over the period that ends at t
     set errf [list apply {{out ref f per t} {
@@ -529,7 +561,8 @@ proc rec_answers {out ref f g dr {dead 0}} {
         set trec [expr {(0.5 * ($lo + $hi) - $rec_tb) * 1e6}]
     }
     return [dict create amp_err_pct [expr {100.0 * abs($a1 - $a0) / $a0}] t_recover_us $trec \
-        f0_khz [expr {$f / 1e3}] a0_mvpp [expr {2e3 * $a0}] a_mvpp [expr {2e3 * $a1}] a0_ac_ratio $ratio]
+        f0_khz [expr {$f / 1e3}] a0_mvpp [expr {2e3 * $a0}] a_mvpp [expr {2e3 * $a1}] a0_ac_ratio $ratio \
+        resid_err_mv $resid]
 }
 
 # The sweep: a band-pass of Q 6 and gain 0.7 at 94.6 kHz, 40 to 250 kHz, 500 Hz apart
@@ -579,6 +612,13 @@ dict set answers rec_slow [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
 set out [list $rec_before [list dc 0.1 $rec_tb $rec_inf] [list tone 0.00635 $rec_tb $rec_inf]]
 rec_case rec_latched.txt $out $rec_dburst $rec_f
 dict set answers rec_latched [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
+# A sustained oscillation off f0 under a right f0 amplitude (review of the overload release,
+# finding 3): 0.3 V at 63 kHz, two thirds of f, from the burst's end on. Over the window's 9
+# whole periods of f it has 6 of its own, so it adds nothing to the component at f:
+# amp_err_pct near 0, which alone would pass; the residue shows it (about 300 mV).
+set out [list $rec_before $rec_after [list sine 0.3 [expr {$rec_f * 2.0 / 3.0}] $rec_tb $rec_inf]]
+rec_case rec_offosc.txt $out $rec_dburst $rec_f
+dict set answers rec_offosc [rec_answers $out $rec_ref $rec_f $rec_g 0.1]
 # An output that the burst leaves untouched: never out of the band, t_recover 0.
 rec_case rec_immune.txt $rec_ref $rec_dburst $rec_f
 dict set answers rec_immune [rec_answers $rec_ref $rec_ref $rec_f $rec_g 0.1]
