@@ -62,8 +62,14 @@ figure, so a failing loop at either probe fails it.
 
 ## Settling (wake, scripts/settle.tcl)
 
-vdd steady and en low for 10 us, then lapsyn_seq's own edges (Icarus through d_cosim, run
-first; scripts/run.tcl writes them into seq.spice). Over 500 to 600 us after en: level_v the
+vdd steady and en low for 10 us, then high; lapsyn_seq runs in the same transient as XSPICE
+primitives (see "Sequencer in the filter's transients" below), its enables on the filter and
+the filter's ovd back into it. The deck prints the sequencer's edges as the filter saw them
+(seq_ref_us, seq_core_us, seq_pre_up_us, seq_pre_down_us: first crossings of vdd/2, 1e9 where
+none) and ovd_trips, the number of ovd's rising edges (crossings of vdd/2) after pre's first
+fall: a quiet wake-up must give 0 (a false overload would re-run the pre phase), and a
+filter whose pre never falls prints 0, which its settle figures fail. Over 500 to 600 us
+after en: level_v the
 time-weighted mean, osc_mvpp the swing, idd_ua the mean vdd current, drift_mv the change of
 the mean between the two halves. t_settle_us is the last exit from level +- 1 %. A filter that
 never reaches its working level (level off vdd/2 by more than 50 mV, a drift of 1 mV or more,
@@ -89,7 +95,15 @@ both wake_settle and bias_startup.
 
 rtl/tb_lapsyn_seq.sv in Icarus: a normal wake, en glitches of 0.2 and 20 us, en falling with
 the clock stopped (DR9); from the first reset on, an unknown (x or z) output counts as one
-failure each time it appears. scripts/seq.tcl compiles and runs it, prints `failures = N`
+failure each time it appears. The overload release adds cases of ovd, driven 60 ns after the
+clock edges counted from pd_ref_n's rise, with every edge of pre and rdy checked on its
+count: pulses before pre's first fall and within 10 us after it (ignored); a 1 us pulse
+after the fall and a one-clock pulse after rdy (each a pre phase of 40 clocks, rdy 320
+clocks after pre's fall); ovd across pre's fall (the review's runt case), a pulse just
+before the fall that the logic sees one clock after it, and ovd from before the fall to past
+the first heeded count; ovd held high (rdy never high, pre 40 clocks high and 40 low); en
+low during a release. In every case each pulse of pre, high or low, must last 40 clocks
+(10 us) or more. The same bench runs on the flow's netlist. scripts/seq.tcl compiles and runs it, prints `failures = N`
 (the FAIL lines on stderr), and fails with no figure if it cannot compile, run or finish.
 
 ## Sequencer around the model (seq, benches/seq_model.sp)
@@ -130,6 +144,47 @@ rises at 120.72 us; the run takes about a minute, nearly all of it the model car
 copies of the tree: the fault no_async_clear fails two of these checks (pd_core_n high after
 en fell, and the model's out still up) and one_flop_sync five (every edge one clock early);
 a buffer pole made 3000 times slower in the model (settling at 307 us) fails the rdy check.
+
+## Sequencer in the filter's transients (ovl, wake; seq's xspice run)
+
+d_cosim cannot back up when ngspice rejects an analog step ("time reversal" in Icarus's shim:
+review of the overload release, finding 2), so where the logic closes a loop with the filter
+(ovd into the sequencer, pre back into the filter) it runs as XSPICE's own digital
+primitives, which back up with the analog step. scripts/seq_xspice.tcl has yosys (its slang
+front end, as the flow's synthesis) read rtl/lapsyn_seq.sv with its default counts and map
+it to AND, NAND, OR, NOR, XOR, XNOR, NOT and one flop kind (D with an active-low clear,
+enables as gates); each cell becomes a d_and ... d_inverter or a d_dff (1 ns each), the
+constant 1 a d_pullup: subcircuit lapsyn_seq_x, about 110 instances, in a generated file.
+A deck labelled `*seq: xspice` gets it from scripts/run.tcl as seq.spice in its run folder,
+written afresh from the present RTL. benches/lib/seq_loop.spice wires it: clk 4 MHz from
+d_osc, en (low for 10 us, then high) and the filter's ovd through an adc_bridge at vdig/2,
+the outputs through a dac_bridge with 10 ns edges onto pd_ref_n, pd_core_n and pre, through
+B sources that with parameter seq = 0 give the enabled state instead, for an operating point
+and the AC (the logic holds its cleared state at DC).
+
+Bench seq checks the netlist against the RTL (its xspice run, benches/lib/seq_x.sp): both in
+one ngspice transient on one stimulus of en and ovd (ovd before pre's fall, across it, after
+it, after rdy, held high through en's fall, and a second wake), the RTL in Icarus through
+d_cosim; every output's edges must be the RTL's, the same count and directions, each within
+5 ns. seq.tcl prints xspice_failures and adds it into failures.
+
+## Overload recovery (ovl, scripts/recover.tcl)
+
+The whole filter with its detector and the sequencer as above (en at 10 us, pre falling near
+50.75 us). An AC run from the working point (seq = 0) finds the tank's f0; then two 550 us
+transients through the sequencer: a 1.8 Vpp burst at f0 from 100 to 150 us, then 200 mVpp,
+and the reference run with 200 mVpp from 100 us and no burst. recover.tcl compares the two
+over the whole periods in 300 to 400 us after the burst's end (amp_err_pct, t_recover_us,
+a0_ac_ratio, as before) and prints resid_err_mv (review of the overload release, finding 3):
+on the same 64 points a period, each run's output less its component at f0 (DC and
+everything off f0 kept), the largest |difference| of the two, in mV. A filter that recovered
+repeats the reference's waveform, so the figure is near 0; a sustained oscillation off f0,
+which may leave the f0 amplitude right (the review's 63 kHz case: 1.5 %), or a DC shift
+gives about its own peak. tests/recover.test holds a generated case of it (rec_offosc: 0.3 V
+at two thirds of f0 under a right f0 amplitude: amp_err_pct 0, resid_err_mv 300). The deck
+also prints releases (pre's rises after its first fall in the burst run: the pre phases ovd
+started), rdy_us (rdy's last rise in it, 1e9 if rdy ends low) and ref_releases (the same in
+the reference run, 0 in a working filter).
 
 ## Other decks
 

@@ -63,3 +63,23 @@ vmid 10 us at a time, rdy low) instead of being passed distorted; a system that 
 it. The latch itself is still there inside the MDO-DDCC; it is now detected and released,
 which the issue allows ("a latch that is detected and released through pre by the
 sequencer"), never clamped at x (DR12).
+
+## As built: the sequencer, the logic in the filter's transients, the benches
+
+- **The sequencer** (rtl/lapsyn_seq.sv): ovd through a two-flop synchroniser cleared by en.
+  The review's finding 4 is fixed by heeding ovd only from count T_OVD = 2 T_PRE - T_CORE
+  (10 us after pre's fall): on a clock edge at or past it with the synchronised ovd high, the
+  sequencer takes the state of the edge at count T_CORE (pre high, rdy low, the count at
+  T_CORE + 1). Every pulse of pre, high or low, then lasts at least 10 us; ovd held high
+  repeats the release every 20 us (10 us held, 10 us free) and keeps rdy low. A latch keeps
+  ovd high and an oscillation through vth raises it every cycle, so the 10 us without ovd
+  after each release costs at most 10 us; an ovd pulse that ends within 10 us of pre's fall
+  is not seen. The bench's ovd cases (doc/benches.md, "Sequencer") run on the RTL and on the
+  flow's netlist; the SDC gives ovd an input delay (it reaches only its synchroniser).
+- **The logic in the loop** (finding 2): the sequencer runs in the filter's transients as
+  XSPICE primitives generated from the RTL by yosys (scripts/seq_xspice.tcl), checked edge
+  for edge against the RTL through d_cosim in bench seq; d_cosim stays for the seq bench.
+- **The benches**: ovl and wake run that netlist with the filter (benches/lib/seq_loop.spice);
+  wake prints ovd_trips (ovd rising after pre's first fall, 0 in a quiet wake-up), ovl prints
+  releases and rdy_us, and recover.tcl prints resid_err_mv (finding 3). The planted fault
+  tests/faults/seq_ignores_ovd.patch drops the reload.
