@@ -13,7 +13,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lapsyn_bias lapsyn_vmid lapsyn_pre lapsyn_ddcc_in lapsyn_ddcc_out lapsyn_obuf
+CELLS := lapsyn_bias lapsyn_vmid lapsyn_pre lapsyn_ddcc_in lapsyn_ddcc_out lapsyn_obuf lapsyn_ovd
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lapsyn_core.spice
 CORNER ?= tt
 TEMP ?= 27

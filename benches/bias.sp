@@ -1,18 +1,19 @@
 lapsyn bias: reference current, start-up time and power-down current
 * vdd steady; pd_n low to 1 us, high from 1.01 us (start-up window of 40 us), low from 45 us.
 * ib_in into an NMOS diode through the 0 V sense source vsense; the other outputs into
-* equal diodes. Method and figures: doc/benches.md.
+* equal diodes (ib_od, the overload detector's, too). Method and figures: doc/benches.md.
 .include build/netlist/lapsyn_bias.spice
 * gear: trapezoidal integration leaves a slowly decaying current error after a step
 .option method=gear
 vdd vdd 0 {vdd}
 vpd pd_n 0 pwl(0 0 1u 0 1.01u {vdd} 45u {vdd} 45.01u 0)
-xdut vdd 0 pd_n ib_in ib_out ib_ob ib_vm lapsyn_bias
+xdut vdd 0 pd_n ib_in ib_out ib_ob ib_vm ib_od lapsyn_bias
 vsense ib_in din 0
 xd1 din din 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xd2 ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xd3 ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xd4 ib_vm ib_vm 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xd5 ib_od ib_od 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 .control
 set num_threads=1
 save i(vsense) i(vdd)

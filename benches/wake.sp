@@ -7,7 +7,7 @@ lapsyn wake: settling, supply current and quiet-input swing after enable
 .include spice/lapsyn.spice
 vdd vdd 0 {vdd}
 .include seq.spice
-xdut vdd 0 in out vmid pd_ref_n pd_core_n pre lapsyn
+xdut vdd 0 in out vmid pd_ref_n pd_core_n pre ovd lapsyn
 cload out 0 2p
 * the source: 10 kohm, as in the review's overload case
 vin src vmid 0

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lapsyn_bias: beta-multiplier (constant-gm) reference, four 1 uA outputs sourced from vdd.} -40 -700 0 0 0.4 0.4 {}
+T {lapsyn_bias: beta-multiplier (constant-gm) reference, five 1 uA outputs sourced from vdd.} -40 -700 0 0 0.4 0.4 {}
 T {M1 and M2 (4 x M1) run in weak to moderate inversion, so I = n UT ln 4 / R1 and gm = I / (n UT) = ln 4 / R1:} -40 -670 0 0 0.25 0.25 {}
-T {the loops' gm tracks 1/R of res_high_po, as their capacitors and resistors require. 6 branches of 1 uA at tt.} -40 -645 0 0 0.25 0.25 {}
+T {the loops' gm tracks 1/R of res_high_po, as their capacitors and resistors require. 7 branches of 1 uA at tt.} -40 -645 0 0 0.25 0.25 {}
 T {pd_n low: M11 ties pg to vdd, M12 ties ng to vss, M14 ties x to vss; every branch is then off and no gate floats.} -40 -620 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -530 0 0 {name=p2 lab=vss}
@@ -15,6 +15,7 @@ C {opin.sym} -400 -470 0 0 {name=p4 lab=ib_in}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=ib_out}
 C {opin.sym} -400 -410 0 0 {name=p6 lab=ib_ob}
 C {opin.sym} -400 -380 0 0 {name=p7 lab=ib_vm}
+C {opin.sym} -400 -350 0 0 {name=p8 lab=ib_od}
 T {PMOS mirror: W/L = 8/4 (0.5 uA/sq). L = 4 um holds each output within 1 % for 0.45 to 1.2 V at 1.62 V;} -40 -560 0 0 0.2 0.2 {}
 T {at L = 8 um |VGS| grows to 1.3 V at ss, -40 C and leaves M2 too little drain voltage.} -40 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -460 0 0 {name=M3 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -44,7 +45,7 @@ C {sky130_fd_pr/res_high_po.sym} 20 -170 0 0 {name=R1 W=0.69 L=106.6 model=res_h
 C {lab_pin.sym} 20 -200 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 20 -140 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 0 -170 0 0 {name=l19 lab=vss}
-T {outputs: the same unit as M3 and M4, one to each block's NMOS diode} 400 -560 0 0 0.2 0.2 {}
+T {outputs: the same unit as M3 and M4, one to each block's NMOS diode (M16, ib_od: the overload detector lapsyn_ovd)} 400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 0 {name=M5 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -460 0 0 {name=l20 lab=pg}
 C {lab_pin.sym} 420 -490 0 0 {name=l21 lab=vdd}
@@ -65,6 +66,11 @@ C {lab_pin.sym} 830 -460 0 0 {name=l32 lab=pg}
 C {lab_pin.sym} 870 -490 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 870 -460 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 870 -430 0 0 {name=l35 lab=ib_vm}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -460 0 0 {name=M16 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -460 0 0 {name=l68 lab=pg}
+C {lab_pin.sym} 1020 -490 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 1020 -460 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 1020 -430 0 0 {name=l71 lab=ib_od}
 T {power-down: M9, M10 make pd; M11 and M12 hold the mirror gates at their rails (minimum size: they only hold gates)} 400 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -290 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -290 0 0 {name=l36 lab=pd_n}
