@@ -303,6 +303,7 @@ set pins {
     pd_ref_n {"input" "enable of the reference and vmid (blocks 1 and 5), active high; from lapsyn_seq"}
     pd_core_n {"input" "enable of the MDO-DDCC and the output buffer (blocks 2, 3, 4), active high; from lapsyn_seq"}
     pre {"input" "precharge: high ties t and a (never x) to vmid during the wake-up; from lapsyn_seq"}
+    ovd {"output" "overload: high while x is above 0.8 vdd, low while pd_core_n is low; to lapsyn_seq, which re-runs its pre phase"}
 }
 if {[lsort $ports] ne [lsort [dict keys $pins]]} {
     fail "spice/lapsyn.spice's ports ($ports) are not the datasheet's ([dict keys $pins])"
@@ -363,7 +364,7 @@ foreach l [split [slurp $ncells] \n] {
 }
 set blockname {
     xbias "1 lapsyn_bias" xvmid "5 lapsyn_vmid" xcore "2, 3 lapsyn_core" xob "4 lapsyn_obuf"
-    xpre "lapsyn_pre" xrt1 "Rt" xrt2 "Rt"
+    xpre "lapsyn_pre" xovd "lapsyn_ovd" xrt1 "Rt" xrt2 "Rt"
 }
 set groups [dict create]
 foreach path [dict keys $nd] {

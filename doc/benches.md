@@ -144,6 +144,19 @@ filter itself. Its first transient takes 10 ns steps and cannot see a ring of te
 an enabled copy also takes a 5 uA step with 20 ps steps: vmid_hf_dip_mv, vmid_hf_over_pct and
 vmid_hf_pp_uv, the swing left 1 to 1.5 us after the step, which a ringing loop keeps).
 
+## The overload detector alone (ovd)
+
+lapsyn_ovd with 1 uA into ib from an ideal source on its own supply (i(vdd) is then the
+detector's own current), ovd unloaded, x driven around 0.8 vdd (the ideal vth). Ramps of 1 mV/us
+from 0.8 vdd - 60 mV to + 60 mV and back give the trip point against the divider's own vth,
+rising and falling (trip_rise_mv, trip_fall_mv; the 30 ns delay adds 0.03 mV); vth_err_mv is
+vth less 0.8 vdd. Steps from 0.8 vdd - 100 mV to + 100 mV and back (1 ns edges) give the delay
+for a 100 mV overdrive to ovd's crossing of vdd/2 (t_rise_ns, t_fall_ns). idd_ua (ovd low) and
+idd_hi_ua (ovd high) are mean supply currents enabled; ipd_na the mean current with pd_n low
+and ib off, x above vth, and ovd_pd_v ovd's highest value there. cx_ff is the capacitance at x
+from an AC run at x = vdd/2 + 0.17 V, x's highest point in normal work. Run it with
+`CORNER=.. TEMP=.. VDD=.. tclsh scripts/run.tcl ovd` at the corners and at the crossings.
+
 ## Plot-only decks of the datasheet (lind_sweep, model_thd)
 
 Two decks that no row judges; scripts/datasheet.tcl (make datasheet) runs them for its plots,

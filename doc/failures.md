@@ -227,3 +227,24 @@ schematic, the five corners of the specification's check unless named.
     and the copies carry its current as they carry R1's; the model had no capacitance at x.
     Fix: the model's cx, measured on the core alone as x's capacitance less what leaves through
     R1: model_f0 0.43 to 1.85 % at the five corners (signoff sim model, extracted core).
+
+## The overload detector (lapsyn_ovd)
+
+43. **The detector tripped 19 mV above vth at ff, 105 C, 1.98 V** (first cut of lapsyn_ovd:
+    pair W/L 1/0.5, mirror 2/0.15, a plain inverter after its second stage; a SPICE draft of
+    the cell through ramps of 1 mV/us as in the ovd bench; 6.3 mV at tt, 1.4 mV at ss -40 C
+    1.62 V). Cause: the inverter switched near mid-rail, so at the trip the second stage M5
+    (L = 0.15 um) stood at about twice the drain-source voltage of the mirror it copies, and
+    its channel-length modulation gave it more than 4 x the mirror's current: the first
+    stage, whose gain the L = 0.15 um mirror keeps low, had to move further to balance it.
+    Fix: the output gate's pull-up strong (W/L 2/0.15) and its pull-down weak (0.42/2), a
+    threshold near vdd - |VTp|, where M5's drain stands near the mirror diode's: 5.5 mV at
+    ff, 105 C, 1.98 V in the draft; 2.2 mV (tt) to 7.0 mV (ff, 105 C, 1.98 V) in the cell as
+    built (pair 2/0.5, mirror 4/0.15; ovd bench).
+44. **The skewed inverter of that fix leaked 193 nA powered down at ff, 105 C** (the same
+    draft, every enable low), against the 500 nA of ipd_fast_hot with 197 nA already spent.
+    Cause: its W/L 2/0.15 PMOS, off with vdd across it while ovd is held low. Fix: the output
+    gate is a NOR of n2 and pd, whose pull-up is two such PMOS in series, both off in
+    power-down, and the power-down switches are at L = 0.5 um: 4.8 nA at ff, 105 C (ovd
+    bench); 201.8 nA for the whole filter against 197.0 before the detector (pd bench,
+    signoff sim at ff_hot, extracted core).
