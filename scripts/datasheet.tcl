@@ -314,6 +314,7 @@ foreach {- dir nm} [regexp -all -inline {\m(input|output)\s+logic\s+(\w+)} $seqs
 set seqpins {
     clk "clock, 4 MHz (the counts set the edges at 30, 40 and 120 us)"
     en "enable, asynchronous: low clears every output and the counter at once, with no clock; its rising edge is synchronised by two flops"
+    ovd "from the filter's ovd, through two flops: high from 10 us after pre's fall re-runs the pre phase (pre high 10 us, rdy low until 80 us after pre falls again)"
     pd_ref_n "to the filter's pd_ref_n: rises with pre two to three clock periods after en"
     pd_core_n "to the filter's pd_core_n: rises 30 us after pd_ref_n"
     pre "to the filter's pre: rises with pd_ref_n, falls 40 us after it"
