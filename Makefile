@@ -51,11 +51,12 @@ flow:
 
 # the benches at one point: CORNER is the process (tt, ss, ff); resistors and capacitors
 # take the specification's pairing (ss high, ff low)
-# run_benches: the benches named in $(1), one after another, at CORNER, TEMP, VDD (and RC)
+# run_benches: the benches named in $(1), one after another, at CORNER, TEMP, VDD (and RC),
+# with the core's extraction when $(2) is "extracted"
 define run_benches
 	@for b in $(1); do \
-	  echo "== $$b at $(CORNER), $(TEMP) C, $(VDD) V (schematic)"; \
-	  CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) $(if $(RC),RC=$(RC)) tclsh scripts/run.tcl $$b || exit 1; \
+	  echo "== $$b at $(CORNER), $(TEMP) C, $(VDD) V (core: $(or $(2),schematic))"; \
+	  CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) $(if $(RC),RC=$(RC)) $(if $(2),CORE=$(2)) tclsh scripts/run.tcl $$b || exit 1; \
 	done
 endef
 
@@ -147,7 +148,7 @@ lvs: $(GDS) build/netlist/lapsyn_core.spice
 # subckt lapsyn_core in the schematic's port order (the order in which lapsyn_core.tcl makes
 # its ports); Magic's "**FLOATING" notes are dropped, which ngspice can't read, and the '#'
 # of its node names, which broke run.tcl's nodesets (the wake-up's operating point)
-pex: $(GDS)
+pex: $(GDS) netlist rtl
 	printf '%s\n' 'load lapsyn_core' 'select top cell' 'flatten lapsyn_core_cflat' \
 	  'load lapsyn_core_cflat' 'select top cell' 'extract all' 'ext2spice lvs' 'ext2spice cthresh 0' \
 	  'ext2spice -o lapsyn_core.pex.spice' 'quit -noprompt' \
@@ -158,6 +159,7 @@ pex: $(GDS)
 	@grep -m1 '^\.subckt lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi$$' build/layout/lapsyn_core.pex.spice \
 	  || { echo "pex: no subckt lapsyn_core with the schematic's ports" >&2; exit 1; }
 	@echo "pex: $$(grep -c '^C' build/layout/lapsyn_core.pex.spice) capacitors in build/layout/lapsyn_core.pex.spice"
+	$(call run_benches,ac lind thd wake,extracted)
 
 # the layout's picture for the docs (generator: doc/layout/lapsyn_core_png.py)
 layout-png: $(GDS)

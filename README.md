@@ -8,19 +8,22 @@ synthetic inductor: one modified dual-output differential difference current con
 2012), section 2. A tank capacitor Ct and a series resistor Rt complete it:
 f0 = 1 / (2 pi sqrt(2 C R1 R2 Ct)), C = Ct = 10 pF, R near 116 kohm, filter Q near 6.
 Supply 1.62 to 1.98 V, -40 to 105 C; the chip powers it only during each measurement burst,
-and a wake-up sequencer brings it up: it settles within 50 us of enable at every corner
-(schematic, see Results).
+and a wake-up sequencer brings it up: it settles within 41 us of enable at every corner.
 
-Every block is at transistor level and every row of the specification is measured at every
-corner on the schematic. Blocks 2 and 3 were revised for headroom at ss, -40 C, 1.62 V
-(doc/ddcc-headroom.md), which closed the mismatch and in-tune THD rows. Open: the recovery
-from an in-band overload (ovl rows), the drawn core, the model, the sequencer's flow and the
-datasheet (signoff/pending). Nothing is drawn yet.
+Every block is at transistor level. The core (blocks 2 and 3 with R1 and R2) is drawn by
+Magic Tcl scripts with R1 and R2 in one common-centroid array and the X, Z+ and Z- output
+units in common-centroid rows; it passes Magic's and KLayout's DRC and LVS, and every row of
+the filter is measured on its capacitance-only extraction, the other blocks as schematics. A
+Verilog-A model of the MDO-DDCC tracks the transistors' centre frequency within 0.9 % at every
+corner. An in-band overload that would latch the MDO-DDCC is detected at x and released
+through the precharge by the sequencer (doc/overload-release.md). Every binding row is met at
+the five corners and in mismatch; the noise stretch row is not (signoff/pending). The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
- en, clk --> [lapsyn_seq] --> pd_ref_n, pd_core_n, pre, rdy          (SystemVerilog, vdig)
+ en, clk, ovd --> [lapsyn_seq] --> pd_ref_n, pd_core_n, pre, rdy     (SystemVerilog, vdig)
  in --Rt--+-- t -----------------------------------> [4 obuf] --> out (2 pF)
           |   |  Y2, Z- (x1, turned round by cascoded mirrors)
           Ct  +--R2-- a --+-- C -- vmid
@@ -28,7 +31,8 @@ datasheet (signoff/pending). Nothing is drawn yet.
         vmid        [2 ddcc_in] --o--> [3 ddcc_out] -- x --R1-- vmid
                           ^------------ x fed back ---------'
  [1 bias] -> 1 uA references to 2 3 4 5     [5 vmid] -> vmid, the signal ground
- [pre] ties t and a (never x) to vmid during the wake-up
+ [pre] ties t and a (never x) to vmid during the wake-up and after an overload
+ [ovd] x above 0.8 vdd --> ovd --> lapsyn_seq
 ```
 
 | # | cell | what it is | source |
@@ -39,80 +43,101 @@ datasheet (signoff/pending). Nothing is drawn yet.
 | 4 | lapsyn_obuf | two-stage Miller class-AB buffer into 2 pF, loop probes inside | xschem/lapsyn_obuf.sch |
 | 5 | lapsyn_vmid | res_high_po mid-rail divider, folded flipped-voltage follower with a loop amplifier | xschem/lapsyn_vmid.sch |
 | - | lapsyn_pre | NMOS switches tying t and a to vmid | xschem/lapsyn_pre.sch |
-| - | lapsyn_core | blocks 2 and 3 with R1 (71 units) and R2 (69 units); o and oi as ports | spice/lapsyn_core.spice |
-| - | lapsyn | the filter: core, C, Ct, Rt, blocks 1, 4, 5, pre, the X-loop probe between o and oi | spice/lapsyn.spice |
-| - | lapsyn_seq | wake-up sequencer: pd_ref_n and pre, pd_core_n at 30 us, pre low at 40 us, rdy at 120 us | rtl/lapsyn_seq.sv |
+| - | lapsyn_ovd | overload detector: x above 0.8 vdd raises ovd (comparator, res_high_po divider off in power-down) | xschem/lapsyn_ovd.sch |
+| - | lapsyn_core | blocks 2 and 3 with R1 (71 units) and R2 (69 units); o and oi as ports; the drawn block | spice/lapsyn_core.spice, spice/lapsyn_r.spice; layout/lapsyn_core.tcl |
+| - | lapsyn | the filter: core, C, Ct, Rt, blocks 1, 4, 5, pre, the detector, the X-loop probe between o and oi | spice/lapsyn.spice |
+| - | lapsyn_seq | wake-up sequencer: pd_ref_n and pre, pd_core_n at 30 us, pre low at 40 us, rdy at 120 us; ovd after the wake re-runs the pre phase | rtl/lapsyn_seq.sv |
+| - | lapsyn_ddcc (model) | Verilog-A model of the MDO-DDCC, its parameters from the core alone at each corner | model/lapsyn_ddcc.va, spice/lapsyn_model.spice |
 
 The choices against the published circuit (single supply, on-chip values, NMOS pairs,
 class-AB X stage) are in doc/porting-note.md; the headroom of blocks 2 and 3 and their
 mismatch budget in doc/ddcc-headroom.md; design failures met so far in doc/failures.md; the
 design review's findings and how each is dealt with in doc/review.md (the reviews' cases in
-doc/design_review.rst); the benches' methods in doc/benches.md.
+doc/design_review.rst); the benches' methods in doc/benches.md; the layout in doc/layout.md;
+the sequencer's flow in doc/flow.md; the overload release in doc/overload-release.md; the
+long Monte Carlo runs in doc/sweep-mc/.
 
 ## Results
 
-All figures come from the schematic (xschem netlists of the leaf cells, SPICE above them, the
-kit's device models), from one run of `signoff run signoff/lapsyn.toml` on this commit (SIGNOFF
-OPEN); none comes from an extraction or a model. Corners as the specification's check names
-them (tt 1.8 V 27 C; ss_cold, ss_hot 1.62 V with high R and C; ff_cold, ff_hot 1.98 V with low R
-and C); mismatch rows are 30 fixed-seed samples at tt.
+Every figure below is from one run of `signoff run signoff/lapsyn.toml` (2026-12-24, the
+commit that added the overload rows' `as_printed`; its spec group: every binding and project
+row met). Source: "extracted" is the drawn core's capacitance-only extraction (signoff's, from
+build/layout/lapsyn_core.gds) with the other blocks as schematics; "model" is the Verilog-A
+model against that; the sequencer's rows are the RTL, its gate netlist and the stock OpenROAD
+flow. Corners as the specification's check names them (tt 1.8 V 27 C; ss_cold, ss_hot 1.62 V
+with high R and C; ff_cold, ff_hot 1.98 V with low R and C); mismatch rows are 30 fixed-seed
+samples at tt. `signoff run signoff/lapsyn_core.toml` (the core alone: Magic and KLayout DRC,
+LVS, extraction, its row, the layout fault) ends SIGNOFF PASS.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| f0_typical (ac.f0_khz) | 90 to 110 kHz | 94.60 | - | met, schematic (the row asks for the extracted core: not drawn yet) |
-| f0_untrimmed (ac.f0_khz) | 70 to 130 kHz | 94.60 | 72.04 (ss_hot), 127.0 (ff_cold) | met, schematic |
-| q_filter (ac.q) | 3.5 to 7 | 6.05 | 5.91 (ss_hot), 6.22 (ff_cold) | met, schematic |
-| q_inductor (lind.ql) | at least 10 | 17.6 | 16.1 (ff_hot) | met, schematic |
-| q_inductor_mc (lind.ql) | at least 8, 30 samples | - | 11.6 (sample 6); sigma of 1/QL 0.013 | met, schematic |
-| no_oscillation_mc (wake.osc_mvpp) | at most 1 mV, 30 samples | - | 2.4e-07 (sample 26) | met, schematic |
-| wake_settle (wake.t_settle_us) | at most 150 us | 40.8 | 40.9 (ff_cold) | met, schematic |
-| wake_settle_mc, project row (wake.t_settle_us) | at most 150 us, 30 samples | - | 72.3 (sample 10) | met, schematic |
-| idd_enabled (wake.idd_ua) | at most 150 uA | 123.4 | - | met, schematic |
-| thd (thd.thd_db) | at most -40 dB | -46.9 | -46.9 (tt) | met, schematic |
-| pm_x_loop (pmx.pm_deg) | at least 50 deg | 61.4 | 58.2 (ff_cold) | met, schematic |
-| pm_out_buffer (pmo.pm_deg) | at least 50 deg | 68.6 | 66.2 (ff_hot) | met, schematic |
-| pm_vmid (pmv.pm_deg) | at least 50 deg | 77.0 | 73.4 (ff_hot) | met, schematic |
-| bias_startup (bias.t_start_us) | at most 30 us | 0.051 | 0.090 (ss_hot) | met, schematic |
-| seq_bench (seq.failures) | 0 | 0 | - | met (RTL in Icarus) |
-| seq_route, seq_setup, seq_hold (flow) | 0, at least 0 ns | - | - | not built |
-| model_f0 (model.f0_err_pct) | at most 3 % | - | - | not built |
-| ipd_fast_hot, stretch (pd.ipd_na) | at most 500 nA | - | 197 (ff_hot) | met, schematic |
-| noise_out, stretch (noise.vn_uvrms) | at most 100 uV | 962 | - | missed, schematic |
-| thd_in_tune, project row (thd_intune.thd_db) | at most -40 dB | - | -42.2 (ss, 1.62 V, -40 C, typical R and C) | met, schematic |
-| ovl_recovery, project row (ovl.amp_err_pct) | at most 2 % | 48.2 | 98.5 (ss_hot); ff_cold recovers | missed, schematic |
-| ovl_in_tune, project row (ovl_intune.amp_err_pct) | at most 2 % | - | 34.3 (ss, 1.62 V, -40 C, typical R and C) | missed, schematic |
+| row | limit | tt | worst (where) | source | status |
+|---|---|---|---|---|---|
+| f0_typical (ac.f0_khz) | 90 to 110 kHz | 94.22 | - | extracted | met |
+| f0_untrimmed (ac.f0_khz) | 70 to 130 kHz | 94.22 | 71.79 (ss_hot), 126.4 (ff_cold) | extracted | met |
+| q_filter (ac.q) | 3.5 to 7 | - | 6.12 (ss_hot) to 6.53 (ff_cold) | extracted | met |
+| q_inductor (lind.ql) | at least 10 | - | 17.9 (ff_hot) | extracted | met |
+| q_inductor_mc (lind.ql) | at least 8, 30 samples | - | 15.3 (sample 27) | extracted | met |
+| no_oscillation_mc (wake.osc_mvpp) | at most 1 mV, 30 samples | - | 1.2e-06 (sample 14) | extracted | met |
+| wake_settle (wake.t_settle_us) | at most 150 us | 40.8 | 40.8 (ss_cold) | extracted | met |
+| wake_settle_mc, project (wake.t_settle_us) | at most 150 us, 30 samples | - | 72.6 (sample 18) | extracted | met |
+| wake_no_false_ovd, project (wake.ovd_trips) | 0 | 0 | 0 | extracted | met |
+| idd_enabled (wake.idd_ua) | at most 150 uA | 126.5 | - | extracted | met |
+| thd (thd.thd_db) | at most -40 dB | -46.7 | -46.7 (tt) | extracted | met |
+| thd_in_tune, project (thd_intune.thd_db) | at most -40 dB | - | -41.9 (ss, 1.62 V, -40 C, typical R and C) | extracted | met |
+| pm_x_loop (pmx.pm_deg) | at least 50 deg | - | 55.3 (ff_cold) | extracted | met |
+| pm_out_buffer (pmo.pm_deg) | at least 50 deg | - | 66.2 (ff_hot) | schematic (block 4 alone) | met |
+| pm_vmid (pmv.pm_deg) | at least 50 deg | - | 74.5 (ff_cold) | extracted | met |
+| bias_startup (bias.t_start_us) | at most 30 us | - | 0.095 (ss_hot) | schematic (block 1 alone) | met |
+| model_f0 (model.f0_err_pct) | at most 3 % | - | 0.89 (ss_cold) | model against extracted | met |
+| ovl_recovery, project (ovl.amp_err_pct) | at most 2 % | - | 0.0013 (ss_hot) | extracted | met |
+| ovl_in_tune, project (ovl_intune.amp_err_pct) | at most 2 % | - | 2.4e-06 | extracted | met |
+| ovl_residue, project (ovl.resid_err_mv) | at most 1 mV | - | 0.057 (ff_cold) | extracted | met |
+| ovl_residue_in_tune, project (ovl_intune.resid_err_mv) | at most 1 mV | - | 0.031 | extracted | met |
+| seq_bench (seq.failures) | 0 | 0 | - | RTL, gate netlist, XSPICE netlist, around the model | met |
+| seq_route (flow.violations) | 0 | 0 | - | OpenROAD, sky130hd | met |
+| seq_setup, seq_hold (flow) | at least 0 ns | - | 48.0, 0.107 ns | OpenROAD, slow and fast | met |
+| ipd_fast_hot, stretch (pd.ipd_na) | at most 500 nA | - | 202 (ff_hot) | extracted | met |
+| noise_out, stretch (noise.vn_uvrms) | at most 100 uV | 1012 | - | extracted | missed |
 
-Everything not met or not built stands in signoff/pending, with its reason. The planted faults
-no_startup (caught by wake_settle), no_startup_ref (bias_startup) and broken_f0q (the scripts'
-tests) are caught. doc/crossings.md has the block benches at the crossings of the
-specification's ranges.
+Everything not met or not built stands in signoff/pending, with its reason. The planted
+faults are caught: no_startup and no_startup_ref (wake_settle, bias_startup), broken_f0q (the
+scripts' tests), no_async_clear and one_flop_sync (seq_bench), small_miller_cap in block 4
+(pm_out_buffer; it also moves the model's buffer pole), seq_ignores_ovd (ovl_recovery and
+seq_bench), ovd_vth_shorted (ovl_recovery), and in the core's layout r2_unit_dropped (LVS,
+signoff/lapsyn_core.toml). doc/crossings.md has the block benches at the crossings of the
+specification's ranges (schematic, before the drawn core).
 
 ## Use
 
-Tools it needs: ngspice, xschem, Icarus Verilog, tclsh, make, the SKY130 kit under
-$PDK_ROOT, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from
-`signoff run signoff/lapsyn.toml` is signed off; SIGNOFF OPEN means that everything that fails
-stands in signoff/pending.
+Tools it needs: ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+($FLOW_HOME), Magic, netgen, KLayout, OpenVAF, tclsh, make, the SKY130 kit under $PDK_ROOT,
+and `signoff`, the project's sign-off tool; `make datasheet` also needs gnuplot (Debian's
+gnuplot-nox). Only a last line of SIGNOFF PASS from `signoff run signoff/lapsyn.toml` is signed
+off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
 
 ```
-make sim CORNER=tt TEMP=27     # netlists, the sequencer, then ac, thd and wake of the filter
-make check                     # the scripts' tests, the sequencer's bench, signoff run
+make sim CORNER=tt TEMP=27     # netlists, then ac, thd and wake of the filter (schematic core)
+make check                     # the scripts' tests, the sequencer's flow and bench, signoff run
 ```
 
 `make sim CORNER=ss TEMP=-40 VDD=1.62` runs the same benches at a worst corner (resistors and
 capacitors take the specification's pairing: ss high, ff low; RC=typical overrides it).
-`make blocks` runs the block benches (bias, vmid, ddcc, pmo); benches/ddcc.sp prints the
-MDO-DDCC's ratios, offset, fc, fp, the X and Z output resistances and MAB's drain-source
-voltage. `.ci/run` installs the Debian
-packages it uses and runs `make check`.
+`make layout drc lvs pex` draws the core (build/layout/), checks it in Magic and netgen,
+extracts it and reruns ac, lind, thd and wake on the extraction at CORNER. `make model`
+builds the Verilog-A model from the core alone at CORNER and compares the filter's f0 and Q
+with the transistors'. `make flow` runs the sequencer through OpenROAD. `make datasheet`
+writes doc/datasheet.md from the last signoff run and its own plot runs; `make sweep-mc`
+writes doc/sweep-mc/. `make blocks` runs the block benches (bias, vmid, ddcc, pmo).
+`.ci/run` installs the Debian packages it uses and runs `make check`.
 
 ## Layout of the tree
 
 ```
-xschem/   leaf cells (hand-written xschem schematics)   spice/    lapsyn_core, lapsyn
-benches/  plain ngspice decks; benches/lib/ shared parts scripts/  Tcl: run, f0q, settle, thd, pm, recover, seq
-rtl/      lapsyn_seq.sv and its bench                     signoff/  lapsyn.toml, the locked limits, pending
-tests/    tcltest (all.tcl), cases/, faults/              doc/      notes, failures, reviews, crossings
+xschem/   leaf cells (hand-written xschem schematics)   spice/    lapsyn_core, lapsyn_r, lapsyn, lapsyn_model
+benches/  plain ngspice decks; benches/lib/ shared parts scripts/  Tcl: run, f0q, settle, thd, pm, recover, seq,
+layout/   Magic Tcl scripts of the core                           seq_xspice, model, datasheet, sweep_mc
+model/    lapsyn_ddcc.va (OpenVAF)                        flow/     the sequencer's OpenROAD flow (sky130hd)
+rtl/      lapsyn_seq.sv and its bench                     signoff/  lapsyn.toml, lapsyn_core.toml, the locked limits, pending
+tests/    tcltest (all.tcl), cases/, faults/              doc/      datasheet, notes, failures, reviews, layout, sweep-mc
 ```
 
 scripts/run.tcl runs a bench deck at a corner, for `make sim` and for signoff alike. The filter
