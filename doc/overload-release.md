@@ -60,7 +60,9 @@ cause is that nothing bounds the PMOS output units once x clips high.
 About 2 uA of supply (the comparator and the divider), a few fF at x, one more input of the
 sequencer and one bias output. An in-band input above about 1.2 Vpp is blanked (out held at
 vmid 10 us at a time, rdy low) instead of being passed distorted; a system that reads rdy sees
-it. The latch itself is still there inside the MDO-DDCC; it is now detected and released,
+it. (The review corrected this figure, its finding 5: x reaches vth near 0.85 Vpp at f0 at tt
+and near 0.5 Vpp in tune at ss, 1.62 V, -40 C; blanking starts there. As built, the
+detector's supply is about 2 uA: idd 126.5 uA at tt against 123.4 before.) The latch itself is still there inside the MDO-DDCC; it is now detected and released,
 which the issue allows ("a latch that is detected and released through pre by the
 sequencer"), never clamped at x (DR12).
 
