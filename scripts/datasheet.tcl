@@ -235,7 +235,7 @@ proc source_of {bench where} {
     global runabs
     set dir [file join $runabs spec $bench [string map {" sample " _sample_} $where]]
     switch -- $bench {
-        seq { return "RTL and the flow's netlist, Icarus" }
+        seq { return "RTL and the flow's netlist in Icarus, the XSPICE netlist, the RTL around the model" }
         flow { return "OpenROAD flow (sky130hd)" }
     }
     set cf [file join $dir cells.spice]
@@ -800,9 +800,8 @@ lappend d "Every row of the specification's check (locked) and the project's own
     "fixed-seed samples at tt. signoff's report notes [join $spicecells {, }] as \"simulated from" \
     "the SPICE netlist, with no layout extracted\" and names lapsyn_core in no such note; its status" \
     "words read \"on the schematic\" for the transistor rows all the same, and are quoted as printed." \
-    "thd_in_tune and ovl_in_tune set their own point through scripts/run.tcl, with no header or" \
-    "cells of signoff's, and the cells file of their run holds the core's schematic. Overall" \
-    "verdict: SIGNOFF $verdict." ""
+    "thd_in_tune and ovl_in_tune set their own point (scripts/run.tcl builds their header) and" \
+    "simulate the cells that signoff hands them. Overall verdict: SIGNOFF $verdict." ""
 lappend d "| row | what | kind | limit | worst (where) | least to greatest | tt | source | signoff |" "|---|---|---|---|---|---|---|---|---|"
 lappend d {*}$rowlines ""
 
