@@ -59,9 +59,11 @@ long Monte Carlo runs in doc/sweep-mc/.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/lapsyn.toml` (2026-12-24, the
-commit that added the overload rows' `as_printed`; its spec group: every binding and project
-row met). Source: "extracted" is the drawn core's capacitance-only extraction (signoff's, from
+Every figure below is from one run of `signoff run signoff/lapsyn.toml` on 2026-12-24 (the
+overload release merged; SIGNOFF PASS for the judged rows, with the noise stretch row missed
+and the long mismatch runs' misses listed in signoff/pending). The long mismatch runs are in
+doc/sweep-mc/summary.md: every locked row's limit is missed there by some samples (filter Q
+above 7 in 23 of 200 at tt). Source: "extracted" is the drawn core's capacitance-only extraction (signoff's, from
 build/layout/lapsyn_core.gds) with the other blocks as schematics; "model" is the Verilog-A
 model against that; the sequencer's rows are the RTL, its gate netlist and the stock OpenROAD
 flow. Corners as the specification's check names them (tt 1.8 V 27 C; ss_cold, ss_hot 1.62 V
