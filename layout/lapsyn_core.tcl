@@ -15,11 +15,7 @@ set ::lapsyn_inner 1
 set core_dir [file dirname [file normalize [info script]]]
 source [file join $core_dir lapsyn_ddcc_in.tcl]
 source [file join $core_dir lapsyn_rarr.tcl]
-# block 3 comes from its own script; until it is here the core is drawn without it
-set have_out [file exists [file join $core_dir lapsyn_ddcc_out.tcl]]
-if {$have_out} {
-    source [file join $core_dir lapsyn_ddcc_out.tcl]
-}
+source [file join $core_dir lapsyn_ddcc_out.tcl]
 
 namespace eval core {
     # the core's ports, in the order of the schematic's subckt line
@@ -30,7 +26,7 @@ namespace eval core {
     variable pitch 1.2
 }
 
-proc core::draw {have_out} {
+proc core::draw {} {
     variable ports
     variable tracks
     variable pitch
@@ -42,12 +38,10 @@ proc core::draw {have_out} {
     lay::place xin 0.0 0.0 lapsyn_ddcc_in
     lappend blocks xin 0.0 0.0 lapsyn_ddcc_in \
         {vdd vdd vss vss pd_n pd_n ib ib_in y1 a y2 t y3 a xf x o o}
-    if {$have_out} {
-        # BLOCK 3: its place; the map of its ports to the core's nets
-        lay::place xout 145.0 0.0 lapsyn_ddcc_out
-        lappend blocks xout 145.0 0.0 lapsyn_ddcc_out \
-            {vdd vdd vss vss pd_n pd_n ib ib_out o oi x x zp a zn t}
-    }
+    # block 3: its place; the map of its ports to the core's nets
+    lay::place xout 145.0 0.0 lapsyn_ddcc_out
+    lappend blocks xout 145.0 0.0 lapsyn_ddcc_out \
+        {vdd vdd vss vss pd_n pd_n ib ib_out o oi x x zp a zn t}
     set pins {}
     set ytop 0.0
     foreach {inst ox oy cell map} $blocks {
@@ -98,31 +92,20 @@ proc core::draw {have_out} {
         }
         lappend stubs [list $x $yp $ty($n) $n]
     }
-    set missing {}
     foreach n $tnets {
-        if {[llength $txs($n)] == 0} {
-            # BLOCK 3: oi and ib_out reach only block 3
-            if {$have_out || $n ni {oi ib_out}} { error "core: no connection to track $n" }
-            lappend missing $n
-            continue
-        }
+        if {[llength $txs($n)] == 0} { error "core: no connection to track $n" }
         # each track runs only from its first tap to its last
         set xl($n) [expr {[tcl::mathfunc::min {*}$txs($n)] - 0.3}]
         lay::wire metal4 0.6 $xl($n) $ty($n) [expr {[tcl::mathfunc::max {*}$txs($n)] + 0.3}] $ty($n)
     }
     # the core's ports on the tracks' left ends
     foreach n $ports {
-        if {$n in $missing} { continue }
         lay::pin $n metal4 $xl($n) [expr {$ty($n) - 0.3}] [expr {$xl($n) + 0.6}] [expr {$ty($n) + 0.3}] inout
     }
     select top cell
 }
 
-core::draw $have_out
-set here [pwd]
-cd build/layout
-writeall force
-gds write lapsyn_core.gds
-cd $here
-puts "lapsyn_core written[expr {$have_out ? {} : { WITHOUT block 3 (layout/lapsyn_ddcc_out.tcl absent)}}]"
+core::draw
+lay::save_cells {} lapsyn_core.gds
+puts "lapsyn_core written"
 quit -noprompt

@@ -285,10 +285,6 @@ proc ddin::draw {} {
 }
 
 set ddin_size [ddin::draw]
-file mkdir build/layout
-set here [pwd]
-cd build/layout
-writeall force
-cd $here
+lay::save_cells
 puts "lapsyn_ddcc_in: [lindex $ddin_size 0] x [lindex $ddin_size 1] um"
 if {![info exists ::lapsyn_inner]} { quit -noprompt }

@@ -46,6 +46,9 @@
 # lowest tracks of their channel; X, Z+ and Z- have empty spine slots between them; a
 # multi-finger device's source and drain strips carry metal 1 from opposite ends only.
 
+# its drawing procs are its own (namespace ddo); lapsyn_draw.tcl gives it lay::save_cells
+source [file join [file dirname [file normalize [info script]]] lapsyn_draw.tcl]
+
 namespace eval ddo {
     variable cols      ;# cols(row) = list of {net x y0}: columns from terminals up to the channel
     variable rowtop    ;# rowtop(row) = top of the row's devices
@@ -521,7 +524,6 @@ proc ddo::build {} {
 }
 
 # ---- run ------------------------------------------------------------------------------------
-file mkdir build/layout
 if {[catch {cellname rename (UNNAMED) lapsyn_ddcc_out}]} { load lapsyn_ddcc_out }
 load lapsyn_ddcc_out
 set ddo::extent [ddo::build]
@@ -531,7 +533,5 @@ foreach p $ddo::pins {
     puts [format "lapsyn_ddcc_out: pin %-4s %s %.3f %.3f %.3f %.3f" {*}$p]
 }
 # this cell and its generated devices only (a core script may hold other cells)
-cd build/layout
-writeall force lapsyn_ddcc_out {*}[cellname list children lapsyn_ddcc_out]
-cd ../..
+lay::save_cells [list lapsyn_ddcc_out {*}[cellname list children lapsyn_ddcc_out]]
 if {![info exists ::lapsyn_inner]} { quit -noprompt }

@@ -1,7 +1,8 @@
 # lapsyn_draw.tcl: the few drawing procs that the core's layout scripts share (namespace lay).
 # A rectangle, two vias, a kit device placed by its centre, and the wiring rules of a row:
 # every device is drawn by the kit's own generator (magic::gencell); these procs only place
-# it and draw metal to its terminals. Coordinates are in um, on the 5 nm grid.
+# it and draw metal to its terminals. Coordinates are in um, on the 5 nm grid. Every layout
+# script, block 3's too, saves its cells with lay::save_cells.
 #
 # Wiring of a row (block 2 and the R1/R2 array):
 #   metal 1  the devices' own strips, the rail under each MOS row (vss or vdd) that joins the
@@ -54,17 +55,25 @@ proc lay::via12 {x y} { via1 $x $y; via2 $x $y }
 # via3: cut 0.2 in a 0.32 contact, metal 3 and metal 4 pads 0.5
 proc lay::via3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.25; sq via3 $x $y 0.16 }
 
+# write cells into build/layout (made if missing), from the project's root: the cells named,
+# or every cell in memory if none is; and, if gds is given, the loaded cell and its subcells
+# as a GDS file of that name there. Returns to the directory it was called from.
+proc lay::save_cells {{cells {}} {gds {}}} {
+    set here [pwd]
+    file mkdir build/layout
+    cd build/layout
+    writeall force {*}$cells
+    if {$gds ne {}} { gds write $gds }
+    cd $here
+}
+
 # the rectangles of a generated cell, by layer, in um relative to its origin: the cell is
 # written to build/layout and read back, so that terminals are found where the generator
 # put them (with one gate row only it shifts the device off the cell's centre)
 proc lay::geom {def} {
     variable G
     if {[info exists G($def)]} { return $G($def) }
-    set here [pwd]
-    file mkdir build/layout
-    cd build/layout
-    writeall force $def
-    cd $here
+    save_cells [list $def]
     set f [open build/layout/$def.mag]
     set unit 0.01
     set layer {}

@@ -150,10 +150,6 @@ proc rarr::draw {} {
 }
 
 set rarr_size [rarr::draw]
-file mkdir build/layout
-set here [pwd]
-cd build/layout
-writeall force
-cd $here
+lay::save_cells
 puts "lapsyn_rarr: [lindex $rarr_size 0] x [lindex $rarr_size 1] um"
 if {![info exists ::lapsyn_inner]} { quit -noprompt }

@@ -230,8 +230,8 @@ module tb_lapsyn_seq;
     endtask
 
     // The edges of one output in a case (sel: 0 pre rising, 1 pre falling, 2 rdy rising,
-    // 3 rdy falling) against the first n counts of want.
-    int want[16];
+    // 3 rdy falling) against the first n counts of its row want[sel].
+    int want[4][16];
     task automatic check_edges(input string name, input int sel, input int n);
         string   what;
         int      m;
@@ -252,9 +252,10 @@ module tb_lapsyn_seq;
                     2: tk = q_rdy_r[k];
                     default: tk = q_rdy_f[k];
                 endcase
-                if (tk - t_ref_r < want[k] * TCLK - 0.5 || tk - t_ref_r > want[k] * TCLK + 0.5)
+                if (tk - t_ref_r < want[sel][k] * TCLK - 0.5 ||
+                    tk - t_ref_r > want[sel][k] * TCLK + 0.5)
                     fail($sformatf("%s: %s (%0d) %0.3f us after pd_ref_n, expected %0.3f us", name,
-                                   what, k + 1, (tk - t_ref_r) / 1000.0, want[k] * TCLK / 1000.0));
+                                   what, k + 1, (tk - t_ref_r) / 1000.0, want[sel][k] * TCLK / 1000.0));
             end
         end
     endtask
@@ -266,6 +267,18 @@ module tb_lapsyn_seq;
                            name, n_ref_r, n_ref_f, n_core_r, n_core_f));
         else
             check_span({name, ": pd_core_n rise"}, t_core_r, T_CORE);
+    endtask
+
+    // The checks of a case: pd_ref_n and pd_core_n, then pre rising n_pre_r times, pre
+    // falling n_pre_f times, rdy rising n_rdy_r times and rdy falling n_rdy_f times, each
+    // edge on its count in want (set by the case).
+    task automatic check_case(input string name, input int n_pre_r, input int n_pre_f,
+                              input int n_rdy_r, input int n_rdy_f);
+        check_enables(name);
+        check_edges(name, 0, n_pre_r);
+        check_edges(name, 1, n_pre_f);
+        check_edges(name, 2, n_rdy_r);
+        check_edges(name, 3, n_rdy_f);
     endtask
 
     initial begin
@@ -342,14 +355,10 @@ module tb_lapsyn_seq;
         ovd_pulse(20, 24);
         ovd_pulse(100, 195);
         to_count(T_RDY + 20);
-        check_enables(name);
-        want[0] = 0;
-        check_edges(name, 0, 1);
-        want[0] = T_PRE;
-        check_edges(name, 1, 1);
-        want[0] = T_RDY;
-        check_edges(name, 2, 1);
-        check_edges(name, 3, 0);
+        want[0][0] = 0;
+        want[1][0] = T_PRE;
+        want[2][0] = T_RDY;
+        check_case(name, 1, 1, 1, 0);
         drop_en(name);
         #(3000.0);
 
@@ -361,20 +370,16 @@ module tb_lapsyn_seq;
         ovd_pulse(250, 254);
         ovd_pulse(700, 701);
         to_count(1100);
-        check_enables(name);
-        want[0] = 0;
-        want[1] = 253;
-        want[2] = 703;
-        check_edges(name, 0, 3);
-        want[0] = T_PRE;
-        want[1] = 293;
-        want[2] = 743;
-        check_edges(name, 1, 3);
-        want[0] = 613;
-        want[1] = 1063;
-        check_edges(name, 2, 2);
-        want[0] = 703;
-        check_edges(name, 3, 1);
+        want[0][0] = 0;
+        want[0][1] = 253;
+        want[0][2] = 703;
+        want[1][0] = T_PRE;
+        want[1][1] = 293;
+        want[1][2] = 743;
+        want[2][0] = 613;
+        want[2][1] = 1063;
+        want[3][0] = 703;
+        check_case(name, 3, 3, 2, 1);
         drop_en(name);
         #(3000.0);
 
@@ -384,14 +389,10 @@ module tb_lapsyn_seq;
         ovd_start();
         ovd_pulse(150, 170);
         to_count(T_RDY + 20);
-        check_enables(name);
-        want[0] = 0;
-        check_edges(name, 0, 1);
-        want[0] = T_PRE;
-        check_edges(name, 1, 1);
-        want[0] = T_RDY;
-        check_edges(name, 2, 1);
-        check_edges(name, 3, 0);
+        want[0][0] = 0;
+        want[1][0] = T_PRE;
+        want[2][0] = T_RDY;
+        check_case(name, 1, 1, 1, 0);
         drop_en(name);
         #(3000.0);
 
@@ -401,14 +402,10 @@ module tb_lapsyn_seq;
         ovd_start();
         ovd_pulse(158, 160);
         to_count(T_RDY + 20);
-        check_enables(name);
-        want[0] = 0;
-        check_edges(name, 0, 1);
-        want[0] = T_PRE;
-        check_edges(name, 1, 1);
-        want[0] = T_RDY;
-        check_edges(name, 2, 1);
-        check_edges(name, 3, 0);
+        want[0][0] = 0;
+        want[1][0] = T_PRE;
+        want[2][0] = T_RDY;
+        check_case(name, 1, 1, 1, 0);
         drop_en(name);
         #(3000.0);
 
@@ -417,16 +414,12 @@ module tb_lapsyn_seq;
         ovd_start();
         ovd_pulse(150, 210);
         to_count(600);
-        check_enables(name);
-        want[0] = 0;
-        want[1] = 2 * T_PRE - T_CORE;
-        check_edges(name, 0, 2);
-        want[0] = T_PRE;
-        want[1] = 3 * T_PRE - 2 * T_CORE;
-        check_edges(name, 1, 2);
-        want[0] = 3 * T_PRE - 2 * T_CORE + T_RDY - T_PRE;
-        check_edges(name, 2, 1);
-        check_edges(name, 3, 0);
+        want[0][0] = 0;
+        want[0][1] = 2 * T_PRE - T_CORE;
+        want[1][0] = T_PRE;
+        want[1][1] = 3 * T_PRE - 2 * T_CORE;
+        want[2][0] = 3 * T_PRE - 2 * T_CORE + T_RDY - T_PRE;
+        check_case(name, 2, 2, 1, 0);
         drop_en(name);
         #(3000.0);
 
@@ -437,15 +430,11 @@ module tb_lapsyn_seq;
         #(t_ref_r + 300 * TCLK + 60.0 - $realtime);
         ovd = 1'b1;
         to_count(1000);
-        check_enables(name);
-        want[0] = 0;
-        for (int k = 1; k < 10; k++) want[k] = 303 + (k - 1) * 2 * (T_PRE - T_CORE);
-        check_edges(name, 0, 10);
-        want[0] = T_PRE;
-        for (int k = 1; k < 10; k++) want[k] = 303 + (k - 1) * 2 * (T_PRE - T_CORE) + T_PRE - T_CORE;
-        check_edges(name, 1, 10);
-        check_edges(name, 2, 0);
-        check_edges(name, 3, 0);
+        want[0][0] = 0;
+        for (int k = 1; k < 10; k++) want[0][k] = 303 + (k - 1) * 2 * (T_PRE - T_CORE);
+        want[1][0] = T_PRE;
+        for (int k = 1; k < 10; k++) want[1][k] = 303 + (k - 1) * 2 * (T_PRE - T_CORE) + T_PRE - T_CORE;
+        check_case(name, 10, 10, 0, 0);
         drop_en(name);
         ovd = 1'b0;
         #(3000.0);

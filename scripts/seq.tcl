@@ -90,6 +90,19 @@ proc run_bench {dir name tag opts srcs} {
     return $nfail
 }
 
+# An ngspice log's scan: the first line that matches pattern (case ignored; each run keeps
+# its own) ends the script with no figure, as "tag: deck: line (see log)"; so does a log that
+# cannot be read.
+proc scan_log {tag deck log pattern} {
+    if {[catch {open $log} fh]} { fail "$tag: no log $log" }
+    set text [read $fh]; close $fh
+    foreach l [split $text \n] {
+        if {[regexp -nocase $pattern $l]} {
+            fail "$tag: $deck: [string trim $l] (see $log)"
+        }
+    }
+}
+
 # The sequencer around the filter's model ------------------------------------------------
 
 source [file join $root scripts lib wrdata.tcl]
@@ -204,14 +217,7 @@ proc run_model {dir} {
     if {$rc} { fail "model: benches/seq_model.sp failed: [string map {\n { / }} [string trim $out]]" }
     # d_cosim runs on after Icarus could not load the design (a warning of mismatched port
     # counts, the outputs held low): any warning or error in the log ends the run
-    set log [file join $sdir seq_model.log]
-    if {[catch {open $log} fh]} { fail "model: no log $log" }
-    set text [read $fh]; close $fh
-    foreach l [split $text \n] {
-        if {[regexp -nocase {warning|error|message:} $l]} {
-            fail "model: benches/seq_model.sp: [string trim $l] (see $log)"
-        }
-    }
+    scan_log model benches/seq_model.sp [file join $sdir seq_model.log] {warning|error|message:}
 
     # 3. the checks
     set file [file join $sdir seq_model.txt]
@@ -372,12 +378,7 @@ proc run_xspice {dir} {
     if {[catch {exec sh -c "cd '$xdir' && ngspice -b seq_x.sp > seq_x.log 2>&1"} msg]} {
         fail "xspice: ngspice failed on benches/lib/seq_x.sp ($msg); see [file join $xdir seq_x.log]"
     }
-    set fh [open [file join $xdir seq_x.log]]; set text [read $fh]; close $fh
-    foreach l [split $text \n] {
-        if {[regexp -nocase {warning|error|message:|aborted} $l]} {
-            fail "xspice: benches/lib/seq_x.sp: [string trim $l] (see [file join $xdir seq_x.log])"
-        }
-    }
+    scan_log xspice benches/lib/seq_x.sp [file join $xdir seq_x.log] {warning|error|message:|aborted}
     set file [file join $xdir seq_x.txt]
     if {[catch {
         set d [wrdata::read $file]

@@ -10,7 +10,8 @@ Drawn by `layout/lapsyn_core.tcl`, which runs the three block scripts, places th
 wires the core's nets; it writes build/layout/lapsyn_core.mag and lapsyn_core.gds (`make
 layout`; build/layout/ is never committed). The small procs that place a kit device by its
 centre and draw a wire or a via are in `layout/lapsyn_draw.tcl`, used by block 2, the array
-and the top.
+and the top; its `lay::save_cells` writes each script's cells into build/layout (block 3's
+script sources it for that).
 
 ![the drawn core](layout/lapsyn_core.png)
 
