@@ -1,6 +1,7 @@
 lapsyn lind: Q of the synthetic inductor alone at 100 kHz
 * lapsyn_core with C, bias, vmid, pre and the overload detector (its gate on x), no Ct or Rt;
-* 1 A AC into t: ql = Im Z / Re Z at 100 kHz, signed (DR1 to DR3). 1 GH inductors hold t and a
+* 1 A AC into t: ql = Im Z / Re Z at 100 kHz, signed (DR1 to DR3), and loss = Re Z / Im Z, the
+* inductor's 1/QL, which stays finite through a lossless part (rows loss_3s). 1 GH inductors hold t and a
 * at vmid at DC only. Method: doc/benches.md.
 vdd vdd 0 {vdd}
 vpdr pd_ref_n 0 dc {vdd} pwl(0 0 10u 0 10.01u {vdd})
@@ -24,8 +25,10 @@ print v(t) v(vmid) v(x)
 ac lin 1 100k 100k
 let z = v(t) - v(vmid)
 let ql = imag(z)/real(z)
+let loss = real(z)/imag(z)
 let leq_mh = imag(z)/(2*pi*1e5)*1e3
 print ql
+print loss
 print leq_mh
 .endc
 .end

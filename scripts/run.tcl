@@ -8,7 +8,8 @@
 # resistors and capacitors then take the corner that the specification pairs with the
 # process (ss with high, ff with low) unless RC names one, and the cells come from
 # build/netlist (lapsyn_core from the extraction of make pex when CORE=extracted); MC and
-# SEED make a Monte Carlo sample (see the header's lines below).
+# SEED make a Monte Carlo sample (see the header's lines below), as does signoff's SIGNOFF_SEED
+# on a sample of a bench that sets its own point.
 #
 # A deck is a plain ngspice deck. Its .lib lines and the .include lines of build/netlist
 # are dropped (the corner's models and the cells take their place), other .include lines
@@ -79,6 +80,14 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     # sections set it up (mismatch: the corner's models with MC_MM_SWITCH; process: the mc
     # section's global variation at tt with typical passives, no mismatch)
     set mc [expr {[info exists env(MC)] ? $env(MC) : "none"}]
+    # a sample of signoff's on a bench that sets its own point (no_corners): signoff hands it
+    # the sample's seed alone (SIGNOFF_SEED), and its header is taken away, so the sample is a
+    # mismatch draw with that seed (row thd_in_tune_mc)
+    if {![info exists env(MC)] && [info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]
+        && $env(SIGNOFF_SEED) >= 1} {
+        set mc mismatch
+        set env(SEED) $env(SIGNOFF_SEED)
+    }
     if {$mc ni {none mismatch process}} { fail "MC must be none, mismatch or process, not '$mc'" }
     if {$mc ne "none"} {
         if {![info exists env(SEED)] || ![string is integer -strict $env(SEED)] || $env(SEED) < 1} {

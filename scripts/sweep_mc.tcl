@@ -12,6 +12,11 @@
 #   ff_hot   mismatch, 100 samples of the same (ff, 1.98 V, 105 C, low R and C)
 #   process  the kit's global process Monte Carlo (its mc section: tt, typical R and C,
 #            no mismatch), 100 samples of ac and lind at 27 C, 1.8 V
+#   in_tune  mismatch, 100 samples of lind, ac and thd at the in-tune point (ss, 1.62 V,
+#            -40 C, typical R and C, where f0 sits near 100 kHz and the pairs see the whole
+#            swing: the trimmed point of every part)
+# At ss_cold each sample also runs wake_open, the wake-up with in left open: Rt no longer
+# damps the tank, so a negative inductor loss rings there (design-review finding DR25).
 # -scale F runs F times as many samples of each (a quick look: -scale 0.05).
 # Before the points, seed 1 of tt's lind and of process's lind runs twice: the figures must be
 # equal, or the summary says that a seed does not reproduce its draw.
@@ -21,9 +26,11 @@
 #   lind.ql     q_inductor_mc's (mismatch) or q_inductor's (process)
 #   ac.f0_khz   f0_untrimmed's      ac.q   q_filter's
 #   wake.t_settle_us  wake_settle's  wake.osc_mvpp  no_oscillation_mc's  wake.idd_ua  idd_enabled's (tt)
+#   wake_open.osc_mvpp  no_oscillation_mc's (ss_cold)  thd.thd_db  thd's (in_tune)
 # Writes DIR (default doc/sweep-mc): POINT.csv, a row a sample with its figures and failures,
-# and summary.md: yield, the failures, sigma and mean of 1/QL, the spread of f0 and Q, the
-# worst figures. Both say in their first line that this script wrote them and from which core.
+# and summary.md: yield, the failures, mean, sigma and the 3 sigma points of Q, 1/Q and the
+# loss 1/QL (lind.loss), the spread of f0 and the worst figures, and whether the 3 sigma
+# points of 1/Q and 1/QL meet the revision's target. Both say in their first line that this script wrote them and from which core.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -67,7 +74,7 @@ proc limits {file} {
     return $rows
 }
 set lim [limits [file join $root signoff lapsyn.limits.toml]]
-foreach r {q_inductor q_inductor_mc f0_untrimmed q_filter wake_settle no_oscillation_mc idd_enabled} {
+foreach r {q_inductor q_inductor_mc f0_untrimmed q_filter wake_settle no_oscillation_mc idd_enabled thd} {
     if {![dict exists $lim $r]} { fail "signoff/lapsyn.limits.toml has no row $r" }
 }
 
@@ -75,10 +82,12 @@ foreach r {q_inductor q_inductor_mc f0_untrimmed q_filter wake_settle no_oscilla
 proc rowsfor {point} {
     set r [dict create lind.ql [expr {$point eq "process" ? "q_inductor" : "q_inductor_mc"}] \
         ac.f0_khz f0_untrimmed ac.q q_filter]
-    if {$point ne "process"} {
+    if {$point ni {process in_tune}} {
         dict set r wake.t_settle_us wake_settle
         dict set r wake.osc_mvpp no_oscillation_mc
     }
+    if {$point eq "ss_cold"} { dict set r wake_open.osc_mvpp no_oscillation_mc }
+    if {$point eq "in_tune"} { dict set r thd.thd_db thd }
     if {$point eq "tt"} { dict set r wake.idd_ua idd_enabled }
     return $r
 }
@@ -86,9 +95,10 @@ proc rowsfor {point} {
 # ---------------------------------------------------------------- the points
 set points {
     tt      {CORNER tt TEMP 27 VDD 1.8 MC mismatch} 200 {lind ac wake}
-    ss_cold {CORNER ss TEMP -40 VDD 1.62 MC mismatch} 100 {lind ac wake}
+    ss_cold {CORNER ss TEMP -40 VDD 1.62 MC mismatch} 100 {lind ac wake wake_open}
     ff_hot  {CORNER ff TEMP 105 VDD 1.98 MC mismatch} 100 {lind ac wake}
     process {CORNER tt TEMP 27 VDD 1.8 MC process} 100 {ac lind}
+    in_tune {CORNER ss TEMP -40 VDD 1.62 RC typical MC mismatch} 100 {lind ac thd}
 }
 
 # ---------------------------------------------------------------- the runs
@@ -101,6 +111,8 @@ proc start {key point envs bench seed dir} {
     file delete -force $dir
     file mkdir $dir
     # the child takes its point from the environment; the keys set here are set for each run
+    # (RC only where a point names it: the others take the process's pairing)
+    unset -nocomplain env(RC)
     foreach {k v} $envs { set env($k) $v }
     set env(SEED) $seed
     set env(SIGNOFF_DIR) $dir
@@ -261,15 +273,27 @@ foreach {point envs n benches} $points {
         foreach {s w} $fails { lappend sum "| $s | $w |" }
         lappend sum ""
     }
-    lappend sum "| figure | n | mean | sigma | min | max |" "|---|---|---|---|---|---|"
-    if {[dict exists $vals lind.ql]} {
-        set inv [lmap q [dict get $vals lind.ql] {expr {1.0 / $q}}]
-        dict set vals lind.1/ql $inv
+    lappend sum "| figure | n | mean | sigma | min | max | mean - 3 sigma | mean + 3 sigma |" \
+        "|---|---|---|---|---|---|---|---|"
+    if {[dict exists $vals ac.q]} {
+        dict set vals ac.1/q [lmap q [dict get $vals ac.q] {expr {1.0 / $q}}]
     }
-    foreach c [list lind.ql lind.1/ql ac.f0_khz ac.q wake.t_settle_us wake.osc_mvpp wake.idd_ua] {
+    foreach c [list lind.ql lind.loss ac.f0_khz ac.q ac.1/q thd.thd_db wake.t_settle_us wake.osc_mvpp \
+                   wake.idd_ua wake_open.osc_mvpp] {
         if {![dict exists $vals $c]} continue
         set st [stat [dict get $vals $c]]
-        lappend sum "| $c | [dict get $st n] | [fmt [dict get $st mean]] | [fmt [dict get $st sigma]] | [fmt [dict get $st min]] | [fmt [dict get $st max]] |"
+        lassign [lmap k {n mean sigma min max} {dict get $st $k}] k_n k_m k_s k_lo k_hi
+        lappend sum "| $c | $k_n | [fmt $k_m] | [fmt $k_s] | [fmt $k_lo] | [fmt $k_hi] | [fmt [expr {$k_m - 3 * $k_s}]] | [fmt [expr {$k_m + 3 * $k_s}]] |"
+    }
+    lappend sum ""
+    # the revision's target (design-review findings DR25, DR33): mean +- 3 sigma of 1/Q inside
+    # 1/7 to 1/3.5, and of 1/QL inside 0 to 1/8
+    foreach {c lo hi what} {ac.1/q 0.142857 0.285714 "1/Q inside 1/7 to 1/3.5" lind.loss 0 0.125 "1/QL inside 0 to 1/8"} {
+        if {![dict exists $vals $c]} continue
+        set st [stat [dict get $vals $c]]
+        set a [expr {[dict get $st mean] - 3 * [dict get $st sigma]}]
+        set b [expr {[dict get $st mean] + 3 * [dict get $st sigma]}]
+        lappend sum "3 sigma, $what: [fmt $a] to [fmt $b], [expr {$a >= $lo && $b <= $hi ? "met" : "missed"}]."
     }
     lappend sum ""
 }
