@@ -112,7 +112,52 @@ if {[info exists env(SIGNOFF_HEADER)]} {
         lappend files corners/$corner.spice corners/$corner/specialized_cells.spice \
             rescap/res_${rc}__cap_$rc.spice rescap/res_${rc}__cap_${rc}__lin.spice
     }
-    foreach f $files { lappend h ".include [file join $lib $f]" }
+    # Under ngspice a .param whose value holds AGAUSS or GAUSS draws anew wherever it is
+    # used, so the kit's process parameters (sw_polycd and the like, in its parameter files),
+    # read inside each device's subcircuit, would vary from one device to the next: a
+    # "process" sample would be a mismatch sample of process size (R2 against R1 by percents).
+    # A process sample draws each once: the files that hold such draws are copied into the
+    # run folder with every AGAUSS(nom,var,sigma) and GAUSS(nom,rvar,sigma) replaced by a
+    # number drawn here from the seed (nom + var/sigma N, nom + nom rvar/sigma N, N a
+    # standard normal), and the copies are included in their place.
+    if {$mc eq "process"} {
+        expr {srand($env(SEED))}
+        set drawn {}
+        foreach f $files {
+            set src [file join $lib $f]
+            # the parameter files only: the models' own AGAUSS terms are the mismatch's
+            if {![string match *parameters* $f]} { lappend drawn $src; continue }
+            set fh [open $src]; set t [read $fh]; close $fh
+            if {![regexp -nocase {gauss\(} $t]} { lappend drawn $src; continue }
+            # each draw is on a .param line of its own; the line's value is then written as one
+            # braced expression, which ngspice reads where a bare sum of terms fails
+            set out {}
+            foreach line [split $t \n] {
+                if {![regexp -nocase {^\.param\s+(\S+)\s*=\s*(.*gauss\(.*)$} $line -> name rhs]} {
+                    lappend out $line
+                    continue
+                }
+                set e {}
+                while {[regexp -nocase -indices {(a?gauss)\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)} $rhs all fn a b c]} {
+                    set fn [string tolower [string range $rhs {*}$fn]]
+                    lassign [lmap r [list $a $b $c] {string range $rhs {*}$r}] nom var sig
+                    set n [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+                    set v [expr {$fn eq "agauss" ? $nom + $var / $sig * $n : $nom + $nom * $var / $sig * $n}]
+                    append e [string range $rhs 0 [expr {[lindex $all 0] - 1}]] ([format %.8g $v])
+                    set rhs [string range $rhs [expr {[lindex $all 1] + 1}] end]
+                }
+                lappend out ".param $name = {[string map {\{ {} \} {}} $e$rhs]}"
+            }
+            set out [join $out \n]
+            if {[regexp -nocase {gauss\(} $out]} { fail "$src: a GAUSS or AGAUSS call this script cannot draw" }
+            set copy [file join $dir mc_[string map {/ _} $f]]
+            set fh [open $copy w]; puts $fh "* $src with its draws made once for seed $env(SEED) (scripts/run.tcl)\n$out"; close $fh
+            lappend drawn $copy
+        }
+        foreach f $drawn { lappend h ".include $f" }
+    } else {
+        foreach f $files { lappend h ".include [file join $lib $f]" }
+    }
     if {$mc ne "none"} { lappend h ".option seed=$env(SEED)" }
     lappend h ".temp $temp" ".param vdd=$vdd" ".param vdig=$vdd"
     set fh [open $header w]; puts $fh [join $h \n]; close $fh
