@@ -255,3 +255,26 @@ schematic, the five corners of the specification's check unless named.
     power-down, and the power-down switches are at L = 0.5 um: 4.8 nA at ff, 105 C (ovd
     bench); 201.8 nA for the whole filter against 197.0 before the detector (pd bench,
     signoff sim at ff_hot, extracted core).
+
+## The yield revision (the filter's rows over mismatch)
+
+46. **The kit's process Monte Carlo varied every device on its own.** make sweep-mc's process
+    point (the kit's mc section, no mismatch) gave sigma(1/QL) 0.010 on the extraction, and on
+    the schematic 16 seeds gave 1/QL from -0.013 to 0.099 (lind at tt, run.tcl MC=process);
+    RA and RB of block 2 differed by 1.2 % in one sample. Cause: ngspice evaluates a .param
+    whose value holds AGAUSS or GAUSS anew at each use, and the kit's process parameters
+    (sw_polycd and the others of its parameter files) are read inside every device's
+    subcircuit, so each resistor drew its own process width: a mismatch of process size.
+    Fix: scripts/run.tcl draws each of those parameters once per seed (copies of the
+    parameter files in the run folder with the draws as numbers); the same 9 seeds then give
+    1/QL 0.0539 to 0.0553 (nominal 0.0547). The kit's GAUSS(0, r, 1) terms (the sheet
+    resistances among them) are zero as ngspice defines GAUSS, so the process point moves no
+    sheet resistance; the corners carry that.
+47. **The first cut of the mismatch budget read the latched state.** scripts/budget.tcl
+    first stepped each transistor through a 0 V source in series with its gate and each
+    resistor through a series 1 uohm resistor; the lind deck's plain operating point (no
+    wake-up) then fell into the filter's second DC state with the added nodes (ql -1.4
+    against 18.3). Fix: no element is added: each transistor's delvto and each resistor
+    body's resistance is stepped by ngspice's alter on the netlist as it is, and the script
+    fails unless the deck's nominal 1/QL equals lind's and the last run, with every device
+    restored, equals the first.
