@@ -48,33 +48,36 @@ C {lab_pin.sym} -740 -850 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -740 -880 0 1 {name=l16 lab=vss}
 
 T {split tails (design-review finding DR15): one source for each transistor of a pair,
-W 24, L 2 (three 8 um fingers of MBT's density): 1.5 uA each at tt. The degeneration
-sits between the two sources and carries no DC, so the tails keep the 50 to 60 mV that
-two resistors to a shared tail dropped; at ss -40 C they keep 0.17 V at rest} -520 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -1000 0 0 {name=MTA1 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+W 48, L 8 (six 8/8 fingers, MBT's finger and density): 2 uA each at tt, 1.29 uA at ss -40 C.
+A tail's current error enters the pair's gm through 1/(2 + gm R): 8 times the area of the
+W 24, L 2 tails (sigma VT 0.17 mV) and L 8's density (gm/I 26 /V against 29 at ss -40 C)
+cut their share of sigma(1/QL) from 0.0119 to 0.0031 at ss -40 C (scripts/budget.tcl).
+The degeneration sits between the two sources and carries no DC; at ss -40 C 1.62 V
+the tails keep 0.164 V at rest, VDSAT 0.045 V} -520 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -520 -1000 0 0 {name=MTA1 L=8 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 -1030 0 1 {name=lmta1d lab=sa1}
 C {lab_pin.sym} -540 -1000 0 0 {name=lmta1g lab=ibt}
 C {lab_pin.sym} -500 -970 0 1 {name=lmta1s lab=vss}
 C {lab_pin.sym} -500 -1000 0 1 {name=lmta1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -1000 0 0 {name=MTA2 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -1000 0 0 {name=MTA2 L=8 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -1030 0 1 {name=lmta2d lab=sa2}
 C {lab_pin.sym} -420 -1000 0 0 {name=lmta2g lab=ibt}
 C {lab_pin.sym} -380 -970 0 1 {name=lmta2s lab=vss}
 C {lab_pin.sym} -380 -1000 0 1 {name=lmta2b lab=vss}
 T {tails B: matched to tails A, separate so that the pairs' gm match} -520 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -880 0 0 {name=MTB1 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -520 -880 0 0 {name=MTB1 L=8 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 -910 0 1 {name=lmtb1d lab=sb1}
 C {lab_pin.sym} -540 -880 0 0 {name=lmtb1g lab=ibt}
 C {lab_pin.sym} -500 -850 0 1 {name=lmtb1s lab=vss}
 C {lab_pin.sym} -500 -880 0 1 {name=lmtb1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -880 0 0 {name=MTB2 L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -880 0 0 {name=MTB2 L=8 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -910 0 1 {name=lmtb2d lab=sb2}
 C {lab_pin.sym} -420 -880 0 0 {name=lmtb2g lab=ibt}
 C {lab_pin.sym} -380 -850 0 1 {name=lmtb2s lab=vss}
 C {lab_pin.sym} -380 -880 0 1 {name=lmtb2b lab=vss}
 
-T {pair A (y1, y2): W/L 30, 0.05 uA/sq: VGS 0.64 V at ss -40 C
-leaves each tail 0.17 V at vmid 0.80 V.
+T {pair A (y1, y2): W/L 30, 0.067 uA/sq at 2 uA: VGS 0.64 V at ss -40 C
+leaves each tail 0.164 V at vmid 0.80 V.
 L 0.5: xf's gate loads x, whose pole (R1 and all at x) bounds the X loop;
 the degeneration, not the area, sets the match of the pairs' gm.
 y1 and y3 sit on fb, the branch to op, so x rises with y1 and y3} -280 -1100 0 0 0.2 0.2 {}
@@ -102,24 +105,27 @@ C {lab_pin.sym} -20 -850 0 1 {name=l39 lab=sb2}
 C {lab_pin.sym} -20 -880 0 1 {name=l40 lab=vss}
 
 T {source degeneration between the split sources, 99 kohm (the 2 x 49.5 kohm of the
-first cut, gm Rs about 1.2 a side): the pairs see up to +-120 mV at f0; alone, in weak
-inversion, they compress past +-35 mV and the filter read -33 dB THD} -280 -1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -280 -1200 0 0 {name=RA W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
+first cut): the pairs see up to +-120 mV at f0; alone, in weak inversion, they compress
+past +-35 mV and the filter read -33 dB THD. gm R 3.6 at ss -40 C with 2 uA tails.
+W 1.41, L 429.1 (the W 0.69 value at four times the area, sigma 0.084 %): the resistors'
+share of sigma(1/QL) 0.0020 at ss -40 C. Less R raises the X loop's gain (in-tune THD
+over mismatch better) but costs pmx its margin at ff -40 C (70 kohm: 52 deg)} -280 -1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 -1200 0 0 {name=RA W=1.41 L=429.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 -1230 0 1 {name=lrap lab=sa1}
 C {lab_pin.sym} -280 -1170 0 1 {name=lram lab=sa2}
 C {lab_pin.sym} -300 -1200 0 0 {name=lrab lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -40 -1200 0 0 {name=RB W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -40 -1200 0 0 {name=RB W=1.41 L=429.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -40 -1230 0 1 {name=lrbp lab=sb1}
 C {lab_pin.sym} -40 -1170 0 1 {name=lrbm lab=sb2}
 C {lab_pin.sym} -60 -1200 0 0 {name=lrbb lab=vss}
 
-T {tail reference: 1 uA into W/L 8 (two 8 um fingers, as the tails'), a quarter of MBD's density} -760 -1300 0 0 0.2 0.2 {}
+T {tail reference: 1 uA into W 24, L 8 (three 8/8 fingers, the tails' finger): the tails are 2 units} -760 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -760 -1200 0 0 {name=MP4 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -740 -1230 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} -780 -1200 0 0 {name=l221 lab=vbp}
 C {lab_pin.sym} -740 -1170 0 1 {name=l222 lab=ibt}
 C {lab_pin.sym} -740 -1200 0 1 {name=l223 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -1200 0 0 {name=MBT L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -520 -1200 0 0 {name=MBT L=8 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 -1230 0 1 {name=l224 lab=ibt}
 C {lab_pin.sym} -540 -1200 0 0 {name=l225 lab=ibt}
 C {lab_pin.sym} -500 -1170 0 1 {name=l226 lab=vss}
@@ -143,16 +149,16 @@ C {lab_pin.sym} 180 -880 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 220 -850 0 1 {name=l47 lab=vbp}
 C {lab_pin.sym} 220 -880 0 1 {name=l48 lab=vdd}
 
-T {fold sources: 9 units, 9 uA each: 1.5 + 1.5 uA
-to the pairs, 6 uA down each cascode branch, so that
-both tails (6 uA) on one side never starve it;
-L 4 (288 um2): their match is an offset at x} 440 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -1000 0 0 {name=MPA L=4 W=72 nf=9 mult=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fold sources: 10 units, 10 uA each: 2 + 2 uA
+to the pairs, 6 uA down each cascode branch; 2 uA
+are left when both pairs steer all (8 uA) to one side;
+L 4 (320 um2): their match is an offset at x} 440 -1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -1000 0 0 {name=MPA L=4 W=80 nf=10 mult=1 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -1030 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 420 -1000 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 460 -970 0 1 {name=l51 lab=fa}
 C {lab_pin.sym} 460 -1000 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -880 0 0 {name=MPB L=4 W=72 nf=9 mult=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -880 0 0 {name=MPB L=4 W=80 nf=10 mult=1 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -910 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 420 -880 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 460 -850 0 1 {name=l55 lab=fb}
