@@ -81,24 +81,24 @@ leaves each tail 0.164 V at vmid 0.80 V.
 L 0.5: xf's gate loads x, whose pole (R1 and all at x) bounds the X loop;
 the degeneration, not the area, sets the match of the pairs' gm.
 y1 and y3 sit on fb, the branch to op, so x rises with y1 and y3} -280 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -280 -1000 0 0 {name=MA1 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -280 -1000 0 0 {name=MA1 L=0.5 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=31.16 ps=62.32 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -260 -1030 0 1 {name=l25 lab=fb}
 C {lab_pin.sym} -300 -1000 0 0 {name=l26 lab=y1}
 C {lab_pin.sym} -260 -970 0 1 {name=l27 lab=sa1}
 C {lab_pin.sym} -260 -1000 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -280 -880 0 0 {name=MA2 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -280 -880 0 0 {name=MA2 L=0.5 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=31.16 ps=62.32 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -260 -910 0 1 {name=l29 lab=fa}
 C {lab_pin.sym} -300 -880 0 0 {name=l30 lab=y2}
 C {lab_pin.sym} -260 -850 0 1 {name=l31 lab=sa2}
 C {lab_pin.sym} -260 -880 0 1 {name=l32 lab=vss}
 T {pair B (y3, xf): equal to pair A, whose
 nonlinearity it cancels when they match} -40 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 -1000 0 0 {name=MB1 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 -1000 0 0 {name=MB1 L=0.5 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=31.16 ps=62.32 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -1030 0 1 {name=l33 lab=fb}
 C {lab_pin.sym} -60 -1000 0 0 {name=l34 lab=y3}
 C {lab_pin.sym} -20 -970 0 1 {name=l35 lab=sb1}
 C {lab_pin.sym} -20 -1000 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -40 -880 0 0 {name=MB2 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 -880 0 0 {name=MB2 L=0.5 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=31.16 ps=62.32 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -910 0 1 {name=l37 lab=fa}
 C {lab_pin.sym} -60 -880 0 0 {name=l38 lab=xf}
 C {lab_pin.sym} -20 -850 0 1 {name=l39 lab=sb2}
