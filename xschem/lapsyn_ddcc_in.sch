@@ -76,8 +76,9 @@ C {lab_pin.sym} -420 -880 0 0 {name=lmtb2g lab=ibt}
 C {lab_pin.sym} -380 -850 0 1 {name=lmtb2s lab=vss}
 C {lab_pin.sym} -380 -880 0 1 {name=lmtb2b lab=vss}
 
-T {pair A (y1, y2): W/L 30, 0.067 uA/sq at 2 uA: VGS 0.64 V at ss -40 C
-leaves each tail 0.164 V at vmid 0.80 V.
+T {pair A (y1, y2): W/L 60 (two 15 um fingers), 0.033 uA/sq at 2 uA: VGS 0.62 V at ss -40 C
+leaves each tail 0.185 V at vmid 0.80 V (W/L 30 left 0.164 V, and an X offset of 3 sigma
+took the in-tune crest to the tails' VDSAT: in-tune THD -35 dB in that sample).
 L 0.5: xf's gate loads x, whose pole (R1 and all at x) bounds the X loop;
 the degeneration, not the area, sets the match of the pairs' gm.
 y1 and y3 sit on fb, the branch to op, so x rises with y1 and y3} -280 -1100 0 0 0.2 0.2 {}
