@@ -15,7 +15,7 @@ lapsyn noise_floor: the tank's passive noise floor and the gain from a noise vol
 * the transistor filter's (bench noise). Method: doc/benches.md.
 .include spice/lapsyn_r.spice
 * the kit's values at the point
-xr1k k1 0 0 lapsyn_r71
+xr1k k1 0 0 lapsyn_r71h
 vk1 k1 0 dc 1
 xr2k k2 0 0 lapsyn_r69
 vk2 k2 0 dc 1

@@ -4,10 +4,13 @@
 * section 2 (Fig. 5, equations 5 to 9): Y2 and Z- at t, Y1, Y3 and Z+ at a, X through R1 to
 * the signal ground vmid. With the grounded capacitor C from a to vmid, Zin(t) = s 2 C R1 R2.
 *
-* R1 and R2 are strings of equal res_high_po units (W 1.41 um): R2/R1 = 69/71 makes the
-* inductor's loss on purpose (design-review finding DR3), from a ratio that holds over
-* corners; with the MDO-DDCC's own terms it centres the nominal 1/QL at tt between 0 and
-* 1/8 (0.057 on the schematic; doc/ddcc-headroom.md). The unit length sets f0.
+* R1 and R2 are strings of equal res_high_po units (W 1.41 um): R2/R1 = 69/71.5 (R1 ends in
+* a half unit) makes the inductor's loss on purpose (design-review finding DR3), from a ratio
+* that holds over corners. The yield revision (design-review findings DR25, DR33) set it from
+* 69/71 to 69/71.5: +0.024 of 1/QL, so that mean +- 3 sigma of the filter's 1/Q over
+* mismatch stays above 1/7 at the corner of highest Q, while the inductor's QL stays at least
+* 10 at every corner (1/QL 0.076 at tt to 0.083 at ss_hot on the schematic;
+* doc/ddcc-headroom.md). The unit length sets f0.
 *
 * Block 2's output o and block 3's input oi are two ports (design-review finding DR20): the
 * level above joins them through the X loop's probe, so that the drawn core holds no ideal
@@ -24,6 +27,6 @@
 xin vdd vss pd_n ib_in a t a x o lapsyn_ddcc_in
 * block 3: X to x, Z+ to a, Z- to t
 xout vdd vss pd_n ib_out oi x a t lapsyn_ddcc_out
-xr1 x vmid vss lapsyn_r71
+xr1 x vmid vss lapsyn_r71h
 xr2 t a vss lapsyn_r69
 .ends lapsyn_core

@@ -21,7 +21,7 @@
 .subckt lapsyn_model vdd vss in out vmid pd_ref_n pd_core_n pre rvm=11 vmoff=0 fob=7e6
 * the MDO-DDCC: Y1 = Y3 = a, Y2 = t, Z+ to a, Z- to t, X through R1 to vmid
 nddcc a t a x a t vmid encore vdd vss ddcc
-xr1 x vmid vss lapsyn_r71
+xr1 x vmid vss lapsyn_r71h
 xr2 t a vss lapsyn_r69
 xc a vmid sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6
 xct t vmid sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6

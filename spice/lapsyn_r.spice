@@ -2,13 +2,18 @@
 * into the core's schematic netlist) and for the filter's model (spice/lapsyn_model.spice),
 * which uses the kit's resistors at the corner as the core does.
 *
-* One res_high_po unit, W 1.41 um, L 5.9 um: about 1.64 kohm at tt, 27 C, which puts f0
-* at 94.4 kHz at tt with every parasitic of the schematic counted (design-review finding
-* DR6). A width of 1.41 um (area about 8 um2 a unit) keeps sigma(R2/R1) near 0.15 % over
-* 69 and 71 units.
+* One res_high_po unit, W 1.41 um, L 5.85 um: about 1.63 kohm at tt, 27 C, which puts f0
+* at 94.7 kHz at tt on the schematic (94.4 kHz was the aim with every parasitic counted,
+* design-review finding DR6; the drawn core's wiring takes about 0.35 kHz off). A width of
+* 1.41 um (area about 8 um2 a unit) keeps sigma(R2/R1) near 0.12 % over 69 and 71.5 units.
 .subckt lapsyn_runit p m b
-xr p m b sky130_fd_pr__res_high_po w=1.41 l=5.9
+xr p m b sky130_fd_pr__res_high_po w=1.41 l=5.85
 .ends lapsyn_runit
+
+* Half a unit (L 2.95): the step of R1 that sets the deliberate loss finer than one unit
+.subckt lapsyn_runit_half p m b
+xr p m b sky130_fd_pr__res_high_po w=1.41 l=2.925
+.ends lapsyn_runit_half
 
 * Ten units in series
 .subckt lapsyn_r10 p m b
@@ -54,3 +59,9 @@ x1 p n1 b lapsyn_r60
 x2 n1 n2 b lapsyn_r10
 x3 n2 m b lapsyn_runit
 .ends lapsyn_r71
+
+* R1 of the yield revision: 71 units and a half unit
+.subckt lapsyn_r71h p m b
+x1 p n1 b lapsyn_r71
+x2 n1 m b lapsyn_runit_half
+.ends lapsyn_r71h
