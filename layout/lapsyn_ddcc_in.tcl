@@ -5,16 +5,17 @@
 #
 # Floorplan, bottom to top; each row sits on its rail (vss, or vdd for the PMOS rows) and has
 # its channel of metal-2 tracks above it (lapsyn_draw.tcl):
-#   R   RA and RB, ten 21 um segments each (L 210 in all), ABBA five times: the two
-#       degenerations share one centroid
-#   N1  the split tails MTA1 MTA2 MTB1 MTB2, three 8 um fingers each, in thirteen slots round a
-#       dummy, dummies at both ends; then MBT, their reference, and MSN3
+#   R   RA and RB, W 1.41, fourteen segments of L 30.65 each (L 429.1 in all), ABBA seven
+#       times between two dummy segments: the two degenerations share one centroid
+#   T0 to T3  the split tails MTA1 MTA2 MTB1 MTB2, six 8/8 fingers each as single units, and
+#       their reference MBT (three such fingers), in four rows of seven slots between two
+#       dummies: each tail's slots have offsets that sum to zero in both directions
 #   N2  the pairs, each transistor in two halves (W 7.5): D A1 B1 A2 B2 D
 #   N3  D B2 A2 B1 A1 D above it: every pair device has one half in each row, diagonally
 #       opposite its mate about the quad's centre (cross-coupled)
-#   N4  bias: MBD MSB MIN MN1 MN2 MNC MSN1 MSN2
+#   N4  bias: MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 MSN3
 #   N5  the NMOS cascode mirror: MNCA MNMA MNMB MNCB
-#   P1  the fold sources MPA MPB (nine 8 um fingers each)
+#   P1  the fold sources MPA MPB (ten 8 um fingers each)
 #   P2  MCA MCB MP4 MPD MP3 MPC MIP MSP1 MSP2
 # Nets that more than one channel needs run on metal-3 trunks at the right edge; the signal
 # ports are labelled on those trunks at the cell's top edge, vss and vdd on metal-2 trunks at
@@ -25,12 +26,15 @@ source [file join [file dirname [file normalize [info script]]] lapsyn_draw.tcl]
 namespace eval ddin {
     # gap between neighbouring devices' guard rings: room for two exits on metal 3
     variable gap 2.2
+    # in the tails' rows: one exit a gap (a unit's drain; its gate rises at its centre)
+    variable tgap 1.2
     variable rows {}
 }
 
 # units of a row, left to right from x0, each sitting on the rail at yr: {inst kind w l nf d g s}
-proc ddin::row {name x0 yr rail units} {
+proc ddin::row {name x0 yr rail units {sp {}}} {
     variable gap
+    if {$sp eq {}} { set sp $gap }
     set x $x0
     set insts {}
     foreach u $units {
@@ -41,10 +45,10 @@ proc ddin::row {name x0 yr rail units} {
         lay::place $inst [expr {$x + $hx}] [expr {$yr + $hy}]
         set lay::D($inst,nets) [list $d $g $s]
         set lay::D($inst,rail) $rail
-        set x [expr {$x + 2 * $hx + $gap}]
+        set x [expr {$x + 2 * $hx + $sp}]
         lappend insts $inst
     }
-    set xe [expr {$x - $gap}]
+    set xe [expr {$x - $sp}]
     puts "row $name: x $x0 to $xe, rail $yr"
     # the rail: metal 1 under the guard rings' bottom metal, from the left trunks to the end
     lay::wire metal1 0.3 -4.0 $yr $xe $yr
@@ -88,72 +92,117 @@ proc ddin::draw {} {
     load lapsyn_ddcc_in
     select top cell
 
-    # ---- R: RA (sa1 to sa2) and RB (sb1 to sb2), W 0.69, ten segments of L 21 each --------
-    # ABBA x5: both strings' centroids at the row's centre. Each string runs left to right,
-    # joined alternately at the bottom and top heads: RA on metal 2 at 0.5 um into the head,
-    # RB at 1.5 um, so that a join passes over the other string's heads without touching.
-    set pattern {A B B A A B B A A B B A A B B A A B B A}
-    set ls 21.0
+    # ---- R: RA (sa1 to sa2) and RB (sb1 to sb2), W 1.41, fourteen segments of L 30.65 ------
+    # 14 x 30.65 = 429.1, the schematic's L: the LVS merges series segments by adding their L.
+    # ABBA x7: both strings' centroids at the row's centre; a dummy segment at each end. Each
+    # string runs left to right, joined alternately at the bottom and top heads: RA on metal 2
+    # at 0.55 um into the head, RB at 1.5 um, so that a join passes over the other string's
+    # heads without touching. Only the dummies' rings carry contacts (the rings abut); the
+    # dummies' heads are on their ring, and a vss rail runs along the row's bottom edge.
+    set pattern [concat D [lrepeat 7 A B B A] D]
+    set ls 30.65
+    set hl [expr {$ls / 2.0}]
     set segs {A {} B {}}
     set x 0.0
     set k 0
     foreach c $pattern {
         set inst R${c}_$k
-        lay::gen sky130_fd_pr__res_high_po_0p69 $inst 0 -500 [list l $ls guard 1]
+        set v [expr {$c eq "D" ? 100 : 0}]
+        lay::gen sky130_fd_pr__res_high_po_1p41 $inst 0 -500 [list l $ls guard 1 viagb $v viagt $v]
         set hx $lay::D($inst,hx)
         set hy $lay::D($inst,hy)
         # neighbouring segments share their guard ring's edge
         lay::place $inst [expr {$x + $hx}] $hy
         set x [expr {$x + 2 * $hx}]
-        dict lappend segs $c $inst
+        if {$c eq "D"} {
+            set xd $lay::D($inst,x)
+            lay::rect metal1 [expr {$xd - 0.3}] [expr {$hy + $hl + 1.8}] [expr {$xd + 0.3}] [expr {2 * $hy}]
+            lay::rect metal1 [expr {$xd - 0.3}] [expr {$hy - $hl - 1.8}] [expr {$xd + 0.3}] 0.0
+        } else {
+            dict lappend segs $c $inst
+        }
         incr k
     }
+    set xer $x
+    lay::wire metal1 0.3 -4.0 0.0 $xer 0.0
     set yrow [expr {2 * $hy}]
     set c0 [expr {$yrow + 1.2}]
     set c0top [lay::channel C0 $c0 {sa1 sa2 sb1 sb2}]
-    foreach c {A B} ends {{sa1 sa2} {sb1 sb2}} off {0.5 1.5} {
+    foreach c {A B} ends {{sa1 sa2} {sb1 sb2}} off {0.55 1.5} {
         set ss [dict get $segs $c]
         for {set j 0} {$j < [llength $ss] - 1} {incr j} {
             set a [lindex $ss $j]
             set b [lindex $ss [expr {$j + 1}]]
             # even joins at the bottom heads, odd at the top: both ends at the top
             set sgn [expr {$j % 2 == 0 ? -1 : 1}]
-            set yj [expr {$lay::D($a,y) + $sgn * ($ls / 2.0 + $off)}]
+            set yj [expr {$lay::D($a,y) + $sgn * ($hl + $off)}]
             lay::via1 $lay::D($a,x) $yj
             lay::via1 $lay::D($b,x) $yj
             lay::wire metal2 0.3 $lay::D($a,x) $yj $lay::D($b,x) $yj
         }
         foreach i [list [lindex $ss 0] [lindex $ss end]] n $ends {
-            set yj [expr {$lay::D($i,y) + $ls / 2.0 + $off}]
+            set yj [expr {$lay::D($i,y) + $hl + $off}]
             lay::via12 $lay::D($i,x) $yj
             lay::rise [list $lay::D($i,x) $yj] C0 $n
         }
     }
 
-    # ---- N1: the tails -----------------------------------------------------------------
-    # Thirteen slots round a centre dummy (slot 6); each tail's three units sit at slots whose
-    # offsets from the centre sum to zero: MTA1 {0 8 10}, MTA2 {1 5 12}, MTB1 {2 7 9},
-    # MTB2 {3 4 11}.
-    set yr [expr {$c0top + 1.6}]
-    set slots {MTA1 MTA2 MTB1 MTB2 MTB2 MTA2 DUM MTB1 MTA1 MTB1 MTA1 MTB2 MTA2}
-    set drains {MTA1 sa1 MTA2 sa2 MTB1 sb1 MTB2 sb2}
-    set units [list {DT_l nfet 8 2 1 vss vss vss}]
-    set k 0
-    foreach s $slots {
-        if {$s eq "DUM"} {
-            lappend units [list DT_c nfet 8 2 1 vss vss vss]
-        } else {
-            lappend units [list ${s}_$k nfet 8 2 1 [dict get $drains $s] ibt vss]
-        }
-        incr k
+    # ---- T0 to T3: the tails and their reference ---------------------------------------------
+    # Four rows of seven slots, bottom to top; column offsets -3..3, row offsets -1.5..1.5.
+    # Each tail has six units, two in the outer rows and one in the inner (MTA1, MTB2) or the
+    # reverse (MTA2, MTB1), so each pair's two tails together see every row alike; in each
+    # tail the column offsets sum to zero, and so do the row offsets and their products (a
+    # gradient in x, in y, or across cancels), and the squared column offsets are 28 in every
+    # tail. MBT's three units sit on the centre column (rows T0 T1 T3, its centroid 1/6 of a
+    # row below the centre), a dummy in T2's; a dummy at both ends of every row.
+    variable tgap
+    set tails {
+        {MTA1 MTB1 MTB2 MBT MTA2 MTB2 MTA1}
+        {MTA2 MTB2 MTB1 MBT MTA1 MTA2 MTB1}
+        {MTA2 MTA1 MTB1 DUM MTB2 MTA2 MTB1}
+        {MTB2 MTB1 MTA1 MBT MTA2 MTA1 MTB2}
     }
-    lappend units {DT_r nfet 8 2 1 vss vss vss}
-    lappend units {MBT nfet 8 2 2 ibt ibt vss}
-    lappend units {MSN3 nfet 0.5 0.15 1 ibt pd vss}
-    lassign [row N1 0.0 $yr vss $units] n1 xe1 top
-    set xmax $xe1
-    set c1top [lay::channel C1 [expr {$top + 1.2}] {ibt sa1 sa2 sb1 sb2 pd}]
-    wire_row $n1 C1
+    foreach t {MTA1 MTA2 MTB1 MTB2} { set sn($t) 0; set sc($t) 0; set sy($t) 0; set scy($t) 0; set sc2($t) 0 }
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 7} {incr c} {
+            set t [lindex $tails $r $c]
+            if {![info exists sn($t)]} { continue }
+            set dc [expr {$c - 3}]
+            set dy [expr {2 * $r - 3}]
+            incr sn($t); incr sc($t) $dc; incr sy($t) $dy; incr scy($t) [expr {$dc * $dy}]
+            incr sc2($t) [expr {$dc * $dc}]
+        }
+    }
+    foreach t {MTA1 MTA2 MTB1 MTB2} {
+        if {$sn($t) != 6 || $sc($t) != 0 || $sy($t) != 0 || $scy($t) != 0 || $sc2($t) != 28} {
+            error "ddin: tail $t off centre: $sn($t) units, offsets $sc($t) $sy($t) $scy($t) $sc2($t)"
+        }
+    }
+    set drains {MTA1 sa1 MTA2 sa2 MTB1 sb1 MTB2 sb2 MBT ibt}
+    set yr [expr {$c0top + 1.6}]
+    set xmax $xer
+    set rails_t {}
+    for {set r 0} {$r < 4} {incr r} {
+        set units [list [list DT_${r}l nfet 8 8 1 vss vss vss]]
+        for {set c 0} {$c < 7} {incr c} {
+            set t [lindex $tails $r $c]
+            if {$t eq "DUM"} {
+                lappend units [list DT_${r}c nfet 8 8 1 vss vss vss]
+            } else {
+                lappend units [list ${t}_$r$c nfet 8 8 1 [dict get $drains $t] ibt vss]
+            }
+        }
+        lappend units [list DT_${r}r nfet 8 8 1 vss vss vss]
+        lassign [row T$r 0.0 $yr vss $units $tgap] insts xe top
+        set xmax [expr {max($xmax, $xe)}]
+        lappend rails_t [lay::rail_y [lindex $insts 0]]
+        # the centre column's x (the pairs' quad is centred over it)
+        set xcen $lay::D([lindex $insts 4],x)
+        set ctop [lay::channel T$r [expr {$top + 1.2}] {ibt sa1 sa2 sb1 sb2}]
+        wire_row $insts T$r
+        set yr [expr {$ctop + 1.6}]
+    }
+    set c1top [expr {$yr - 1.6}]
 
     # ---- N2, N3: the pairs, cross-coupled ------------------------------------------------
     set pair {MA1 {fb y1 sa1} MA2 {fa y2 sa2} MB1 {fb y3 sb1} MB2 {fa xf sb2}}
@@ -164,8 +213,8 @@ proc ddin::draw {} {
             lappend units [list ${m}_$half nfet 7.5 0.5 1 {*}[dict get $pair $m]]
         }
         lappend units [list DP_${rn}r nfet 7.5 0.5 1 vss vss vss]
-        # the quad centred over the tails' centre dummy (units 1.93 um wide)
-        set x0 [expr {$lay::D(DT_c,x) - (6 * 1.93 + 5 * $gap) / 2.0}]
+        # the quad centred over the tails' centre column (units 1.93 um wide)
+        set x0 [expr {$xcen - (6 * 1.93 + 5 * $gap) / 2.0}]
         lassign [row $rn $x0 $c vss $units] insts xe top
         set xmax [expr {max($xmax, $xe)}]
         # the inputs' tracks (y1 y3 = a, y2 = t, xf = x) each between two others, never side by side
@@ -184,10 +233,11 @@ proc ddin::draw {} {
         {MNC  nfet 1   4    1 vcn vcn vss}
         {MSN1 nfet 0.5 0.15 1 vcn pd  vss}
         {MSN2 nfet 0.5 0.15 1 la  pd  vss}
+        {MSN3 nfet 0.5 0.15 1 ibt pd  vss}
     }
     lassign [row N4 0.0 $c vss $units] n4 xe top
     set xmax [expr {max($xmax, $xe)}]
-    set c4top [lay::channel C4 [expr {$top + 1.2}] {ib pd pd_n vbp vcp vcn la}]
+    set c4top [lay::channel C4 [expr {$top + 1.2}] {ib pd pd_n vbp vcp vcn la ibt}]
     wire_row $n4 C4
 
     # ---- N5: the cascode mirror -------------------------------------------------------------
@@ -205,8 +255,8 @@ proc ddin::draw {} {
     # ---- P1: the fold sources ----------------------------------------------------------------
     set yp1 [expr {$c5top + 3.0}]
     set units {
-        {MPA pfet 8 4 9 fa vbp vdd}
-        {MPB pfet 8 4 9 fb vbp vdd}
+        {MPA pfet 8 4 10 fa vbp vdd}
+        {MPB pfet 8 4 10 fb vbp vdd}
     }
     lassign [row P1 0.0 $yp1 vdd $units] p1 xe top
     set xmax [expr {max($xmax, $xe)}]
@@ -237,14 +287,14 @@ proc ddin::draw {} {
     set xt [expr {$xmax + 1.5}]
     # the inputs' trunks (y1 y3 = a, y2 = t, xf = x) each between two bias or supply nets
     set trunks {
-        sa1  {C0 C1 C2 C3} {}
-        sa2  {C0 C1 C2 C3} {}
-        sb1  {C0 C1 C2 C3} {}
-        sb2  {C0 C1 C2 C3} {}
+        sa1  {C0 T0 T1 T2 T3 C2 C3} {}
+        sa2  {C0 T0 T1 T2 T3 C2 C3} {}
+        sb1  {C0 T0 T1 T2 T3 C2 C3} {}
+        sb2  {C0 T0 T1 T2 T3 C2 C3} {}
         y1   {C2 C3}       input
-        ibt  {C1 C7}       {}
+        ibt  {T0 T1 T2 T3 C4 C7} {}
         y2   {C2 C3}       input
-        pd   {C1 C4 C7}    {}
+        pd   {C4 C7}       {}
         y3   {C2 C3}       input
         ib   {C4}          inout
         xf   {C2 C3}       input
@@ -272,7 +322,7 @@ proc ddin::draw {} {
 
     # ---- vss and vdd: metal-2 trunks at the left edge, joined to every rail ---------------
     set rails_vdd [list [lay::rail_y [lindex $p1 0]] [lay::rail_y [lindex $p2 0]]]
-    set rails_vss [list [lay::rail_y [lindex $n1 0]] [lay::rail_y DP_N2l] [lay::rail_y DP_N3l] \
+    set rails_vss [list 0.0 {*}$rails_t [lay::rail_y DP_N2l] [lay::rail_y DP_N3l] \
         [lay::rail_y [lindex $n4 0]] [lay::rail_y [lindex $n5 0]]]
     foreach {n xl rs} [list vss -2.6 $rails_vss vdd -3.6 $rails_vdd] {
         lay::wire metal2 0.6 $xl [expr {[lindex $rs 0] - 0.3}] $xl $ytop
