@@ -23,10 +23,10 @@ resistor marker and metal 1 to 4.
 
 | cell | origin (um) | size (um) | ports |
 |---|---|---|---|
-| lapsyn_ddcc_in (block 2) | 0, 0 | 114.1 x 175.7 | top edge: metal-3 trunks, vdd/vss metal 2 |
+| lapsyn_ddcc_in (block 2) | 0, 0 | 114.6 x 231.2 | top edge: metal-3 trunks, vdd/vss metal 2 |
 | lapsyn_ddcc_out (block 3) | 145, 0 | 185.9 x 245.0 | top edge, metal 3 |
-| lapsyn_rarr (R1, R2) | 6, 234.26 | 132.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
-| lapsyn_core | | 305.9 x 310.9 | each track's left end, metal 4 |
+| lapsyn_rarr (R1, R2) | 6, 276.86 | 133.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
+| lapsyn_core | | 305.9 x 310.9 (95,112 um2) | each track's left end, metal 4 |
 
 The blocks sit side by side at the bottom with their ports on their top edges; the array
 sits above them with its ports on its bottom edge. Between them runs one channel of metal-4
@@ -104,20 +104,56 @@ Next, not tried: the PMOS units row's Z- mirror terminals dropping into the chan
 (the dmp track and dmn's column above that row would go), and a net-by-net weighing of the X
 loop's capacitance for pm_x_loop.
 
+### Block 2 revised: tails W 48 L 8, RA and RB at W 1.41
+
+The revised block 2 (split tails of six 8/8 fingers, fold sources of ten units, RA and RB
+W 1.41 L 429.1; commit b936450) grew by 55.5 um in height and 0.5 um in width (114.1 x
+175.7 to 114.6 x 231.2 um, 20,050 to 26,505 um2): its top stays under block 3's (244.9 um),
+so the channel, the array and block 3 keep their places (block 3 at x 145, its left edge
+5.4 um from block 2's right) and the core's outline is the same, 305.9 x 310.9 um (95,084 to
+95,112 um2 by signoff). The channel's track order and the X loop's wiring are unchanged; the
+ports' stubs from block 2's top edge to the channel are 55 um shorter.
+
+Wiring capacitance of the core's nets (every capacitor at the net, fF): the last core from
+a scratch extraction of its GDS with make pex's commands (in /tmp, not committed), the
+revised one from make pex. The tails' drains (the pairs' sources sa1 sa2 sb1 sb2, one net a
+tail, found by the tails' devices) now run through four channels:
+
+| net | before | revised block 2 |
+|---|---|---|
+| o | 44.1 | 39.7 |
+| oi | 102.3 | 102.2 |
+| x | 106.7 | 95.5 |
+| t | 112.6 | 104.2 |
+| a | 151.2 | 134.4 |
+| x to a (coupling) | 14.45 | 14.46 |
+| tails' drains | 54 to 66 | 84 to 101 |
+
+The X loop on the extracted core (`CORNER=... CORE=extracted tclsh scripts/run.tcl pmx`,
+after make pex): 55.4 degrees at ff_cold (ugf 4.12 MHz), 60.6 at ss_cold (2.72 MHz), 58.2
+at tt (3.38 MHz); the revised schematic at ff_cold 61.3 degrees (5.51 MHz); before the
+revision (the last block 2, extracted) 55.3 at ff_cold (README's signoff run). Not run on
+this state: `signoff run signoff/lapsyn.toml`.
+
 ## Block 2: lapsyn_ddcc_in (the MDO-DDCC's input)
 
 Drawn by `layout/lapsyn_ddcc_in.tcl`: the 35 devices of xschem/lapsyn_ddcc_in.sch at their
-sizes, each from the kit's generator (w is one finger's width), with its guard ring.
+sizes, each from the kit's generator (w is one finger's width), with its guard ring. Cell
+outline x -4.0 to 110.6, y -0.3 to 230.9 um (114.6 x 231.2 um, 26,505 um2).
 
 | row | contents | rail |
 |---|---|---|
-| R | RA, RB: ten segments of L 21 each (L 210), W 0.69, in the order ABBA five times | (p-sub) |
-| N1 | tails MTA1 MTA2 MTB1 MTB2 (three 8 um fingers each as single units) in 13 slots round a centre dummy, a dummy at each end; MBT, MSN3 | vss |
+| R | RA, RB: fourteen segments each of L 30.65 (L 429.1), W 1.41 (sky130_fd_pr__res_high_po_1p41), ABBA seven times, a dummy segment at each end | vss, on the row's bottom edge |
+| T0 to T3 | tails MTA1 MTA2 MTB1 MTB2 (six 8/8 fingers each as single units) and MBT (three such units) in four rows of seven slots, a dummy at each end of every row | vss |
 | N2, N3 | the pairs, each transistor as two halves of W 7.5: D A1 B1 A2 B2 D over D B2 A2 B1 A1 D | vss |
-| N4 | MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 | vss |
+| N4 | MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 MSN3 | vss |
 | N5 | MNCA MNMA MNMB MNCB (the NMOS cascode mirror) | vss |
-| P1 | MPA MPB (nine 8 um fingers each) | vdd, one n-well with P2 |
+| P1 | MPA MPB (ten 8 um fingers each) | vdd, one n-well with P2 |
 | P2 | MCA MCB MP4 MPD MP3 MPC MIP MSP1 MSP2 | vdd |
+
+Widths: R 76.2 um (30 segments, rings abutting), T0 to T3 94.5 um (nine units of 9.43 um,
+1.2 um apart: one exit a gap, the unit's drain), P1 90.3 um; the trunks at the right edge
+add 16 um.
 
 The inputs' tracks in channels C2 and C3 (y1 y3 = a, y2 = t, xf = x) and their trunks at the
 right edge each sit between two other nets, never side by side (channel order y1 fa y2 fb y3
@@ -134,13 +170,35 @@ Matching:
 - **Pairs, cross-coupled.** MA1, MA2, MB1, MB2 each have one half in each row, diagonally
   opposite about the quad's centre, so all four share one centroid and a gradient in either
   direction cancels in both pairs; dummies at both row ends.
-- **Tails, common centroid.** Three units each (finger W 8 as drawn in the schematic) cannot
-  be centred in an even array: thirteen slots with a dummy in the middle can. The tails take
-  slots {0 8 10} (MTA1), {1 5 12} (MTA2), {2 7 9} (MTB1), {3 4 11} (MTB2), whose offsets from
-  the centre sum to zero; dummies at both ends; the reference MBT beside them.
-- **RA, RB.** ABBA five times: both centroids on the row's centre. Each string runs through
-  its segments joined on metal 2 alternately at the bottom and top heads, RA at 0.5 um and
-  RB at 1.5 um into the head, so that a join passes over the other string's heads.
+- **Tails, common centroid.** Each tail is six units (the schematic's 8/8 finger) in four
+  rows of seven slots; column offsets -3 to 3, row offsets -1.5 to 1.5 (bottom to top):
+
+  | row | slots, left to right (end dummies left out) |
+  |---|---|
+  | T3 | MTB2 MTB1 MTA1 MBT MTA2 MTA1 MTB2 |
+  | T2 | MTA2 MTA1 MTB1 D MTB2 MTA2 MTB1 |
+  | T1 | MTA2 MTB2 MTB1 MBT MTA1 MTA2 MTB1 |
+  | T0 | MTA1 MTB1 MTB2 MBT MTA2 MTB2 MTA1 |
+
+  In every tail the column offsets, the row offsets and their products sum to zero, so a
+  gradient along either axis or across cancels, and the squared column offsets are 28 in
+  every tail. MTA1 and MTB2 have two units in the outer rows and one in the inner, MTA2 and
+  MTB1 the reverse, so each pair's two tails together see every row alike. No tail has two
+  units side by side in a row. The script checks these sums and stops if one is off. MBT's
+  three units sit on the centre column (its centroid a sixth of a row below the centre: three
+  units cannot centre on four rows), a dummy in T2's centre slot; a dummy at both ends of
+  every row. The quad of the pairs above is centred on the same column.
+- **RA, RB.** ABBA seven times: both centroids on the row's centre, with a dummy segment at
+  each end (both heads on its ring). Each string runs through its segments joined on metal 2
+  alternately at the bottom and top heads, RA at 0.55 um and RB at 1.5 um into the head, so
+  that a join passes over the other string's heads; both ends of each string are on top
+  heads. The segments' rings abut; only the dummies' carry contacts, and a metal-1 rail on
+  the row's bottom edge ties them to the vss trunk.
+- **L of RA and RB.** The LVS (make lvs, signoff's) compares one resistor per string: the
+  Makefile's LVS_PREP names the extracted res_high_po_1p41 as res_high_po with w 1.41 and
+  drops the dummies (both ends one net), and the kit's netgen setup merges series segments by
+  adding L (w critical, tolerance 1 %). So the segments must add to the schematic's L: 14 x
+  30.65 = 429.1 (a scratch copy with segments of 30.3, 1.1 % short: property errors).
 - Not matched by placement: MPA against MPB (side by side, L 4) and MNMA against MNMB.
 
 ## The R1/R2 array: lapsyn_rarr
@@ -182,7 +240,22 @@ and a at the right (a 2 um beyond x), vss at the far left.
 
 ### What was run (block 2, the array and the core)
 
-On the commit that added this section, with Magic 8.3.629 and netgen 1.5.321:
+On the revised block 2 (this layout), with Magic 8.3.629, netgen 1.5.321 and signoff 1.6c:
+
+- Block 2 alone (flattened, from a scratch script in /tmp with the Makefile's commands):
+  Magic DRC drc(full) 0 errors; netgen against build/netlist/lapsyn_ddcc_in.spice:
+  "Circuits match uniquely", 130 extracted devices, 115 after the 15 dummies are dropped, merged to 35,
+  23 nets; the resistors' l 30.65 each.
+- The core: `make netlist rtl layout drc lvs`: 0 DRC errors; "Circuits match uniquely" with
+  no property errors, 119 devices after merging. `make pex CORNER=tt`: 2,408 capacitors; on
+  the extraction at tt f0 94.48 kHz, q 6.22 (ac), QL 19.29 and Leq 283.2 mH (lind), THD -49.2
+  dB (thd), t_settle 40.8 us and 128.5 uA (wake). The revised schematic at tt (`tclsh
+  scripts/run.tcl ac`, `lind`): f0 94.83 kHz, q 6.05, QL 17.70.
+- `signoff run signoff/lapsyn_core.toml -j 3`: SIGNOFF PASS (Magic and KLayout DRC, LVS 257
+  devices and 11 ports, extraction 4,541 fF, core_q_inductor 11.84 at ss_cold, the fault
+  r2_unit_dropped caught by LVS); area 95,112 um2.
+
+On the commit that first added this section (block 2 before the revision):
 
 - Block 2 alone (flattened): Magic DRC drc(full) 0 errors; netgen against
   build/netlist/lapsyn_ddcc_in.spice, dummies dropped: "Circuits match uniquely", 35 devices,
@@ -211,19 +284,24 @@ On the commit that added this section, with Magic 8.3.629 and netgen 1.5.321:
 3. **384 mcon spacing errors in the array.** Abutting rings that each carried their contact
    row put two rows side by side at every shared edge. Fix: only the dummies' rings carry
    contacts; the tap grid is one through the abutting rings.
+4. **The tails' rows would not draw (revised block 2).** A Tcl error, "non-numeric string",
+   in the row proc. Cause: its new spacing argument was named g, which the unit loop's
+   lassign overwrote with each unit's gate net. Fix: the argument renamed sp.
 
 ### Open (block 2, the array, the core)
 
 - **Models of the drawn resistors.** The extraction names the kit's fixed-width models
-  (res_high_po_1p41, _0p69), the schematic the generic res_high_po with w. One unit at tt,
+  (res_high_po_1p41), the schematic the generic res_high_po with w. One unit at tt,
   27 C (ngspice op): 1,614.3 ohm drawn against 1,603.9 ohm in the schematic (+0.65 %, so f0
-  about 0.65 % lower); one RA segment of L 21: 10.72 kohm against 10.18 kohm (+5.2 %), and
-  RA, RB are drawn as ten such segments, each with its own contacts. f0_typical and the THD
-  rows on the extracted core will show it.
-- **Area.** 306 x 311 um (95,084 um2 by signoff), much of it empty above block 2 and left of
-  the array; block 3 grew by 30 um in height with its wider channel pitch.
-- The pairs' and tails' dummies are tied wholly to vss; the RA/RB row has no dummy
-  segments at its ends.
+  about 0.65 % lower). RA as drawn, fourteen res_high_po_1p41 of L 30.65 in series, each
+  with its own contacts, against one res_high_po W 1.41 L 429.1 (scratch op deck in /tmp,
+  the corners' headers of run.tcl): 102.7 against 99.1 kohm at tt (+3.6 %), 112.8 against
+  108.8 at ss_cold, 85.9 against 82.7 at ff_cold. The degeneration is so about 3.6 % above
+  the schematic's on the extraction. Fewer, longer segments would cut it: by the same
+  figure a segment, ten of L 42.91 would leave about +2.5 % (not drawn), at 12 um more height.
+- **Area.** 306 x 311 um (95,112 um2 by signoff), much of it empty left of the array and
+  above block 2's right half; block 3 grew by 30 um in height with its wider channel pitch.
+- The pairs' and tails' dummies and the RA/RB row's dummy segments are tied wholly to vss.
 
 ## Block 3: lapsyn_ddcc_out (the MDO-DDCC's output stage)
 
