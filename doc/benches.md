@@ -199,6 +199,41 @@ filter itself. Its first transient takes 10 ns steps and cannot see a ring of te
 an enabled copy also takes a 5 uA step with 20 ps steps: vmid_hf_dip_mv, vmid_hf_over_pct and
 vmid_hf_pp_uv, the swing left 1 to 1.5 us after the step, which a ringing loop keeps).
 
+## The yield revision's benches (lind's loss, wake_open, noise_floor, scripts/budget.tcl)
+
+**lind** also prints loss = Re Z / Im Z at 100 kHz, the inductor's 1/QL. It is the figure of
+the row loss_3s (mean +- 3 sigma over 30 samples inside 0 to 1/8): unlike ql it stays finite
+and ordered through a lossless part, so a mean and a sigma of it mean what they say.
+
+**wake_open**: the wake-up of benches/wake.sp with in left open (no source). Rt then hangs from
+t and does not damp the tank; a part whose inductor loss is negative rings, and settle.tcl's
+osc_mvpp (out's swing over 500 to 600 us after en) reads it against no_oscillation_mc's 1 mV.
+make sweep-mc runs it on every sample at ss_cold (design-review finding DR25: the wake and ac
+benches damp the tank through Rt and the 10 kohm source, so an inductor with QL above about -9
+passes them).
+
+**noise_floor**: the tank with an ideal MDO-DDCC (a B source for Vx = 2 Va - Vt, F sources for
+Iz+ = 0.5 Ix and Iz- = -Ix, vmid as ground) and an ideal buffer; R1, R2 and Rt are ideal
+resistors set in the same deck to the kit's values at the point (each kit string alone at 1 V),
+C and Ct the kit's MIM units, so that only the three resistors make noise and each share is
+named. It prints vn_floor_uvrms and each resistor's share over 50 to 150 kHz, and
+gx_uv_per_nv, the rms at out for 1 nV/sqrt(Hz) of white noise in series with X (one AC run,
+trapezoidal integral of |out/ex|^2). The MDO-DDCC's noise referred to X is then
+sqrt(vn^2 - vn_floor^2) / gx_uv_per_nv, with vn from the bench noise (doc/ddcc-headroom.md).
+
+**scripts/budget.tcl** (not a signoff bench; a design tool): sigma(1/QL) term by term at one
+point, on the schematic in lind's circuit. Each transistor's delvto (+-1 mV about its value at
+the point) and each resistor body's resistance (+-1 %) is stepped by ngspice's alter, one at a
+time, in one run (or -jobs N runs); R1 and R2 are stepped a whole string at a time. Each slope
+times the kit's sigma (A / sqrt(W L mult), A 3.356 mV um for nfet_01v8 with its small-geometry
+factors, 5.856 mV um for pfet_01v8; 2.06 % / sqrt(W L) for res_high_po's body; a string's
+sigma is its unit's over sqrt(N)) is a device's term, and their root-sum-square is set against
+the Monte Carlo's sigma. The script fails unless its deck's nominal 1/QL is lind's (the same
+operating point; adding elements to the netlist once put lind's plain operating point in the
+latched state, doc/failures.md) and the last run, every device restored, equals the first.
+On the first cut of the yield revision's starting point (schematic, tt) it gave 0.0123 against
+the 200-sample Monte Carlo's 0.0129 (extracted core, doc/sweep-mc of that run).
+
 ## The overload detector alone (ovd)
 
 lapsyn_ovd with 1 uA into ib from an ideal source on its own supply (i(vdd) is then the
