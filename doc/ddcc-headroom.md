@@ -106,3 +106,100 @@ reach for the reasons of DR8 and DR19.
   at ss -40 C): -(100 kHz / fc) of loss, which the centring takes in.
 - In-tune THD has 2 dB of margin nominally; the review's 16 mismatch seeds in tune gave -46.4 to
   -36.8 dB (9 of 16 worse than -40). The row thd_in_tune judges the nominal only.
+
+## The yield revision (design-review findings DR25, DR26, DR33)
+
+The built filter met every row at the five corners, but the long Monte Carlo runs of the
+extracted core did not: filter Q above 7 in 23 of 200 samples at tt and 18 of 100 at ss_cold, 4
+of 100 at ss_cold with a negative inductor loss (doc/sweep-mc before this revision). The
+revision's target, at the five corners and at the in-tune point (ss, 1.62 V, -40 C, typical R
+and C, where every part runs once the trim centres it): mean +- 3 sigma of 1/Q inside 1/7 to
+1/3.5, and of 1/QL inside 0 to 1/8. With Rt's share of 1/Q near 0.108 (tt) this needs
+sigma(1/QL) near 0.010 or less at every point and a nominal 1/QL near 0.08, which also keeps
+the locked q_inductor row (QL at least 10, 1/QL at most 0.1) at every corner.
+
+### The budget, term by term
+
+scripts/budget.tcl steps each device's mismatch parameter in lind's circuit (doc/benches.md)
+and multiplies each slope by the kit's sigma; the root-sum-square is the sigma(1/QL) that the
+kit's mismatch gives to first order. Before the revision it read 0.0123 at tt and 0.0183 at
+ss_cold; the Monte Carlo runs of the extracted core gave 0.0129 (200 samples) and 0.0204 (100).
+Each term's share, schematic, before (the landed core, commit 15a1666) and after (this
+revision: blocks 2 and 3 below, R2/R1 = 69/71.5), from `CORNER=.. tclsh scripts/budget.tcl`:
+
+| term | tt, before | tt, after | ss_cold, before | ss_cold, after |
+|---|---|---|---|---|
+| split tails MTA1/2, MTB1/2 | 0.0077 | 0.0019 | 0.0119 | 0.0030 |
+| RA, RB (pair degeneration) | 0.0035 | 0.0019 | 0.0037 | 0.0021 |
+| fold sources and NMOS mirror (MPA/B, MNMA/B) | 0.0019 | 0.0014 | 0.0027 | 0.0013 |
+| other block 2 | 0.0008 | 0.0005 | 0.0013 | 0.0006 |
+| X PMOS units MPX1/2 and RPX1/2 | 0.0049 | 0.0028 | 0.0076 | 0.0041 |
+| Z+ PMOS unit MPZ1 and RPZ1 | 0.0031 | 0.0018 | 0.0037 | 0.0020 |
+| Z- PMOS units MPM1/2 and RPM1/2 | 0.0027 | 0.0016 | 0.0050 | 0.0027 |
+| Z- NMOS mirror MNMO/D and RNO/RND | 0.0042 | 0.0016 | 0.0066 | 0.0025 |
+| MPT/MPT2, MNB/MND2 (and their resistors) | 0.0023 | 0.0007 | 0.0034 | 0.0006 |
+| other block 3 | 0.0014 | 0.0010 | 0.0025 | 0.0016 |
+| R1, R2 | 0.0030 | 0.0030 | 0.0032 | 0.0032 |
+| bias (block 1) | 0.0008 | 0.0008 | 0.0021 | 0.0015 |
+| rest | 0.0000 | 0.0002 | 0.0000 | 0.0002 |
+| all devices (root-sum-square) | 0.0123 | 0.0061 | 0.0183 | 0.0081 |
+| nominal 1/QL | 0.0547 | 0.0761 | 0.0536 | 0.0769 |
+
+The ss_cold figure that the tt terms did not explain (0.0183 against 0.0123: a variance of
+1.84e-4, sigma 0.0136) is no new term: it is the same devices with steeper slopes. At -40 C
+the transistors that set currents sit deeper in weak inversion (the reference gives 0.67 to
+0.70 uA a unit with high R, and gm/I rises as 1/(n kT/q)), so each millivolt of threshold is
+more current: the split tails' slope went from 0.008 to 0.012 to 0.013 per mV, the X units'
+from 0.0025 to 0.0041, the Z- NMOS mirror's from 0.0021 to 0.0043. Of that variance the tails
+gave 45 %, the X units 19 %, the Z- NMOS mirror 14 %, the Z- PMOS units 10 %.
+
+### What changed
+
+Block 2 (xschem/lapsyn_ddcc_in.sch):
+
+| part | before | after | why |
+|---|---|---|---|
+| split tails MTA1/2, MTB1/2 | W 24 L 2 (three 8/2 fingers), 1.5 uA | W 48 L 8 (six 8/8 fingers), 2 uA | eight times the area (sigma VT 0.48 to 0.17 mV); the current raises the pairs' gm R from 2.65 to 3.6, so a tail's error enters Gm less (1/(2 + gm R)) |
+| tail reference MBT | W 16 L 2 | W 24 L 8 | the tails' finger and density |
+| fold sources MPA, MPB | 9 units | 10 units | the pairs take 2 + 2 uA; 6 uA still go down each cascode branch |
+| RA, RB | W 0.69 L 210 | W 1.41 L 429.1 | the same 99 kohm at four times the area |
+| pairs MA1, MA2, MB1, MB2 | W 15 | W 30 (two 15 um fingers) | VGS 0.64 to 0.62 V at ss -40 C: the tails keep 0.185 V at rest; an X offset of 3 sigma (about 30 mV on t and a in tune) had taken the tails to their VDSAT at the in-tune crest (in-tune THD -35.3 dB in seed 16 of the first cut) |
+
+Block 3 (xschem/lapsyn_ddcc_out.sch):
+
+| part | before | after | why |
+|---|---|---|---|
+| PMOS output units MPX1/2, MPZ1, MPM1/2 | W 120 (8 x 15), L 0.18, over 50 kohm | W 240 (16 x 15), L 0.18, over 67 kohm | sigma VT 1.26 to 0.89 mV; |VGS| 0.825 to 0.794 V at ss -40 C, which pays for the larger degeneration (gm R 1.7 at ss_cold) |
+| RCPO | 100 kohm | 143 kohm | the cascode bias follows the units' drop |
+| CC (X-loop compensation) | 15 x 15 um | 5 x 5 um | the wider units' gates now carry most of op's capacitance; the crossing stays |
+| Z- NMOS mirror degeneration RNO, RND | 25 kohm, W 1.41 | 50 kohm, W 2.85 | the mirror's slope 0.0043 to 0.0016 per mV at ss_cold; RCN 78 to 194 kohm keeps its VDS |
+| MNB, MND2 (12 uA sinks at o) | no degeneration | over 12.5 kohm (RNB, RND2) | design-review finding DR27: less noise and offset |
+| MPT, MPT2 | no degeneration | under 8.3 kohm (RPT, RPT2) | the same for the PMOS side |
+| MPD, MPAB, MP3, MP4 | no degeneration | under 100 kohm each | the vbo mirror keeps its ratios with MPT's degeneration |
+
+The core: R1 = 71 units and a half unit (L 2.925) at its vmid end, R2 = 69 units, unit L 5.85
+(was 71 and 69 of L 5.9): the deliberate loss rose by 0.024 (1/QL 0.052 to 0.076 at tt on the
+schematic), the unit length keeps f0 (94.65 kHz at tt, schematic). One whole unit (68/71) gave
++0.042 and 1/QL 0.102 at ss_hot: QL 9.8, under the locked 10.
+
+### Over mismatch, after
+
+Schematic, `signoff sim signoff/lapsyn.toml BENCH --corner C --schematic` (30 fixed-seed
+samples): at tt 1/QL 0.061 to 0.083 (sigma 0.0069), Q 5.20 to 5.98 (sigma 0.22), 3 sigma points
+of Q 4.93 and 6.23, of 1/QL 0.052 and 0.094; at ss_cold 1/QL 0.056 to 0.088 (sigma 0.0094), Q 5.10
+to 5.92, 3 sigma points of Q 4.76 and 6.23, of 1/QL 0.044 and 0.101. In-tune THD on 30 samples
+(bench thd_intune): -48.9 to -41.4 dB, nominal -45.8 dB (before: 7 of 30 worse than -40, worst
+-7.8 dB on the extracted core). The samples' sigma runs 13 to 16 % above the budget's, within a
+30-sample estimate's spread. The extracted core's figures and the long runs are in
+doc/sweep-mc/ and the README.
+
+### Noise, and its floor
+
+The revision lowered the noise at tt from 967 to 642 uVrms (schematic, bench noise): the
+degenerated 12 uA sinks and the lower Q (5.4 against 6.2: the tank's noise gain falls with it).
+benches/noise_floor.sp gives the passive floor with an ideal MDO-DDCC at C = Ct = 10 pF and the
+kit's resistor values (tt): 104 uVrms (R1 59, R2 84, Rt 14 uV), and 1.35 uV at out per
+nV/sqrt(Hz) of white noise at X; before the revision (Q 6.2) 111 uV and 1.45. The MDO-DDCC's
+noise referred to X is then sqrt(642^2 - 104^2) / 1.35 = 470 nV/sqrt(Hz) (before: 660). The
+stretch row's 100 uV lies under the floor itself; meeting it needs a larger Ct/C and an input
+noise under about 40 nV/sqrt(Hz), a later architecture (design-review finding DR27).
