@@ -151,7 +151,7 @@ the transistors that set currents sit deeper in weak inversion (the reference gi
 0.70 uA a unit with high R, and gm/I rises as 1/(n kT/q)), so each millivolt of threshold is
 more current: the split tails' slope went from 0.008 to 0.012 to 0.013 per mV, the X units'
 from 0.0025 to 0.0041, the Z- NMOS mirror's from 0.0021 to 0.0043. Of that variance the tails
-gave 45 %, the X units 19 %, the Z- NMOS mirror 14 %, the Z- PMOS units 10 %.
+gave 45 %, the X units 18 %, the Z- NMOS mirror 14 %, the Z- PMOS units 10 %.
 
 ### What changed
 
