@@ -10,7 +10,8 @@
 #   T0 to T3  the split tails MTA1 MTA2 MTB1 MTB2, six 8/8 fingers each as single units, and
 #       their reference MBT (three such fingers), in four rows of seven slots between two
 #       dummies: each tail's slots have offsets that sum to zero in both directions
-#   N2  the pairs, each transistor in two halves (W 7.5): D A1 B1 A2 B2 D
+#   N2  the pairs (W 30 nf 2 each), each transistor as its two 15 um fingers drawn as two
+#       halves of W 15 nf 1: D A1 B1 A2 B2 D, the dummies W 15 too
 #   N3  D B2 A2 B1 A1 D above it: every pair device has one half in each row, diagonally
 #       opposite its mate about the quad's centre (cross-coupled)
 #   N4  bias: MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 MSN3
@@ -205,17 +206,24 @@ proc ddin::draw {} {
     set c1top [expr {$yr - 1.6}]
 
     # ---- N2, N3: the pairs, cross-coupled ------------------------------------------------
+    # Each pair transistor is W 30 nf 2 (two 15 um fingers): one finger a half, W 15 nf 1, so
+    # that the drawn fingers are the schematic's; the LVS adds the halves' W in parallel.
     set pair {MA1 {fb y1 sa1} MA2 {fa y2 sa2} MB1 {fb y3 sb1} MB2 {fa xf sb2}}
+    set wh 15
     set c [expr {$c1top + 1.6}]
     foreach rn {N2 N3} order {{MA1 MB1 MA2 MB2} {MB2 MA2 MB1 MA1}} half {a b} ch {C2 C3} {
-        set units [list [list DP_${rn}l nfet 7.5 0.5 1 vss vss vss]]
+        set units [list [list DP_${rn}l nfet $wh 0.5 1 vss vss vss]]
         foreach m $order {
-            lappend units [list ${m}_$half nfet 7.5 0.5 1 {*}[dict get $pair $m]]
+            lappend units [list ${m}_$half nfet $wh 0.5 1 {*}[dict get $pair $m]]
         }
-        lappend units [list DP_${rn}r nfet 7.5 0.5 1 vss vss vss]
+        lappend units [list DP_${rn}r nfet $wh 0.5 1 vss vss vss]
         # the quad centred over the tails' centre column (units 1.93 um wide)
         set x0 [expr {$xcen - (6 * 1.93 + 5 * $gap) / 2.0}]
         lassign [row $rn $x0 $c vss $units] insts xe top
+        set xq [expr {($lay::D([lindex $insts 0],x) + $lay::D([lindex $insts end],x)) / 2.0}]
+        if {abs($xq - $xcen) > 0.005} {
+            error "ddin: quad $rn centred at x $xq, the tails' centre at $xcen"
+        }
         set xmax [expr {max($xmax, $xe)}]
         # the inputs' tracks (y1 y3 = a, y2 = t, xf = x) each between two others, never side by side
         set ctop [lay::channel $ch [expr {$top + 1.2}] {y1 fa y2 fb y3 sa1 xf sa2 sb1 sb2}]
