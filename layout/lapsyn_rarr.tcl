@@ -1,8 +1,9 @@
 # lapsyn_rarr.tcl: the R1/R2 array of the core, cell lapsyn_rarr, saved as
 # build/layout/lapsyn_rarr.mag. Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lapsyn_rarr.tcl
-# R1 (x to vmid) is 71 and R2 (t to a) 69 units of res_high_po W 1.41 L 5.9 (lapsyn_runit of
-# spice/lapsyn_core.spice), each unit a kit generator's device.
+# R1 (x to vmid, lapsyn_r71h of spice/lapsyn_r.spice) is 71 units and a half unit, R2 (t to a,
+# lapsyn_r69) 69 units: each unit res_high_po W 1.41 L 5.85 (lapsyn_runit), the half unit
+# W 1.41 L 2.925 (lapsyn_runit_half), each a kit generator's device.
 #
 # Pattern: three rows of 47 slots, the centre slot a dummy, a dummy unit at both ends of every
 # row (49 units a row, guard rings shared). R2/R1 sets the inductor's loss, so the two strings
@@ -11,21 +12,35 @@
 #   rows 1 and 3 (outer): every odd column offset c (24 units a row), R1 the even ones; the two
 #       rows are images of each other through the centre
 #   row 2 (middle): c = +-4, +-6 ... +-20 (nine pairs) and the triple -3, +1, +2 (sum zero)
-# so R1 and R2 alternate along every row and both centroids sit on the centre slot exactly.
+# so R1 and R2 alternate along every row and both strings' units centre on the centre slot.
+# R1's half unit sits outside the array, left of the bottom row's end dummy, at R1's vmid end,
+# on a guard ring of its own 0.5 um from the dummy's (a shorter ring abutting a full one would
+# put their contact rows out of step). It moves R1's centroid (units weighted 1, the half 0.5)
+# by under 0.5 um, which the script prints; the units carry the match of R2/R1, and the half
+# unit is 0.7 % of R1.
 # Each string runs in series through its units: row 1 left to right, row 2 right to left,
 # row 3 left to right. Within a row its units are joined on metal 2 alternately at the top and
-# bottom heads, R1 at 0.5 um into a head and R2 at 1.5 um, so that a join passes over the other
+# bottom heads, R1 at 0.55 um into a head and R2 at 1.5 um, so that a join passes over the other
 # string's heads untouched; from row to row on metal 3 beside the array. The ends, all at the
-# bottom edge: vmid and t at the left, x and a at the right (next to the blocks' X and Z+
-# ports), vss at the far left. Dummies: both heads on their
+# bottom edge: vmid (through the half unit) and t at the left, x and a at the right (next to
+# the blocks' X and Z+ ports), vss at the far left. Dummies: both heads on their
 # guard ring, which is vss; the rings of all units abut into one tap grid, tied to vss
-# through the dummies' ring contacts and a metal-1 rail along every row edge.
+# through the dummies' ring contacts and a metal-1 rail along every row edge; the half unit's
+# ring has its own contacts on the bottom rail.
+#
+# LVS: the kit's netgen setup merges series res_high_po of one W, adding L (tolerance 1 %).
+# R1 reduces as lapsyn_r71h does, to 71 units of 5.85 and the half unit; R2 to 69 units.
+# Where the merged records do not pair one to one, netgen compares the summed L (R1 418.275,
+# R2 403.65). The half unit is drawn L 2.93: the generator centres its body, and the body of
+# L 2.925 (2.765) would put its ends off the 5 nm grid.
 
 source [file join [file dirname [file normalize [info script]]] lapsyn_draw.tcl]
 
 namespace eval rarr {
-    variable L 5.9
+    variable L 5.85    ;# the unit
+    variable Lh 2.925  ;# R1's half unit
     variable C 23      ;# columns -C..C
+    variable gh 0.5    ;# from the half unit's ring to the end dummy's (centre lines)
 }
 
 # the string at row r (0, 1, 2 from the bottom), column offset c; D for a dummy
@@ -44,7 +59,9 @@ proc rarr::which {r c} {
 
 proc rarr::draw {} {
     variable L
+    variable Lh
     variable C
+    variable gh
     cellname create lapsyn_rarr
     load lapsyn_rarr
     set hl [expr {$L / 2.0}]
@@ -68,6 +85,22 @@ proc rarr::draw {} {
     }
     set xr [expr {2 * (2 * $C + 3) * $hx}]
     set yt [expr {6 * $hy}]
+    set cnt(R1) 0; set cnt(R2) 0; set cnt(D) 0
+    foreach k [array names kind] { incr cnt($kind($k)) }
+    puts "lapsyn_rarr: R1 $cnt(R1) units and a half unit, R2 $cnt(R2) units, $cnt(D) dummies"
+
+    # R1's half unit: left of the bottom row's end dummy, its ring's bottom on the row's vss rail
+    lay::gen sky130_fd_pr__res_high_po_1p41 UH 0 -500 [list l $Lh guard 1 viagb 100 viagt 0]
+    lay::place UH [expr {-$gh - $lay::D(UH,hx)}] $lay::D(UH,hy)
+    # its heads (the polysilicon contacts), relative to its centre
+    set hh {}
+    foreach rc [dict get $lay::D(UH,geom) xpolycontact] { lappend hh [lindex $rc 1] [lindex $rc 3] }
+    set hh [lsort -real $hh]
+    # R1's centroid: the units on the centre, the half unit weighted by its L
+    set wh [expr {$Lh / $L}]
+    set dcx [expr {$wh * ($lay::D(UH,x) - $xr / 2.0) / (71 + $wh)}]
+    set dcy [expr {$wh * ($lay::D(UH,y) - $yt / 2.0) / (71 + $wh)}]
+    puts [format "lapsyn_rarr: R1's centroid %.3f um in x, %.3f um in y from the centre (the half unit)" $dcx $dcy]
 
     # dummies: each head on its guard ring's metal
     foreach k [array names kind] {
@@ -119,14 +152,36 @@ proc rarr::draw {} {
             # the row's entry: from the side column where the previous row left, or the pin
             set sd [expr {$r == 1 ? "R" : "L"}]
             set xc $xcol($s,$sd)
-            lay::via1 $lay::D($first,x) $yin
-            lay::wire metal2 0.3 $xc $yin $lay::D($first,x) $yin
-            lay::via2 $xc $yin
-            if {$prev eq {}} {
+            if {$prev eq {} && $s eq "R1"} {
+                # R1 enters the bottom row from the half unit's bottom head; the half unit's
+                # top head goes over to the vmid column, which drops to the bottom edge
+                set xh $lay::D(UH,x)
+                set yhb [expr {$lay::D(UH,y) + [lindex $hh 0]}]
+                set yht [expr {$lay::D(UH,y) + [lindex $hh 3]}]
+                set ytop [expr {round(($lay::D(UH,y) + $Lh / 2.0 + $off($s)) * 200.0) / 200.0}]
+                if {$yin - 0.16 < $yhb || $yin + 0.16 > $lay::D(UH,y) + [lindex $hh 1] ||
+                    $ytop - 0.16 < $lay::D(UH,y) + [lindex $hh 2] || $ytop + 0.16 > $yht} {
+                    error "rarr: the half unit's joins miss its heads"
+                }
+                lay::via1 $xh $yin
+                lay::via1 $lay::D($first,x) $yin
+                lay::wire metal2 0.3 $xh $yin $lay::D($first,x) $yin
+                lay::via1 $xh $ytop
+                lay::wire metal2 0.3 $xh $ytop $xc $ytop
+                lay::via2 $xc $ytop
+                lay::wire metal3 0.3 $xc -2.0 $xc $ytop
+                lay::pin [lindex [dict get $ends $s] 0] metal3 [expr {$xc - 0.15}] -2.0 [expr {$xc + 0.15}] -1.4 inout
+            } elseif {$prev eq {}} {
                 # the string's first end, down to the bottom edge
+                lay::via1 $lay::D($first,x) $yin
+                lay::wire metal2 0.3 $xc $yin $lay::D($first,x) $yin
+                lay::via2 $xc $yin
                 lay::wire metal3 0.3 $xc -2.0 $xc $yin
                 lay::pin [lindex [dict get $ends $s] 0] metal3 [expr {$xc - 0.15}] -2.0 [expr {$xc + 0.15}] -1.4 inout
             } else {
+                lay::via1 $lay::D($first,x) $yin
+                lay::wire metal2 0.3 $xc $yin $lay::D($first,x) $yin
+                lay::via2 $xc $yin
                 lay::wire metal3 0.3 $xc $prev $xc $yin
             }
             # the row's exit, to the side column of the next row's entry
