@@ -23,10 +23,14 @@ resistor marker and metal 1 to 4.
 
 | cell | origin (um) | size (um) | ports |
 |---|---|---|---|
-| lapsyn_ddcc_in (block 2) | 0, 0 | 114.6 x 231.2 | top edge: metal-3 trunks, vdd/vss metal 2 |
+| lapsyn_ddcc_in (block 2) | 0, 0 | 114.6 x 246.2 | top edge: metal-3 trunks, vdd/vss metal 2 |
 | lapsyn_ddcc_out (block 3) | 145, 0 | 185.9 x 245.0 | top edge, metal 3 |
-| lapsyn_rarr (R1, R2) | 6, 276.86 | 133.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
-| lapsyn_core | | 305.9 x 310.9 (95,112 um2) | each track's left end, metal 4 |
+| lapsyn_rarr (R1, R2) | 6, 277.94 | 133.8 x 35.7 | bottom edge, metal 3 (vss metal 2) |
+| lapsyn_core | | 305.9 x 311.9 (95,413 um2) | each track's left end, metal 4 |
+
+Sizes are Magic's bounding boxes of the cells as `make layout` draws them with the pairs at
+W 30 and R1 of 71.5 units (see "Block 2's pairs at W 30, R1 of 71.5 units" below), block 3
+as last drawn (its schematic of b5e6c6f).
 
 The blocks sit side by side at the bottom with their ports on their top edges; the array
 sits above them with its ports on its bottom edge. Between them runs one channel of metal-4
@@ -135,17 +139,35 @@ at tt (3.38 MHz); the revised schematic at ff_cold 61.3 degrees (5.51 MHz); befo
 revision (the last block 2, extracted) 55.3 at ff_cold (README's signoff run). Not run on
 this state: `signoff run signoff/lapsyn.toml`.
 
+### Block 2's pairs at W 30, R1 of 71.5 units
+
+Two schematic changes since the core was last drawn to match (commits d2699c7 and 023366a):
+the pair transistors MA1, MA2, MB1, MB2 from W 15 nf 1 to W 30 nf 2 (L 0.5), and R1 from 71
+to 71.5 units (lapsyn_r71h: a half unit, lapsyn_runit_half, at its vmid end) with the unit
+from L 5.9 to 5.85.
+
+- **The pairs.** Each half of the cross-coupled quad is one of the schematic's 15 um fingers
+  (W 15 nf 1, was W 7.5), the four end dummies too; the pattern is unchanged (D A1 B1 A2 B2 D
+  over D B2 A2 B1 A1 D), and the script now stops if a row of the quad is not centred on the
+  tails' centre column. Rows N2 and N3 grew by 7.5 um each, block 2 by 15.0 um in height
+  (114.6 x 231.2 to 114.6 x 246.2 um, 26,505 to 28,224 um2). Its top edge (245.94 um) is now
+  1.08 um above block 3's (244.86 um), so the channel and the array moved up by 1.08 um.
+- **The array.** Units of L 5.85 (three rows 0.15 um lower in all) and R1's half unit beside
+  its vmid end, outside the array (section "The R1/R2 array" below); 133.8 x 35.7 um.
+- **The core:** 305.9 x 311.9 um, 95,413 um2 (Magic's bounding box; was 95,112 um2 by
+  signoff), with block 3 as last drawn.
+
 ## Block 2: lapsyn_ddcc_in (the MDO-DDCC's input)
 
 Drawn by `layout/lapsyn_ddcc_in.tcl`: the 35 devices of xschem/lapsyn_ddcc_in.sch at their
 sizes, each from the kit's generator (w is one finger's width), with its guard ring. Cell
-outline x -4.0 to 110.6, y -0.3 to 230.9 um (114.6 x 231.2 um, 26,505 um2).
+outline x -4.0 to 110.6, y -0.3 to 245.9 um (114.6 x 246.2 um, 28,224 um2).
 
 | row | contents | rail |
 |---|---|---|
 | R | RA, RB: fourteen segments each of L 30.65 (L 429.1), W 1.41 (sky130_fd_pr__res_high_po_1p41), ABBA seven times, a dummy segment at each end | vss, on the row's bottom edge |
 | T0 to T3 | tails MTA1 MTA2 MTB1 MTB2 (six 8/8 fingers each as single units) and MBT (three such units) in four rows of seven slots, a dummy at each end of every row | vss |
-| N2, N3 | the pairs, each transistor as two halves of W 7.5: D A1 B1 A2 B2 D over D B2 A2 B1 A1 D | vss |
+| N2, N3 | the pairs (W 30 nf 2 each), each transistor as two halves of W 15 nf 1 (one finger each): D A1 B1 A2 B2 D over D B2 A2 B1 A1 D, dummies W 15 | vss |
 | N4 | MBD MSB MIN MN1 MN2 MNC MSN1 MSN2 MSN3 | vss |
 | N5 | MNCA MNMA MNMB MNCB (the NMOS cascode mirror) | vss |
 | P1 | MPA MPB (ten 8 um fingers each) | vdd, one n-well with P2 |
@@ -169,7 +191,9 @@ vdd are metal-2 trunks at the left edge joined to every rail.
 Matching:
 - **Pairs, cross-coupled.** MA1, MA2, MB1, MB2 each have one half in each row, diagonally
   opposite about the quad's centre, so all four share one centroid and a gradient in either
-  direction cancels in both pairs; dummies at both row ends.
+  direction cancels in both pairs; dummies at both row ends. Each half is one of the
+  schematic's two 15 um fingers (W 15 nf 1), so the drawn fingers are the simulated ones;
+  netgen adds the halves' W in parallel (W 30) and ignores nf.
 - **Tails, common centroid.** Each tail is six units (the schematic's 8/8 finger) in four
   rows of seven slots; column offsets -3 to 3, row offsets -1.5 to 1.5 (bottom to top):
 
@@ -203,11 +227,12 @@ Matching:
 
 ## The R1/R2 array: lapsyn_rarr
 
-Drawn by `layout/lapsyn_rarr.tcl`: 71 (R1) and 69 (R2) units of res_high_po W 1.41 L 5.9
+Drawn by `layout/lapsyn_rarr.tcl`: 71 (R1) and 69 (R2) units of res_high_po W 1.41 L 5.85
 (lapsyn_runit) from the kit's generator, in three rows of 47 slots; the centre slot is a
 dummy and each row has a dummy unit at both ends (147 units, 7 of them dummies). The units'
 guard rings abut into one tap grid; only the dummies' rings carry contacts, and a metal-1
-rail on every row edge ties them to vss.
+rail on every row edge ties them to vss. R1's half unit (lapsyn_runit_half, W 1.41 L 2.925)
+is a 148th device, outside the array (below). Cell 133.8 x 35.7 um (4,775 um2).
 
 Pattern: R2 takes the odd column offsets of the two outer rows (24 units each, the rows
 images of each other through the centre) and, in the middle row, the offsets +-4, +-6 ...
@@ -221,6 +246,30 @@ to right, joined on metal 2 at alternate heads (R1 0.55 um, R2 1.5 um into a hea
 row to row on metal 3 beside the array. Ends at the bottom edge: vmid and t at the left, x
 and a at the right (a 2 um beyond x), vss at the far left.
 
+R1's half unit, at R1's vmid end as in lapsyn_r71h:
+- **Place.** Left of the bottom row's end dummy, in the room the row-to-row columns leave
+  there, on a guard ring of its own whose bottom edge lies on the row's vss rail and carries
+  the ring's contacts; the two rings' centre lines are 0.5 um apart. A shorter ring abutting a
+  full one would share an edge whose contact rows are out of step (failure 3 below).
+- **Wiring.** The vmid pin's metal-3 column (x -1.2, where it was) rises to the half unit's
+  top head and meets it on metal 2; its bottom head joins R1's first unit in the bottom row on
+  metal 2, at R1's entry height, so t's entry wire passes under vmid's column as before.
+- **Centroid.** With the units weighted 1 and the half unit 0.5 (by L), R1's centroid lies
+  0.448 um left of and 0.088 um below the array's centre (0.457 um; the script prints it on
+  each run); R2's is on the centre. Under a linear gradient of relative slope g per um, R2/R1
+  moves by g x 0.46 um: 0.0005 % for 1 % per mm (an example slope, not a kit figure), against
+  sigma(R2/R1) near 0.12 % from the units' mismatch (spice/lapsyn_r.spice). The half unit has
+  no dummy on its outer side; an error of its own of 1 % would move R1 by 0.007 %.
+- **L as drawn: 2.93.** The generator centres the resistor's body in its cell; the body of
+  L 2.925 (2.765 um) would put its ends off the 5 nm grid, so the cell is drawn and extracted
+  as L 2.93 (R1 +0.0012 %).
+- **How LVS sees it.** The kit's netgen setup merges series res_high_po of one W and adds
+  their L. Both sides reduce R1 to the same two records, 71 units of 5.85 and one of 2.93
+  (2.925 in the schematic), and R2 to 69 units; netgen pairs the records and, when they do
+  not pair one to one, compares the summed L (R1 418.275, R2 403.65). The tolerance is 1 %,
+  more than the half unit (0.70 % of R1): R1 drawn with a whole unit in its place, or with the
+  half unit shorted, still passes (What was run, below).
+
 ## Make targets
 
 - `make layout`: runs layout/lapsyn_core.tcl into an empty build/layout; fails on a Tcl
@@ -232,7 +281,8 @@ and a at the right (a 2 um beyond x), vss at the far left.
   resistors (res_high_po_0p69, _1p41, no w) as the schematic does (res_high_po with w), then
   runs netgen with the kit's sky130A_setup.tcl; fails unless "Circuits match uniquely" with
   no property errors and no pin failure. Series units and parallel fingers are merged by
-  the setup, so one R2 unit left out is a property error (L 1.4 % short).
+  the setup, so one R2 unit left out is a property error (L 1.4 % short). R1's half unit
+  (0.70 % of R1) is within the setup's 1 % tolerance: its absence is not a property error.
 - `make pex`: capacitance-only extraction (with coupling capacitance, cthresh 0) of the whole
   core, flat, to build/layout/lapsyn_core.pex.spice; fails unless it holds `.subckt
   lapsyn_core vdd vss pd_n ib_in ib_out t a x vmid o oi`.
@@ -240,7 +290,55 @@ and a at the right (a 2 um beyond x), vss at the far left.
 
 ### What was run (block 2, the array and the core)
 
-On the revised block 2 (this layout), with Magic 8.3.629, netgen 1.5.321 and signoff 1.6c:
+On the pairs at W 30 and R1 of 71.5 units (this layout), with Magic 8.3.629, netgen 1.5.321
+and signoff 1.6c; the scratch runs in /tmp with the Makefile's commands (LVS_PREP, the kit's
+netgen setup), none committed:
+
+- `make netlist rtl layout drc` from `make clean`: passes, 0 Magic DRC errors (drc(full),
+  the flattened core). `signoff run signoff/lapsyn_core.toml --only drc -j 3`: drc passed
+  (Magic's full rules and the kit's KLayout deck), no violation.
+- `make lvs`: fails, "Top level cell failed pin matching": 119 devices and 69 nets drawn
+  against 127 and 77 in the schematic, all of the difference in res_high_po (23 merged
+  against 31), every device mismatch in block 3 (lapsyn_ddcc_out, whose schematic gained
+  eight resistors in 8f38773 and is redrawn apart).
+- The core against its schematic netlist with block 3's schematic as drawn (b5e6c6f's
+  xschem/lapsyn_ddcc_out.sch) and blocks 2, R1, R2 as they now are: "Circuits match
+  uniquely", no property errors, 119 devices and 69 nets on both sides. So block 3 is all
+  that `make lvs` still refuses.
+- Block 2 alone (flattened): Magic DRC 0 errors; netgen against
+  build/netlist/lapsyn_ddcc_in.spice: "Circuits match uniquely", 130 extracted devices, 115
+  after the 15 dummies are dropped, merged to 35, 23 nets; the pairs' halves extracted as
+  W 15 L 0.5. The last block 2 (halves W 7.5) against the same netlist: property errors, W 15
+  against 30 for each pair transistor.
+- The array alone (flattened): Magic DRC 0 errors; 148 devices, 141 after the 7 dummies
+  are dropped. Against R1 = lapsyn_r71h, R2 = lapsyn_r69 of spice/lapsyn_r.spice:
+  "Circuits match uniquely" with a property error, R1's half unit (l 2.93) against the
+  schematic's R1 summed (418.275). R1 and R2 there differ only by their pins, and netgen
+  resolves the pair by property value first; with one identical resistor added at x in both
+  netlists (which ends that symmetry) the same comparison gives "Circuits match uniquely", no
+  property errors, 2 merged strings and 5 nets. The last array (71 units, no half, L 5.9)
+  against lapsyn_r71 and lapsyn_r69 of L 5.9: "Circuits match uniquely", no property errors.
+- Planted faults, scratch copies of layout/lapsyn_rarr.tcl, each checked on the core
+  (against block 3 as drawn) and on the array alone (symmetry ended as above):
+
+  | plant | R1 drawn | netgen (tolerance 1 %) |
+  |---|---|---|
+  | none | 71 units + 2.93 | match, no property errors |
+  | half unit L 8.775 | 424.13 (+1.39 %) | property error, l 424.13 against 418.275 |
+  | half unit L 5.85 (72 units) | 421.2 (+0.70 %) | match, no property errors |
+  | half unit shorted (71 units) | 415.35 (-0.70 %) | match, no property errors |
+  | the change of tests/faults/r2_unit_dropped.patch, by sed (R2 68, R1 72.5) | 421.2 + 2.93 | property errors, R1's units +1.4 %, R2 -1.46 % |
+
+  With the setup's res_high_po L tolerance set to 0.1 % (a scratch copy of the setup), the
+  core shows netgen pairing the records: the half unit alone, l 2.93 against 2.925 (0.171 %),
+  in the drawn core, its only property error there; the summed 421.2 and 415.35 against
+  418.275 in the two plants of 0.70 %.
+- Not run on this layout: `make pex` and the benches on the extraction (block 3 as drawn no
+  longer is its schematic), `signoff run signoff/lapsyn_core.toml` beyond drc, the
+  picture (`make layout-png`).
+
+On the revised block 2 (the layout before the pairs at W 30), with Magic 8.3.629, netgen
+1.5.321 and signoff 1.6c:
 
 - Block 2 alone (flattened, from a scratch script in /tmp with the Makefile's commands):
   Magic DRC drc(full) 0 errors; netgen against build/netlist/lapsyn_ddcc_in.spice:
@@ -287,6 +385,17 @@ On the commit that first added this section (block 2 before the revision):
 4. **The tails' rows would not draw (revised block 2).** A Tcl error, "non-numeric string",
    in the row proc. Cause: its new spacing argument was named g, which the unit loop's
    lassign overwrote with each unit's gate net. Fix: the argument renamed sp.
+5. **A via2 0.275 um wide (R1's half unit).** One DRC error, via2.1a. Cause: the join to the
+   half unit's top head was computed as its centre + L/2 + 0.55 = 6.1225 um, off the 5 nm
+   grid, and the via's two edges rounded apart in opposite directions. Fix: that height
+   rounded to the grid before the via is drawn.
+6. **The half unit left hanging.** The array alone extracted R1 as two pieces (three
+   resistors, seven nets against two and five), with 0 DRC errors. Cause: when R1's entry
+   was moved to the half unit, the via1 on R1's first unit was left out of that branch.
+   Fix: the via drawn there too.
+7. **No devices extracted (scratch check).** The first array-alone script ran DRC and then
+   the extraction in one Magic session and wrote a netlist of ports only. Fix: the DRC and
+   the extraction in sessions of their own, as the Makefile does.
 
 ### Open (block 2, the array, the core)
 
@@ -299,9 +408,25 @@ On the commit that first added this section (block 2 before the revision):
   108.8 at ss_cold, 85.9 against 82.7 at ff_cold. The degeneration is so about 3.6 % above
   the schematic's on the extraction. Fewer, longer segments would cut it: by the same
   figure a segment, ten of L 42.91 would leave about +2.5 % (not drawn), at 12 um more height.
-- **Area.** 306 x 311 um (95,112 um2 by signoff), much of it empty left of the array and
-  above block 2's right half; block 3 grew by 30 um in height with its wider channel pitch.
+- **Area.** 306 x 312 um (95,413 um2 by Magic's bounding box; 95,112 um2 by signoff before
+  the pairs at W 30), much of it empty left of the array and above block 2's right half;
+  block 3 grew by 30 um in height with its wider channel pitch.
 - The pairs' and tails' dummies and the RA/RB row's dummy segments are tied wholly to vss.
+- **R1's half unit in LVS.** The setup's 1 % L tolerance exceeds the half unit (0.70 % of
+  R1), so `make lvs` passes R1 without it or with a whole unit in its place (plants above):
+  the layout script, not LVS, makes it 71.5 units. A tolerance of 0.2 % for res_high_po L
+  would see both plants and pass the drawn L 2.93 (0.171 % off 2.925 when netgen pairs the
+  half unit alone; in the 0.1 % run that was the core's only property error); not tried,
+  since the setup and the LVS checks are not the layout's to change.
+- **The array alone in netgen.** Against lapsyn_r71h and lapsyn_r69 it reports a property
+  error that the core does not (R1 and R2 symmetric but for their pins, see What was run);
+  the array's check alone needs the symmetry ended.
+- **The half unit's model.** Drawn as res_high_po_1p41 L 2.93 against res_high_po W 1.41
+  L 2.925 in the schematic; its resistance as drawn was not simulated (the unit's +0.65 %,
+  above, comes mostly from the fixed-width model, and the half unit has the same two heads on
+  half the body).
+- **The picture** (doc/layout/lapsyn_core.png) still shows the core before the pairs at W 30;
+  to be made again when block 3 is redrawn.
 
 ## Block 3: lapsyn_ddcc_out (the MDO-DDCC's output stage)
 
