@@ -10,9 +10,9 @@
 xr p m b sky130_fd_pr__res_high_po w=1.41 l=5.85
 .ends lapsyn_runit
 
-* Half a unit (L 2.95): the step of R1 that sets the deliberate loss finer than one unit
+* Half a unit (L 2.93, the 5 nm grid's nearest to half of 5.85): the step of R1 that sets the deliberate loss finer than one unit
 .subckt lapsyn_runit_half p m b
-xr p m b sky130_fd_pr__res_high_po w=1.41 l=2.925
+xr p m b sky130_fd_pr__res_high_po w=1.41 l=2.93
 .ends lapsyn_runit_half
 
 * Ten units in series
