@@ -3,8 +3,8 @@
 The locked corners pair slow transistors with high resistors and capacitors and fast with low.
 The specification's ranges allow the other pairings too. Each block's shortest bench was run
 once at these crossings, outside CI, through scripts/run.tcl (CORNER, TEMP, VDD and RC; one
-folder and one thread a run), on the schematic of this commit's blocks (blocks 1 and 4 are
-unchanged since their runs). Nothing missed a limit of the specification at any point; the
+folder and one thread a run), on the schematic (blocks 1 and 4 are unchanged since their runs;
+blocks 2 and 3 were rerun after the yield revision). Nothing missed a limit of the specification at any point; the
 thinnest places are named under the tables.
 
 Points: the five locked corners; ff at 1.62 V and 105 C (fast and hot at low supply); the
@@ -14,37 +14,41 @@ points, where THD is weakest: f0 stays near 100 kHz, so the pairs see the whole 
 
 ## The core and the filter (blocks 2 and 3 with the whole filter)
 
-ac (f0, Q), lind (QL), pmx (the X loop's margin), thd (200 mVpp at 100 kHz, from in), and the
-block bench ddcc (MAB's drain-source voltage with an ideal 1 uA reference, the DC current
-ratios, the Z- path's pole, the X output's own resistance).
+ac (f0, Q), lind (QL and its inverse, the loss), pmx (the X loop's margin, one crossing at every
+point), thd (200 mVpp at 100 kHz, from in), and the block bench ddcc (MAB's drain-source voltage
+with an ideal 1 uA reference, the DC current ratios, the Z- path's pole, the X output's own
+resistance). Blocks 2 and 3 and R1/R2 of the yield revision (doc/ddcc-headroom.md, "The yield
+revision"), schematic, run on 2026-12-24 (`CORNER=.. VDD=.. TEMP=.. RC=.. tclsh scripts/run.tcl
+BENCH`, two at a time); the table of the core before it is in this file's history.
 
-| point (process, vdd, temp, R and C) | f0 kHz | Q | QL | X-loop PM deg | THD dB | fund mVpp | MAB VDS mV (ddcc) | alpha1 | alpha2 | fp MHz | ro_x Mohm |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C, typical | 94.6 | 6.05 | 17.6 | 61.4 | -46.9 | 110 | 501 | 0.5007 | 1.0015 | 36.3 | 66 |
-| ss, 1.62 V, -40 C, high | 76.4 | 5.96 | 17.9 | 63.5 | -57.5 | 39 | 37 | 0.5006 | 1.0006 | 33.4 | 104 |
-| ss, 1.62 V, 105 C, high | 72.0 | 5.91 | 16.8 | 62.5 | -64.4 | 32 | 498 | 0.5008 | 1.0013 | 31.8 | 69 |
-| ff, 1.98 V, -40 C, low | 127.0 | 6.22 | 16.2 | 58.2 | -47.7 | 43 | 522 | 0.5009 | 1.0024 | 41.4 | 53 |
-| ff, 1.98 V, 105 C, low | 119.3 | 6.13 | 16.1 | 60.5 | -49.7 | 56 | 1036 | 0.5009 | 1.0026 | 36.8 | 56 |
-| ff, 1.62 V, 105 C, low | 118.9 | 6.20 | 16.6 | 61.7 | -48.6 | 57 | 694 | 0.5011 | 1.0022 | 35.7 | 47 |
-| ss, 1.62 V, -40 C, low | 128.2 | 5.99 | 15.0 | 59.3 | -45.8 | 42 | 75 | 0.5005 | 1.0008 | 39.6 | 85 |
-| ss, 1.62 V, 105 C, low | 121.0 | 6.00 | 15.7 | 59.3 | -49.9 | 53 | 563 | 0.5007 | 1.0013 | 36.3 | 61 |
-| ff, 1.98 V, -40 C, high | 75.6 | 6.15 | 19.3 | 62.3 | -60.3 | 37 | 463 | 0.5009 | 1.0025 | 35.7 | 63 |
-| ff, 1.98 V, 105 C, high | 71.0 | 6.04 | 17.5 | 63.9 | -65.8 | 30 | 969 | 0.5010 | 1.0027 | 32.1 | 63 |
-| ss, 1.62 V, -40 C, typical | 97.2 | 5.99 | 17.3 | 61.5 | -42.2 | 125 | 52 | 0.5006 | 1.0007 | 36.4 | 94 |
-| ss, 1.62 V, 105 C, typical | 91.7 | 5.95 | 17.0 | 60.9 | -51.0 | 91 | 530 | 0.5008 | 1.0013 | 33.9 | 65 |
-| ff, 1.98 V, -40 C, typical | 96.3 | 6.18 | 18.5 | 60.4 | -44.8 | 123 | 491 | 0.5009 | 1.0024 | 38.3 | 58 |
-| ff, 1.98 V, 105 C, typical | 90.4 | 6.08 | 17.6 | 62.3 | -52.5 | 83 | 1001 | 0.5010 | 1.0026 | 34.3 | 60 |
+| tt, 1.8 V, 27 C, typical | 94.7 | 5.45 | 13.1 | 0.0762 | 65.0 | -49.6 | 102 | 511 | 0.5007 | 1.0008 | 39.4 | 70 |
+| ss, 1.62 V, -40 C, high | 76.6 | 5.36 | 13.0 | 0.0769 | 64.2 | -60.4 | 39 | 44 | 0.5005 | 1.0003 | 40.3 | 113 |
+| ss, 1.62 V, 105 C, high | 72.2 | 5.28 | 12.2 | 0.0822 | 65.9 | -66.9 | 32 | 500 | 0.5007 | 1.0006 | 35.7 | 71 |
+| ff, 1.98 V, -40 C, low | 126.7 | 5.63 | 12.3 | 0.0812 | 63.9 | -49.6 | 43 | 532 | 0.5007 | 1.0013 | 45.1 | 58 |
+| ff, 1.98 V, 105 C, low | 119.0 | 5.54 | 12.2 | 0.0819 | 67.0 | -51.4 | 55 | 1051 | 0.5008 | 1.0015 | 39.4 | 62 |
+| ff, 1.62 V, 105 C, low | 118.6 | 5.57 | 12.4 | 0.0808 | 68.9 | -50.4 | 56 | 711 | 0.5010 | 1.0012 | 38.2 | 52 |
+| ss, 1.62 V, -40 C, low | 128.2 | 5.50 | 11.9 | 0.0840 | 64.5 | -48.5 | 42 | 86 | 0.5005 | 1.0004 | 43.9 | 85 |
+| ss, 1.62 V, 105 C, low | 120.9 | 5.43 | 12.0 | 0.0836 | 67.1 | -52.4 | 52 | 574 | 0.5006 | 1.0007 | 39.1 | 59 |
+| ff, 1.98 V, -40 C, high | 75.7 | 5.45 | 13.4 | 0.0748 | 64.1 | -62.4 | 37 | 465 | 0.5008 | 1.0012 | 40.7 | 76 |
+| ff, 1.98 V, 105 C, high | 71.1 | 5.36 | 12.4 | 0.0808 | 66.8 | -67.6 | 30 | 975 | 0.5009 | 1.0014 | 35.6 | 72 |
+| ss, 1.62 V, -40 C, typical | 97.4 | 5.43 | 13.1 | 0.0764 | 64.3 | -45.8 | 114 | 61 | 0.5005 | 1.0004 | 42.1 | 100 |
+| ss, 1.62 V, 105 C, typical | 91.8 | 5.35 | 12.7 | 0.0790 | 66.6 | -53.8 | 86 | 536 | 0.5007 | 1.0007 | 37.3 | 65 |
+| ff, 1.98 V, -40 C, typical | 96.2 | 5.54 | 13.5 | 0.0741 | 64.0 | -47.9 | 111 | 497 | 0.5008 | 1.0012 | 42.7 | 68 |
+| ff, 1.98 V, 105 C, typical | 90.4 | 5.44 | 12.9 | 0.0774 | 66.9 | -54.6 | 79 | 1012 | 0.5009 | 1.0014 | 37.3 | 67 |
 
-- THD is weakest in tune at ss, -40 C, 1.62 V (-42.2 dB, 2.2 dB of margin); the row
-  thd_in_tune holds that point in every signoff run.
-- f0 comes nearest its limits where the passives cross the transistors: 128.2 kHz at ss,
-  -40 C, 1.62 V with low R and C; 71.0 kHz at ff, 105 C, 1.98 V with high R and C. The review
-  of the revision saw 129.3 kHz at ss, -40 C, 1.98 V with low R and C and 70.04 kHz at ff,
-  105 C, 1.62 V with high R and C, on its prototype (Z- mirrors W 32, L 2).
-- MAB's drain-source voltage in the block bench (ideal 1 uA reference) is 37 mV at ss, -40 C
-  with high R and C: the filter's own reference gives 0.70 uA there, and the filter's MAB keeps
-  0.109 V (doc/ddcc-headroom.md). A reference that runs high while the resistors run high would
-  leave the class-AB control in triode.
+- THD is weakest in tune at ss, -40 C, 1.62 V: -45.8 dB (5.8 dB of margin; the first cut of the
+  revision's core read -42.2 there). The rows thd_in_tune and thd_in_tune_mc (30 samples) hold
+  that point in every signoff run.
+- The inductor's QL is lowest where the passives cross the transistors at the low supply: 11.9
+  at ss, -40 C, 1.62 V with low R and C (row: at least 10); the deliberate loss is now 1/QL
+  0.074 to 0.084 over the fourteen points.
+- f0 comes nearest its limits at ss, -40 C, 1.62 V with low R and C (128.2 kHz) and at ff, 105 C,
+  1.98 V with high R and C (71.1 kHz).
+- The X loop's margin is 63.9 to 68.9 degrees on the schematic; the drawn core's wiring takes 3
+  to 6 degrees off (doc/layout.md).
+- MAB's drain-source voltage in the block bench (ideal 1 uA reference) is 44 mV at ss, -40 C
+  with high R and C (37 before the revision): the filter's own reference gives 0.70 uA there,
+  and the filter's MAB keeps 0.12 V (doc/ddcc-headroom.md).
 
 ## Block 1 (lapsyn_bias) and block 4 (lapsyn_obuf)
 
