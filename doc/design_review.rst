@@ -177,3 +177,71 @@ Vpp; no case may assume that ovd fires during the burst.
 A 1 uA divider left on draws about 1.2 uA at ff_hot against ipd_fast_hot's 500 nA (197 nA
 today). Asked: a switch in the divider, ovd forced low when the detector is off, the detector
 in the pd bench.
+
+Review of the built filter and of the plan beyond the specification (DR25 to DR33)
+==================================================================================
+
+The findings DR25 to DR33 of the design review (its sections "Review of the built filter" and
+"The plan beyond the specification, reviewed") with the test or run that covers each and its
+state after the yield revision (doc/ddcc-headroom.md, "The yield revision"). Figures name their
+run; "schematic" runs are scripts/run.tcl or `signoff sim ... --schematic` on the revision,
+"extracted" ones the signoff run of the README's table.
+
+DR25. Q near its ceiling, and a negative inductor loss
+-------------------------------------------------------
+
+Covered by the project rows q_filter_3s (ac.q) and loss_3s (lind.loss, the inductor's 1/QL
+that lind now prints), each on 30 fixed-seed mismatch samples at tt and at ss_cold with
+statistic 3sigma, in every signoff run; by make sweep-mc (every sample of every point against
+every row, the 3 sigma points of Q, 1/Q and 1/QL printed); and by the bench wake_open (the wake
+with in left open, so that Rt does not damp the tank), run by make sweep-mc on every sample at
+ss_cold. Done: the budget by term (scripts/budget.tcl), then the revision of blocks 2 and 3 and
+R2/R1 = 69/71.5: sigma(1/QL) 0.0123 to 0.0061 at tt and 0.0183 to 0.0081 at ss_cold (budget,
+schematic); on 30 samples, schematic, Q 4.93 to 6.23 (3 sigma points) at tt and 4.76 to 6.23
+at ss_cold, 1/QL 0.052 to 0.094 and 0.044 to 0.101.
+
+DR26. In-tune THD over mismatch
+-------------------------------
+
+Covered by the project row thd_in_tune_mc (the bench thd_intune on 30 fixed-seed mismatch
+samples; scripts/run.tcl now takes signoff's sample seed on a bench that sets its own point,
+which signoff hands only SIGNOFF_SEED) and by make sweep-mc's in_tune point (100 samples of
+lind, ac and thd). The mechanism found was not the pairs' compression alone: a 150 kohm
+degeneration (a wider linear range) made three failing seeds worse, a 70 kohm one better. In
+the failing samples the X offset (about 30 mV on t and a, 3 sigma) took the split tails to their
+VDSAT at the in-tune crest (61 mV against 45 in seed 16 of the first cut). Done: the pairs at
+W 30 (VGS 20 mV lower: the tails keep 0.185 V at rest), the tails' larger area and current, and
+the lower Q (less swing at a and x): -48.9 to -41.4 dB on 30 samples, schematic.
+
+DR27. The noise row under the passive floor
+-------------------------------------------
+
+Covered by benches/noise_floor.sp (the floor with an ideal MDO-DDCC and each resistor's share,
+and the gain from a noise voltage at X) and the bench noise, whose figures the noise note gives.
+Done: the revision degenerated the 12 uA sinks (MNB, MND2) and MPT; noise at tt 967 to 642 uV
+(schematic), floor 104 uV, the MDO-DDCC's noise at X 470 nV/sqrt(Hz) (was 660). Open: the
+stretch row noise_out stays in signoff/pending; its cure is a later architecture.
+
+DR28 to DR31. The trim: five bits of C and Ct together, its range, the floating units, NMOS switches
+---------------------------------------------------------------------------------------------------
+
+Not built in this revision: the five-bit capacitor trim is the next piece of work. They stand in
+signoff/pending under trim, with the rows the trim brings (trim_f0, thd_trimmed, q_trimmed,
+ql_trimmed).
+
+DR32. Q and THD judged at the trimmed point
+-------------------------------------------
+
+Partly covered now: lind measures the inductor at 100 kHz at every corner, and the in-tune point
+(ss, 1.62 V, -40 C, typical R and C, f0 97.4 kHz) carries THD (thd_in_tune, thd_in_tune_mc) and
+make sweep-mc's in_tune point carries Q, QL and THD over mismatch. The code-searched point at
+every corner comes with the trim (signoff/pending, trim).
+
+DR33. The budget at every corner, the nominal from the highest Q
+----------------------------------------------------------------
+
+Covered by scripts/budget.tcl at the five corners and in tune (doc/ddcc-headroom.md) and by
+make sweep-mc at tt, ss_cold, ff_hot and in tune. Done: the deliberate loss was set from ff_cold,
+the corner of highest Q (5.63 there and 5.45 at tt on the schematic, against 6.43 and 6.20
+before), with the QL row (at least 10) holding at the lowest (12.2 at ss_hot, 11.9 at the
+crossing of ss, -40 C, 1.62 V with low R and C); more loss, not less Rt.
