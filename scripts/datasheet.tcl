@@ -754,8 +754,9 @@ lappend d "lapsyn is a band-pass filter IP on SKY130 that selects the 100 kHz ex
     "modified dual-output differential difference current conveyor (MDO-DDCC), two matched" \
     "res_high_po resistors R1 and R2 and a grounded MIM capacitor C, Leq = 2 C R1 R2, after" \
     "\"Lossy/Lossless Floating/Grounded Inductance Simulation Using One DDCC\" (Radioengineering," \
-    "2012), section 2. With C = Ct = 10 pF, f0 = 1 / (2 pi sqrt(2 C R1 R2 Ct)); Rt sets the filter's Q" \
-    "near 6, and R2/R1 = 69/71 unit segments gives the inductor a small, ratio-stable loss. A" \
+    "2012), section 2. With C = Ct = 10 pF, f0 = 1 / (2 pi sqrt(2 C R1 R2 Ct)); Rt and the inductor's" \
+    "deliberate, ratio-stable loss (R2/R1 = 69/71.5 unit segments) set the filter's Q near 5.5, low" \
+    "enough that the 3 sigma spread of mismatch stays under the Q ceiling of 7. A" \
     "two-stage class-AB buffer drives the output into 2 pF; every grounded element returns to vmid," \
     "the mid-rail signal ground." ""
 lappend d "The chip powers the filter only during each measurement burst. A wake-up sequencer" \
