@@ -3,10 +3,11 @@
 # and build/layout/lapsyn_core.gds. Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lapsyn_core.tcl
 #
-# Floorplan: blocks 2 and 3 side by side at the bottom, their ports on their top edges; above
-# them one channel of metal-4 tracks, one a net; the R1/R2 array above the channel, its ports
-# on its bottom edge. Each port drops (or rises) on metal 3 to its net's track; the core's
-# ports are labelled on the tracks' left ends, in the schematic's order.
+# Floorplan: blocks 2 and 3 side by side, their ports on their top edges and the two top edges
+# level (block 3, the taller, reaches further down); above them one channel of metal-4
+# tracks, one a net; the R1/R2 array above the channel, its ports on its bottom edge. Each
+# port drops (or rises) on metal 3 to its net's track; the core's ports are labelled on the
+# tracks' left ends, in the schematic's order.
 #   block 2: vdd vss pd_n ib=ib_in y1=a y2=t y3=a xf=x o=o
 #   block 3: vdd vss pd_n ib=ib_out o=oi x=x zp=a zn=t
 #   array:   x vmid t a vss
@@ -38,10 +39,16 @@ proc core::draw {} {
     lay::place xin 0.0 0.0 lapsyn_ddcc_in
     lappend blocks xin 0.0 0.0 lapsyn_ddcc_in \
         {vdd vdd vss vss pd_n pd_n ib ib_in y1 a y2 t y3 a xf x o o}
-    # block 3: its place; the map of its ports to the core's nets
-    lay::place xout 145.0 0.0 lapsyn_ddcc_out
-    lappend blocks xout 145.0 0.0 lapsyn_ddcc_out \
+    # block 3: right of block 2 (its spine's left edge 5.7 um from block 2's right edge at
+    # 110.6), its top edge (its ports) level with block 2's, so that neither block's ports
+    # rise further than the other's to the channel; the map of its ports to the core's nets
+    set top2 [tcl::mathfunc::max {*}[lmap r [dict values [lay::labels build/layout/lapsyn_ddcc_in.mag]] { lindex $r 4 }]]
+    set top3 [tcl::mathfunc::max {*}[lmap r [dict values [lay::labels build/layout/lapsyn_ddcc_out.mag]] { lindex $r 4 }]]
+    set y3 [expr {round(($top2 - $top3) * 200.0) / 200.0}]
+    lay::place xout 149.5 $y3 lapsyn_ddcc_out
+    lappend blocks xout 149.5 $y3 lapsyn_ddcc_out \
         {vdd vdd vss vss pd_n pd_n ib ib_out o oi x x zp a zn t}
+    puts [format "lapsyn_core: block 3 at x 149.5, y %.3f (tops %.3f and %.3f)" $y3 $top2 $top3]
     set pins {}
     set ytop 0.0
     foreach {inst ox oy cell map} $blocks {

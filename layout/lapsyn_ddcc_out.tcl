@@ -6,45 +6,57 @@
 # Every device is the kit's own generator (magic::gencell) with the schematic's W, L and nf;
 # this script only places them and draws their wires. Coordinates are in um on the 5 nm grid.
 #
-# Floorplan, bottom to top: six rows, each with a routing channel above it; a spine of
+# Floorplan, bottom to top: eight rows, each with a routing channel above it; a spine of
 # vertical trunks on the left joins the channels and carries the ports up to the top edge.
-#   R0  resistors, bank A (L 32 segments): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO;
-#       bank B (L 21.7): RND RNO RPD RPO
-#   R1  resistors, bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP
-#   R2  NMOS: dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy, their cascodes, the Z- mirror and its pd
-#       switch MSN4, MAB MD1 MDAB, the bias mirrors MBD MN1..MN4 MNCO MNCO2
-#   R3  PMOS: dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy, their cascodes, the Z- mirror and its pd_n
-#       switch MSP4, MPTC MPT2C, the other pd_n switches; CC
-#   R4  NMOS: the sinks MNB MND2, the pd switches
-#   R5  PMOS: MPT MPT2, the bias mirrors
+#   R0  resistors of the 12 uA sources and the vbo mirror: RNB RND2 (W 2.85, ABBA twice),
+#       RPT RPT2 (W 2.85, ABBA), RMPD RPAB RP3 RP4 (W 1.41, ABCDDCBA five times), RCP
+#   R1  resistors, bank RA (L 32): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO; RCN
+#   R2  resistors, bank RC (L 29): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy; RCPO
+#   R3  resistors of the Z- mirrors: RND RNO (W 2.85, ABBA eight times), RPD RPO
+#   R4  NMOS: the cascodes, the Z- mirror and its pd switch MSN4; dummy MNN1 MNX1 MNZ1 MNX2
+#       MNN2 dummy; MAB MDAB MD1; the bias mirrors MBD MN1..MN4 MNCO MNCO2
+#   R5  PMOS: the cascodes, the Z- mirror and its pd_n switch MSP4; dummy MPM1 MPX1 MPZ1 MPX2
+#       MPM2 dummy; MPTC MSP1 CC MPT2C; the other pd_n switches
+#   R6  NMOS: the sinks MNB MND2, the pd switches
+#   R7  PMOS: MPT MPT2, the bias mirrors
 # The two rows of output units face each other across one channel, so that the Z- mirrors'
-# gates (dmn, dmp) and the X stage's gate (op) join both rows over that channel alone.
+# gates (dmn, dmp) and the X stage's gate (op) join both rows over that channel alone; in
+# both, the cascodes and mirrors come first, next to the spine, so that the outputs x, zp and
+# zn reach it in a few um (the units' drains, low-impedance cascode sources, take the longer
+# tracks). The resistors of R7's and R6's devices sit in R0, not above R7: the ports' trunks
+# then pass no resistor row, and the block's top edge, level with block 2's in the core, keeps
+# both blocks' stubs to the core's channel short.
 # Matching: the five output units of each side sit in one row in the order Z- X Z+ X Z- (M X Z
 # X M) with a dummy at each end. X (2, 4), Z- (1, 5) and Z+ (3) share one centroid, the middle
 # unit, so a linear gradient cancels in both ratios; X sits next to Z+ so that a quadratic
 # gradient moves the 0.5 ratio (Z+ against X) by one unit-step squared, not four as in X M Z M
 # X, and alpha2 (Z- against X) by three in either order. The degeneration resistors are one
-# bank per side, in the same order, with a dummy segment at each end. Long resistors are
-# straight segments in series, joined by metal 1 at alternate ends; the summed L is the
+# bank per side, in the same order, with a dummy segment at each end. The matched pairs RND
+# RNO, RNB RND2, RPT RPT2 and the four 100 kohm resistors of the vbo mirror are interleaved
+# (ABBA, ABCDDCBA), a dummy segment at each end, so that each shares its bank's centre (the
+# script checks it). Long resistors are straight segments in series; the summed L is the
 # schematic's. Dummies (transistors and resistor segments) are tied off to the rail on every
 # terminal.
 #
 # Wiring (one layer, one direction):
 #   metal 1  the devices' own strips and gate straps; the rail under each row that joins the
-#            guard rings' bottom metal (vss in R0, R1, R2, R4; vdd in R3 and R5)
+#            guard rings' bottom metal (vss in the resistor rows and R4, R6; vdd in R5 and R7);
+#            a resistor string's join between neighbouring segments
 #   metal 2  horizontal: source and drain bars inside a device, the tracks of a channel (pitch
-#            0.8 um)
+#            0.8 um), an interleaved string's joins over the other strings' heads
 #   metal 3  vertical: a column from each terminal up to its net's track in the channel above
 #            the row; the spine's trunks; the local trunks. A column never crosses another net
 #            on metal 3.
 #   metal 4  CC's top plate to its track
-# A source on its row's rail is tied to the guard ring inside the device.
+# A source on its row's rail is tied to the guard ring inside the device, and so is a
+# resistor's vss end at a bottom head.
 #
 # Wiring capacitance (the Z- mirrors' pole and the X loop feel it; doc/layout.md): the nets of
-# the Z- mirrors (dmn, dmp) and of the X loop (op, vab, ptc, ptc2, nrep) rise on local trunks
-# beside their devices instead of the spine; the Z- mirrors' nodes and the outputs take the
-# lowest tracks of their channel; X, Z+ and Z- have empty spine slots between them; a
-# multi-finger device's source and drain strips carry metal 1 from opposite ends only.
+# the Z- mirrors (dmn, dmp, and their degeneration rnd, rno) and of the X loop (op, vab, ptc,
+# ptc2, nrep) rise on local trunks beside their devices instead of the spine; the Z- mirrors'
+# nodes and the outputs take the lowest tracks of their channel; X, Z+ and Z- have empty spine
+# slots between them; a multi-finger device's source and drain strips carry metal 1 from
+# opposite ends only.
 
 # its drawing procs are its own (namespace ddo); lapsyn_draw.tcl gives it lay::save_cells
 source [file join [file dirname [file normalize [info script]]] lapsyn_draw.tcl]
@@ -54,7 +66,7 @@ namespace eval ddo {
     variable rowtop    ;# rowtop(row) = top of the row's devices
     variable rails     ;# list of {net y}: the rails, joined to the spine
     variable mosspan   ;# mosspan(row) = {x0 x1 y0 y1} of the row's MOS (PMOS rows: one n-well)
-    variable special {} ;# CC's top plate: {net x y} joined by metal 4
+    variable special {} ;# CC's top plate: {row net x y x0 y0 x1 y1} joined by metal 4 (x0..y1 the cap's box)
 }
 
 # channel track pitch (um): 0.3 um metal 2 at 0.8 leaves 0.5 um between neighbours (2.5
@@ -70,8 +82,9 @@ set ddo::near {dmn dmp spm smn spo smo nn pm x zp zn}
 # and Z- so that no two of them run side by side; the other nets of more than one row follow
 set ddo::spine_ports {vdd vss pd_n ib o - x - - zp - - zn -}
 # nets joined on a local trunk near their devices instead of the spine, with the preferred x
-# of the trunk: the Z- mirrors' gates, the X loop's nodes
-set ddo::local_pref {dmn 56.59 dmp 62.0 op 85.0 vab 90.0 ptc 57.0 ptc2 100.0 nrep 106.0}
+# of the trunk ("auto": between the net's columns in its lowest and highest channels): the
+# Z- mirrors' gates and degeneration, the X loop's nodes
+set ddo::local_pref {dmn auto dmp auto op auto vab auto ptc auto ptc2 auto nrep auto rnd auto rno auto}
 
 proc ddo::g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc ddo::um {v} { return [format %.3fum [g $v]] }
@@ -192,43 +205,100 @@ proc ddo::mos {row name type w l nf x0 y0 nets {dummy 0}} {
     return [expr {max($xg + 0.3, $cx + $gx / 2.0 + 0.085)}]
 }
 
-# ---- a bank of res_high_po 1.41 segments, all of length l, one generator call ----
-# blocks: list of {name net_a net_b nseg}; name "dummy" is one segment tied to vss at both
-# ends. A block's segments are joined in series by metal 1 at alternate ends; net_a is at the
-# first segment's bottom, net_b at the last segment's free end.
-proc ddo::rbank {row name l x0 y0 blocks} {
-    set n 0
-    foreach b $blocks { incr n [lindex $b 3] }
-    set gx [expr {($n - 1) * 1.89 + 2.54}]
+# ---- a bank of res_high_po segments (W 1.41 or 2.85), all of length l, one generator call ----
+# pattern: the segments left to right, as words "chars*count" (the chars repeated count times;
+# "*count" may be left out), one char a segment: "." a dummy, tied to vss at both heads, any
+# other char the key of a string in strings (key -> {name net_a net_b}). A string runs through
+# its segments left to right in series, joined at alternate heads: neighbouring segments by
+# metal 1 between their heads, others (a join passing over another string's heads) by metal 2,
+# each string of an interleaved bank at its own height in the heads (at most four). A string
+# of an odd number of segments starts at the bottom head of its first (net_a there, tied to
+# the ring if it is vss) and ends at the top head of its last (net_b); one of an even number
+# starts and ends at top heads. Every string's summed L is printed.
+proc ddo::expand {pattern} {
+    set segs {}
+    foreach w $pattern {
+        set n 1
+        regexp {^(.+)\*(\d+)$} $w -> w n
+        for {set i 0} {$i < $n} {incr i} { lappend segs {*}[split $w {}] }
+    }
+    return $segs
+}
+proc ddo::rbank {row name wt l x0 y0 pattern strings} {
+    set w [dict get {1p41 1.41 2p85 2.85} $wt]
+    set pt [expr {$w + 0.48}]                      ;# segment pitch
+    set segs [expand $pattern]
+    set n [llength $segs]
+    set gx [expr {($n - 1) * $pt + $w + 1.13}]     ;# guard ring, centre line to centre line
     set gy [expr {$l + 5.29}]
     set cx [g [expr {$x0 + 0.085 + $gx / 2.0}]]
     set cy [g [expr {$y0 + 0.085 + $gy / 2.0}]]
-    set pars [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] [list l $l nx $n viagb 100]]
+    set dev sky130_fd_pr__res_high_po_$wt
+    set pars [dict merge [sky130::${dev}_defaults] [list l $l nx $n viagb 100]]
     at [expr {$x0 + 0.085}] [expr {$y0 + 0.085}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name {*}$pars
+    magic::gencell sky130::$dev $name {*}$pars
     select clear
-    set yt [g [expr {$cy + $l / 2.0 + 1.0}]]       ;# top contact pads
-    set yb [g [expr {$cy - $l / 2.0 - 1.0}]]       ;# bottom contact pads
+    set yt [g [expr {$cy + $l / 2.0 + 1.0}]]       ;# top heads (their contacts' centre)
+    set yb [g [expr {$cy - $l / 2.0 - 1.0}]]       ;# bottom heads
     set yr [g [expr {$cy - $gy / 2.0}]]            ;# ring's bottom (rail)
-    set s 0
-    foreach b $blocks {
-        lassign $b bname na nb k
-        set xa [g [expr {$cx + ($s - ($n - 1) / 2.0) * 1.89}]]
-        if {$bname eq "dummy"} {
-            rect metal1 [expr {$xa - 0.25}] $yb [expr {$xa + 0.25}] $yt
-            rect metal1 [expr {$xa - 0.25}] $yr [expr {$xa + 0.25}] $yb
+    set pos [dict create]
+    set i 0
+    foreach k $segs {
+        set x [g [expr {$cx + ($i - ($n - 1) / 2.0) * $pt}]]
+        if {$k eq "."} {
+            rect metal1 [expr {$x - 0.25}] $yb [expr {$x + 0.25}] $yt
+            rect metal1 [expr {$x - 0.25}] $yr [expr {$x + 0.25}] $yb
         } else {
-            for {set j 0} {$j < $k - 1} {incr j} {
-                set x1 [g [expr {$xa + $j * 1.89}]]
-                set y [expr {$j % 2 == 0 ? $yt : $yb}]
-                rect metal1 $x1 [expr {$y - 0.8}] [expr {$x1 + 1.89}] [expr {$y + 0.8}]
-            }
-            set xb [g [expr {$xa + ($k - 1) * 1.89}]]
-            set ybb [expr {$k % 2 == 1 ? $yt : $yb}]
-            via1 $xa $yb; via2 $xa $yb; col $row $na $xa $yb
-            via1 $xb $ybb; via2 $xb $ybb; col $row $nb $xb $ybb
+            if {![dict exists $strings $k]} { error "ddo: bank $name has no string $k" }
+            dict lappend pos $k $i
         }
-        incr s $k
+        incr i
+    }
+    # strings with a join over other heads take a height of their own
+    set m2 {}
+    dict for {k ps} $pos {
+        for {set j 0} {$j < [llength $ps] - 1} {incr j} {
+            if {[lindex $ps $j+1] != [lindex $ps $j] + 1} { lappend m2 $k; break }
+        }
+    }
+    set offs [dict get {0 {} 1 {0.0} 2 {-0.45 0.45} 3 {-0.6 0.0 0.6} 4 {-0.72 -0.24 0.24 0.72}} [llength $m2]]
+    # interleaved strings (a matched set) share the bank's centre as their centroid
+    foreach k $m2 {
+        set ps [dict get $pos $k]
+        set c 0.0
+        foreach q $ps { set c [expr {$c + $q / double([llength $ps])}] }
+        if {abs($c - ($n - 1) / 2.0) > 1e-9} {
+            error "ddo: string [lindex [dict get $strings $k] 0] of bank $name off centre: $c against [expr {($n - 1) / 2.0}]"
+        }
+    }
+    dict for {k ps} $pos {
+        lassign [dict get $strings $k] rn na nb
+        set kk [llength $ps]
+        if {$kk < 2} { error "ddo: string $rn of bank $name has one segment" }
+        set off [expr {$k in $m2 ? [lindex $offs [lsearch $m2 $k]] : 0.0}]
+        set xs [lmap p $ps { g [expr {$cx + ($p - ($n - 1) / 2.0) * $pt}] }]
+        set odd [expr {$kk % 2}]
+        for {set j 0} {$j < $kk - 1} {incr j} {
+            set x1 [lindex $xs $j]; set x2 [lindex $xs $j+1]
+            set y [expr {($j % 2 == 0) == $odd ? $yt : $yb}]
+            if {[lindex $ps $j+1] == [lindex $ps $j] + 1} {
+                rect metal1 $x1 [expr {$y - 0.8}] $x2 [expr {$y + 0.8}]
+            } else {
+                set yj [expr {$y + $off}]
+                via1 $x1 $yj; via1 $x2 $yj
+                rect metal2 $x1 [expr {$yj - 0.15}] $x2 [expr {$yj + 0.15}]
+            }
+        }
+        set ya [expr {$odd ? $yb : $yt}]
+        foreach x [list [lindex $xs 0] [lindex $xs end]] y [list $ya $yt] net [list $na $nb] {
+            if {$net eq "vss" && $y == $yb} {
+                rect metal1 [expr {$x - 0.25}] $yr [expr {$x + 0.25}] $yb
+            } else {
+                set y [expr {$y + $off}]
+                via1 $x $y; via2 $x $y; col $row $net $x $y
+            }
+        }
+        puts [format "lapsyn_ddcc_out: %s %s, %d x %s = %s um" $rn $wt $kk $l [expr {$kk * $l}]]
     }
     top $row [expr {$cy + $gy / 2.0 + 0.085}]
     return [expr {$cx + $gx / 2.0 + 0.085}]
@@ -239,22 +309,29 @@ proc ddo::top {row y} {
     if {![info exists rowtop($row)] || $y > $rowtop($row)} { set rowtop($row) $y }
 }
 
-# ---- CC: MiM cap, 15 x 15; bottom plate (metal 3) on net b, top plate (metal 4) on net t ----
-proc ddo::cap {row name x0 y0 nets} {
+# ---- CC: MiM cap, s x s um; bottom plate (metal 3) on net b, top plate (metal 4) on net t ----
+# The generator's cell is s + 1.86 wide and s + 0.4 tall (the bottom plate; its metal-4 tab at
+# the right edge), the top plate's contact 0.4 um in from the left, bottom and top edges.
+proc ddo::cap {row name x0 y0 nets s} {
     variable special
     lassign $nets nt nb
-    set pars [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15 l 15}]
+    set pars [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $s l $s]]
     at $x0 $y0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$pars
     select clear
+    set x1 [expr {$x0 + $s + 1.86}]
+    set y1 [expr {$y0 + $s + 0.4}]
     # bottom plate: a metal 3 column from its top edge; top plate: metal 4 from its top edge
-    col $row $nb [expr {$x0 + 1.5}] [expr {$y0 + 15.0}]
-    lappend special [list $row $nt [g [expr {$x0 + 8.0}]] [g [expr {$y0 + 14.6}]]]
-    top $row [expr {$y0 + 15.4}]
-    return [expr {$x0 + 16.86}]
+    col $row $nb [expr {$x0 + 1.5}] [expr {$y0 + $s}]
+    lappend special [list $row $nt [g [expr {$x0 + 0.2 + $s / 2.0}]] [g [expr {$y0 + $s - 0.4}]] $x0 $y0 $x1 $y1]
+    top $row $y1
+    return $x1
 }
 
-# ---- one row: items placed left to right from x = X0, ring bottoms on the row's base ----
+# ---- one row: items placed left to right from x = 2, ring bottoms on the row's base ----
+# items: {n|p name W L nf nets} a MOS ("dummy" for nets ties it off), {r name 1p41|2p85 l
+# pattern strings} a resistor bank, {c name nets s} a MiM cap, {x X} the next item at X at
+# the least (to line a row's devices up with the row's above)
 proc ddo::row {row base items} {
     variable mosspan
     set x 2.0
@@ -271,13 +348,17 @@ proc ddo::row {row base items} {
                 set m1 $x
             }
             r {
-                lassign $it - name l blocks
-                set x [rbank $row $name $l $x $base $blocks]
+                lassign $it - name wt l pattern strings
+                set x [rbank $row $name $wt $l $x $base $pattern $strings]
             }
             c {
-                lassign $it - name nets
+                lassign $it - name nets s
                 set x [expr {$x + 1.0}]
-                set x [cap $row $name $x $base $nets]
+                set x [cap $row $name $x $base $nets $s]
+            }
+            x {
+                set x [expr {max($x, [lindex $it 1])}]
+                continue
             }
         }
         set x [expr {$x + 1.0}]
@@ -288,26 +369,37 @@ proc ddo::row {row base items} {
 
 # ---- the cell ----------------------------------------------------------------------------
 set ddo::ports {vdd vss pd_n ib o x zp zn}
+# Segment lengths: each string's segments add to the schematic's L; a bank's length is one
+# that divides its strings' L, chosen so that the banks of a row end near one height:
+#   R0  110 = 4 x 27.5 (RNB, RND2, 12.5 kohm), 72 = 2 x 36 (RPT, RPT2, 8.3 kohm),
+#       434 = 10 x 43.4 (the vbo mirror's 100 kohm), 338 = 8 x 42.25 (RCP)
+#   R1  160 = 5 x 32 (the NMOS units' 37 kohm), 320 = 10 x 32; 842 = 25 x 33.68 (RCN, 194 kohm)
+#   R2  290 = 10 x 29 (the PMOS units' 67 kohm); 622 = 20 x 31.1 (RCPO, 143 kohm)
+#   R3  440 = 16 x 27.5 (the NMOS Z- mirror's 50 kohm); 108.5 = 5 x 21.7 (the PMOS one's 25 kohm)
 set ddo::rows {
     {n {
-        {r RA 32 {{dummy vss vss 1} {RNN1 vss smnn1 5} {RNX1 vss smnx1 5} {RNZ1 vss smnz1 5}
-                  {RNX2 vss smnx2 5} {RNN2 vss smnn2 5} {dummy vss vss 1}
-                  {RD1 vss sd1 10} {RCNO vss rcno 10}}}
-        {r RB 21.7 {{RND vss rnd 5} {RNO vss rno 5} {RPD rpd vdd 5} {RPO rpo vdd 5}}}
+        {r RG 2p85 27.5 {. ABBA*2 .} {A {RNB vss snb} B {RND2 vss snd2}}}
+        {r RH 2p85 36 {. ABBA .} {A {RPT vdd smpt} B {RPT2 vdd smpt2}}}
+        {r RI 1p41 43.4 {. ABCDDCBA*5 .} {A {RMPD vdd smpd} B {RPAB vdd smpab} C {RP3 vdd smp3} D {RP4 vdd smp4}}}
+        {r RJ 1p41 42.25 {a*8} {a {RCP vdd rcp}}}
     }}
     {n {
-        {r RD 31 {{dummy vss vss 1} {RPM1 smpm1 vdd 7} {RPX1 smpx1 vdd 7} {RPZ1 smpz1 vdd 7}
-                  {RPX2 smpx2 vdd 7} {RPM2 smpm2 vdd 7} {dummy vss vss 1} {RCPO rcpo vdd 14}}}
-        {r RC 26 {{RCN vss rcn 13} {RCP rcp vdd 13}}}
+        {r RA 1p41 32 {. a*5 b*5 c*5 d*5 e*5 . f*10 g*10}
+            {a {RNN1 vss smnn1} b {RNX1 vss smnx1} c {RNZ1 vss smnz1} d {RNX2 vss smnx2}
+             e {RNN2 vss smnn2} f {RD1 vss sd1} g {RCNO vss rcno}}}
+        {r RB 1p41 33.68 {a*25} {a {RCN vss rcn}}}
     }}
     {n {
-        {n DN1  64 0.5 2 dummy}
-        {n MNN1 64 0.5 2 {nn o smnn1}}
-        {n MNX1 64 0.5 2 {nx o smnx1}}
-        {n MNZ1 64 0.5 2 {nz o smnz1}}
-        {n MNX2 64 0.5 2 {nx o smnx2}}
-        {n MNN2 64 0.5 2 {nn o smnn2}}
-        {n DN2  64 0.5 2 dummy}
+        {r RC 1p41 29 {. a*10 b*10 c*10 d*10 e*10 .}
+            {a {RPM1 vdd smpm1} b {RPX1 vdd smpx1} c {RPZ1 vdd smpz1} d {RPX2 vdd smpx2}
+             e {RPM2 vdd smpm2}}}
+        {r RD 1p41 31.1 {a*20} {a {RCPO vdd rcpo}}}
+    }}
+    {n {
+        {r RE 2p85 27.5 {. ABBA*8 .} {A {RND vss rnd} B {RNO vss rno}}}
+        {r RF 1p41 21.7 {a*5 b*5} {a {RPD vdd rpd} b {RPO vdd rpo}}}
+    }}
+    {n {
         {n MNXC 10 0.5 2 {x vcno nx}}
         {n MNZC 5 0.5 1 {zp vcno nz}}
         {n MNNC 10 0.5 2 {dmp vcno nn}}
@@ -316,6 +408,13 @@ set ddo::rows {
         {n MNMOC 10 0.5 2 {zn vcno2 smo}}
         {n MNMO 16 1 4 {smo dmn rno}}
         {n MSN4 0.5 0.15 1 {dmn pd vss}}
+        {n DN1  64 0.5 2 dummy}
+        {n MNN1 64 0.5 2 {nn o smnn1}}
+        {n MNX1 64 0.5 2 {nx o smnx1}}
+        {n MNZ1 64 0.5 2 {nz o smnz1}}
+        {n MNX2 64 0.5 2 {nx o smnx2}}
+        {n MNN2 64 0.5 2 {nn o smnn2}}
+        {n DN2  64 0.5 2 dummy}
         {n MAB 60 0.5 12 {op vab o}}
         {n MDAB 5 0.5 1 {vab vab vd1}}
         {n MD1 32 0.5 1 {vd1 vd1 sd1}}
@@ -328,13 +427,6 @@ set ddo::rows {
         {n MNCO2 0.42 3 1 {vcno2 vcno2 rcn}}
     }}
     {p {
-        {p DP1  120 0.18 8 dummy}
-        {p MPM1 120 0.18 8 {pm op smpm1}}
-        {p MPX1 120 0.18 8 {px op smpx1}}
-        {p MPZ1 120 0.18 8 {pz op smpz1}}
-        {p MPX2 120 0.18 8 {px op smpx2}}
-        {p MPM2 120 0.18 8 {pm op smpm2}}
-        {p DP2  120 0.18 8 dummy}
         {p MPXC 20 0.5 2 {x vcpo px}}
         {p MPZC 10 0.5 1 {zp vcpo pz}}
         {p MPMC 20 0.5 2 {dmn vcpo pm}}
@@ -343,19 +435,26 @@ set ddo::rows {
         {p MPMO 16 1 4 {spo dmp rpo}}
         {p MPMOC 20 0.5 2 {zn vcpo2 spo}}
         {p MSP4 0.5 0.15 1 {dmp pd_n vdd}}
+        {p DP1  240 0.18 16 dummy}
+        {p MPM1 240 0.18 16 {pm op smpm1}}
+        {p MPX1 240 0.18 16 {px op smpx1}}
+        {p MPZ1 240 0.18 16 {pz op smpz1}}
+        {p MPX2 240 0.18 16 {px op smpx2}}
+        {p MPM2 240 0.18 16 {pm op smpm2}}
+        {p DP2  240 0.18 16 dummy}
         {p MPTC 160 0.5 8 {op vcpt ptc}}
+        {p MSP1 0.5 0.15 1 {op pd_n vdd}}
+        {c CC {vdd op} 5}
         {p MPT2C 160 0.5 8 {nrep vcpt ptc2}}
         {p MIP 1 0.15 1 {pd pd_n vdd}}
-        {p MSP1 0.5 0.15 1 {op pd_n vdd}}
         {p MSP2 0.5 0.15 1 {vbo pd_n vdd}}
         {p MSP3 0.5 0.15 1 {vcpo pd_n vdd}}
         {p MSP5 0.5 0.15 1 {vcpo2 pd_n vdd}}
         {p MSP6 0.5 0.15 1 {vcpt pd_n vdd}}
-        {c CC {vdd op}}
     }}
     {n {
-        {n MNB 96 4 12 {o nrep vss}}
-        {n MND2 96 4 12 {nrep nrep vss}}
+        {n MNB 96 4 12 {o nrep snb}}
+        {n MND2 96 4 12 {nrep nrep snd2}}
         {n MIN 0.5 0.15 1 {pd pd_n vss}}
         {n MSB 0.5 0.15 1 {ib pd vss}}
         {n MSN1 0.5 0.15 1 {o pd vss}}
@@ -365,12 +464,12 @@ set ddo::rows {
         {n MSN6 0.5 0.15 1 {vcno2 pd vss}}
     }}
     {p {
-        {p MPT 96 4 12 {ptc vbo vdd}}
-        {p MPT2 96 4 12 {ptc2 vbo vdd}}
-        {p MPD 8 4 1 {vbo vbo vdd}}
-        {p MPAB 8 4 1 {vab vbo vdd}}
-        {p MP3 8 4 1 {vcno vbo vdd}}
-        {p MP4 8 4 1 {vcno2 vbo vdd}}
+        {p MPT 96 4 12 {ptc vbo smpt}}
+        {p MPT2 96 4 12 {ptc2 vbo smpt2}}
+        {p MPD 8 4 1 {vbo vbo smpd}}
+        {p MPAB 8 4 1 {vab vbo smpab}}
+        {p MP3 8 4 1 {vcno vbo smp3}}
+        {p MP4 8 4 1 {vcno2 vbo smp4}}
         {p MPCT 1.5 4 1 {vcpt vcpt vdd}}
         {p MPCO 0.42 3 1 {vcpo vcpo rcpo}}
         {p MPCO2 0.42 3 1 {vcpo2 vcpo2 rcp}}
@@ -435,25 +534,47 @@ proc ddo::build {} {
             lappend m3 [list $cn $x [expr {min($y0, $yt) - 0.2}] [expr {max($y0, $yt) + 0.2}]]
         }
     }
+    # CC's bottom plate, and the via from its top plate's metal 4 down to its track
     foreach sp $special {
-        lassign $sp si sn x y0
-        lappend m3 [list CC [expr {$x - 8.0}] [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]] [list CC [expr {$x + 8.0}] [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]]
-        for {set xx [expr {$x - 7.5}]} {$xx < $x + 8.0} {set xx [expr {$xx + 0.5}]} { lappend m3 [list CC $xx [expr {$y0 - 15.0}] [expr {$y0 + 1.0}]] }
+        lassign $sp si sn x y0 cx0 cy0 cx1 cy1
+        for {set xx $cx0} {$xx <= $cx1 + 0.01} {set xx [expr {$xx + 0.5}]} { lappend m3 [list CC $xx $cy0 [expr {$cy1 + 0.2}]] }
+        foreach t $trk {
+            if {[lindex $t 0] == $si && [lindex $t 1] eq $sn} { lappend m3 [list CC $x [expr {[lindex $t 2] - 0.45}] [expr {[lindex $t 2] + 0.45}]] }
+        }
     }
     set lx [dict create]
     dict for {n pref} $local_pref {
         set ys {}
         foreach t $trk { if {[lindex $t 1] eq $n} { lappend ys [lindex $t 2] } }
         if {[llength $ys] == 0} { error "ddo: local trunk $n has no track" }
+        if {$pref eq "auto"} {
+            # between its columns in the lowest channel and those in the highest: in the
+            # overlap of their spans if they overlap, else midway between the nearer ends
+            set span {}
+            foreach i [lsort -integer [array names cols]] {
+                set xs [lmap c $cols($i) { expr {[lindex $c 0] eq $n ? [lindex $c 1] : [continue]} }]
+                if {[llength $xs]} { lappend span [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
+            }
+            lassign [lindex $span 0] a0 a1
+            lassign [lindex $span end] b0 b1
+            set lo [expr {max($a0, $b0)}]; set hi [expr {min($a1, $b1)}]
+            set pref [expr {$lo <= $hi ? ($lo + $hi) / 2.0 : ($a1 < $b0 ? ($a1 + $b0) / 2.0 : ($b1 + $a0) / 2.0)}]
+        }
         set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set yb [expr {$n in $ports ? $ytop : [tcl::mathfunc::max {*}$ys] + 0.2}]
         set found {}
         for {set k 0} {$k < 400 && $found eq {}} {incr k} {
             set x [g [expr {$pref + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]]
+            # a column of its own net closer than 0.7: the trunk takes that column's x (their
+            # vias would be too close otherwise)
+            foreach m $m3 {
+                lassign $m mn mx m0 m1
+                if {$mn eq $n && abs($mx - $x) < 0.7 && $m0 < $yb && $m1 > $ya} { set x $mx; break }
+            }
             set ok 1
             foreach m $m3 {
                 lassign $m mn mx m0 m1
-                if {$mn ne $n && abs($mx - $x) < 0.7 && $m0 < $yb && $m1 > $ya} { set ok 0; break }
+                if {abs($mx - $x) < 0.7 && $m0 < $yb && $m1 > $ya && ($mn ne $n || $mx != $x)} { set ok 0; break }
             }
             if {$ok} { set found $x }
         }
