@@ -24,11 +24,13 @@ resistor marker and metal 1 to 4.
 | cell | origin (um) | size (um) | ports |
 |---|---|---|---|
 | lapsyn_ddcc_in (block 2) | 0, 0 | 114.6 x 231.2 | top edge: metal-3 trunks, vdd/vss metal 2 |
-| lapsyn_ddcc_out (block 3) | 145, 0 | 185.9 x 245.0 | top edge, metal 3 |
-| lapsyn_rarr (R1, R2) | 6, 276.86 | 133.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
-| lapsyn_core | | 305.9 x 310.9 (95,112 um2) | each track's left end, metal 4 |
+| lapsyn_ddcc_out (block 3) | 149.5, -116.32 | 192.0 x 347.4 | top edge, metal 3 |
+| lapsyn_rarr (R1, R2) | 6, 262.94 | 133.8 x 35.8 | bottom edge, metal 3 (vss metal 2) |
+| lapsyn_core | | 312.3 x 413.3 (129,081 um2, bounding box) | each track's left end, metal 4 |
 
-The blocks sit side by side at the bottom with their ports on their top edges; the array
+The blocks sit side by side with their ports on their top edges, the two top edges level:
+the core's script places block 3 (the taller) so that its top edge is at block 2's, from
+the two cells' port labels, and block 3 reaches 116 um below block 2's bottom. The array
 sits above them with its ports on its bottom edge. Between them runs one channel of metal-4
 tracks at a pitch of 1.2 um, one a net, with empty slots (bottom to top: vss vdd pd_n ib_in
 ib_out, one empty, o, two empty, oi, two empty, x, two empty, t, two empty, a, one empty,
@@ -134,6 +136,75 @@ after make pex): 55.4 degrees at ff_cold (ugf 4.12 MHz), 60.6 at ss_cold (2.72 M
 at tt (3.38 MHz); the revised schematic at ff_cold 61.3 degrees (5.51 MHz); before the
 revision (the last block 2, extracted) 55.3 at ff_cold (README's signoff run). Not run on
 this state: `signoff run signoff/lapsyn.toml`.
+
+### Block 3 revised: W 240 units, new degeneration
+
+The revised block 3 (commit 8f38773: the PMOS output units W 240 in 16 fingers over 67 kohm,
+the Z- NMOS mirror over 50 kohm at W 2.85, RCPO and RCN longer, CC 5 x 5 um, and eight new
+degeneration resistors under MNB, MND2 and over MPT, MPT2, MPD, MPAB, MP3, MP4) doubles the
+block's resistor length (W 1.41: 4,069 to 6,645 um; W 2.85: 1,244 um new) and widens the
+PMOS units' row by 27 um. Block 3 grew from 185.9 x 245.0 to 192.0 x 347.4 um (45,547 to
+66,717 um2, bounding boxes); its part below is the layout as drawn now, its rows numbered
+anew (the units' rows, R2 and R3 in the sections above, are now R4 and R5).
+
+Its fit in the core (layout/lapsyn_core.tcl):
+
+- Block 3 moved from x 145 to 149.5: its spine holds nine more trunks (the new resistors'
+  nets), and its left edge stays 5.7 um from block 2's right edge (110.6).
+- Block 3 is placed so that its top edge (its ports) is level with block 2's: y -116.32 for
+  the two cells as they are (the script reads both tops from the cells' port labels). With
+  block 3 left at y 0, its top edge would be 116 um above block 2's and so would the channel:
+  block 2's stubs for a, t, x and o would rise 120 um side by side. A scratch extraction of
+  that placement doubled x's couplings to ib_in and pd_n (8.7 to 17.1 fF each) and raised x
+  to 102.7 fF. The channel now sits 3 um above both blocks and the array follows it
+  (6, 262.94). The channel's track order is unchanged.
+- The core's outline: 312.3 x 413.3 um (129,081 um2, bounding box), against 305.9 x 311.0
+  (95,129 um2 the same way; 95,112 by signoff). Below block 2 lies an empty 114.6 x 116 um.
+
+Wiring capacitance of the core's nets (every capacitor at the net, fF; capacitance-only
+extractions of the whole core with make pex's commands, from scratch copies of the layout
+scripts whose block-3 tracks carry their nets' labels, in /tmp, not committed; HEAD is the
+core before this revision, with the old block 3):
+
+| net | HEAD | revised block 3 |
+|---|---|---|
+| x | 95.5 | 82.6 |
+| t | 104.2 | 95.9 |
+| a | 134.4 | 120.4 |
+| o | 39.7 | 38.6 |
+| oi | 102.2 | 108.3 |
+| x to a (coupling) | 14.46 | 9.95 |
+| t to a (coupling) | 17.54 | 11.98 |
+| block 3's op | 132.3 | 137.5 |
+| block 3's dmn, dmp | 38.6, 39.2 | 39.2, 37.7 |
+| block 3's nn, pm | 30.8, 46.1 | 33.5, 75.1 |
+| block 3's px | 44.9 | 79.3 |
+| block 3's rnd, rno | 57.1, 60.4 | 27.5, 24.6 |
+
+x, t and a fall because x, zp and zn now reach their cascodes next to block 3's spine and
+because block 2's stubs are short; pm and px (the units' drains, cascode sources) grow with
+the units' width and the M X Z X M row now 72 um wide; oi gains 6.8 fF of coupling to the
+NMOS units' sources, which now run beside it in its channel; rnd and rno are on local trunks.
+
+The X loop and the Z- pole with block 3 drawn and the rest as schematics (scratch cells file:
+block 3's own capacitance-only extraction, block 2, R1, R2 and the other blocks from their
+netlists; `SIGNOFF_NETLIST=... tclsh scripts/run.tcl pmx` at ff 1.98 V -40 C, low R and C,
+and `model_par` at ss 1.62 V -40 C, high R and C, fp as scripts/model.tcl takes it), against
+the same with block 3 as its schematic:
+
+| block 3 | pm_x, ff_cold (ugf) | fp, ss_cold |
+|---|---|---|
+| revised schematic | 63.9 deg (4.60 MHz) | 23.8 MHz |
+| revised, drawn | 66.5 deg (3.95 MHz) | 20.7 MHz |
+| last schematic (before 8f38773) | 57.3 deg (5.51 MHz) | 28.9 MHz |
+| last layout, drawn | 58.6 deg (4.75 MHz) | 24.5 MHz |
+
+Block 3's own wiring lowers the crossing and so raises the margin, as before; it takes 13 %
+off fp (15 % before). The whole core as drawn on this branch (make pex's extraction commands
+in a scratch copy, `CORE=extracted tclsh scripts/run.tcl pmx` and `model_par`; block 2 still
+its layout of pairs W 15 against the schematic's W 30, so an indication only): pm_x 62.7 deg
+at ff_cold (ugf 3.49 MHz), fp 20.45 MHz at ss_cold. Not run: `make pex` with its benches and
+`signoff run` on this core (block 2's layout is another branch's).
 
 ## Block 2: lapsyn_ddcc_in (the MDO-DDCC's input)
 
@@ -306,66 +377,93 @@ On the commit that first added this section (block 2 before the revision):
 ## Block 3: lapsyn_ddcc_out (the MDO-DDCC's output stage)
 
 Drawn by `layout/lapsyn_ddcc_out.tcl`. It writes build/layout/lapsyn_ddcc_out.mag, together
-with the generated device cells. The netlist is block 3's frozen schematic: 30 PMOS, 32 NMOS,
-19 res_high_po (W 1.41) and one 15 x 15 um MiM cap, with ports `vdd vss pd_n ib o x zp zn`.
+with the generated device cells. The netlist is block 3's schematic (as of commit 8f38773):
+30 PMOS, 32 NMOS, 27 res_high_po (21 of W 1.41, 6 of W 2.85) and one 5 x 5 um MiM cap, with
+ports `vdd vss pd_n ib o x zp zn`.
 
 ### Floorplan
 
-There are six rows, and a routing channel sits above each row. A spine of vertical metal-3
+There are eight rows, and a routing channel sits above each row. A spine of vertical metal-3
 trunks runs on the left. It joins the channels and takes the eight ports up to the top edge.
 
-| row | contents | type |
-|---|---|---|
-| R0 | resistor bank A (segments of L 32): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO; bank B (L 21.7): RND RNO RPD RPO | p-sub, vss rail |
-| R1 | bank D (L 31): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy, RCPO; bank C (L 26): RCN RCP | p-sub, vss rail |
-| R2 | NMOS units dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy; cascodes; Z- mirror and its pd switch MSN4; MAB MDAB MD1; bias mirrors | vss rail |
-| R3 | PMOS units dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy; cascodes; Z- mirror and its pd_n switch MSP4; MPTC MPT2C; the other pd_n switches; CC | vdd rail, one n-well |
-| R4 | MNB MND2 (the 12 uA sinks); the other pd switches | vss rail |
-| R5 | MPT MPT2; bias mirrors MPD MPAB MP3 MP4 MPCT MPCO MPCO2 | vdd rail, one n-well |
+| row | y (um) | contents | type |
+|---|---|---|---|
+| R0 | 0 to 48.9 | RNB RND2 (W 2.85, 4 x 27.5 each, D ABBA ABBA D); RPT RPT2 (W 2.85, 2 x 36, D ABBA D); RMPD RPAB RP3 RP4 (W 1.41, 10 x 43.4, D ABCDDCBA x5 D); RCP (8 x 42.25) | p-sub, vss rail |
+| R1 | 59.9 to 99.0 | bank RA (L 32): dummy, RNN1 RNX1 RNZ1 RNX2 RNN2, dummy, RD1, RCNO; RCN (25 x 33.68) | p-sub, vss rail |
+| R2 | 108.4 to 145.0 | bank RC (L 29): dummy, RPM1 RPX1 RPZ1 RPX2 RPM2, dummy; RCPO (20 x 31.1) | p-sub, vss rail |
+| R3 | 152.8 to 185.7 | RND RNO (W 2.85, 16 x 27.5 each, D ABBA x8 D); RPD RPO (5 x 21.7 each, side by side) | p-sub, vss rail |
+| R4 | 192.7 to 226.5 | NMOS: cascodes MNXC MNZC MNNC, Z- mirror MNMIC MNMD MNMOC MNMO and its pd switch MSN4; units dummy MNN1 MNX1 MNZ1 MNX2 MNN2 dummy; MAB MDAB MD1; bias mirrors | vss rail |
+| R5 | 254.3 to 276.1 | PMOS: cascodes MPXC MPZC MPMC, Z- mirror MPMD MPMIC MPMO MPMOC and its pd_n switch MSP4; units dummy MPM1 MPX1 MPZ1 MPX2 MPM2 dummy (W 240, 16 fingers of 15); MPTC, MSP1, CC, MPT2C; the other pd_n switches | vdd rail, one n-well |
+| R6 | 300.7 to 310.4 | MNB MND2 (the 12 uA sinks); the other pd switches | vss rail |
+| R7 | 320.6 to 330.5 | MPT MPT2; bias mirrors MPD MPAB MP3 MP4 MPCT MPCO MPCO2 | vdd rail, one n-well |
 
-The two rows of output units face each other across R2's channel, so that the Z- mirrors'
-gates dmn and dmp and the X stage's gate op join both rows over that one channel.
+The two rows of output units (R4, R5) face each other across R4's channel, so that the Z-
+mirrors' gates dmn and dmp and the X stage's gate op join both rows over that one channel.
+In both rows the cascodes and the Z- mirror come first, next to the spine, and the units
+after them: the outputs x, zp and zn reach the spine in a few um, and the units' drains
+(nx nz nn, px pz pm: the cascodes' sources, low impedance) take the longer tracks. The
+resistors of R6's and R7's devices sit in R0, at the bottom, not above R7: the ports'
+trunks pass no resistor row, and the block's top edge stays as low as the rows R4 to R7
+allow (in the core it is level with block 2's). RND and RNO, the NMOS Z- mirror's 50 kohm,
+sit in R3, the row under their mirror's, and join it on local trunks.
 
 Layers and directions:
 
 - **Metal 1:** the devices' own strips and gate straps. A rail under each row joins the
-  guard rings' bottom metal.
-- **Metal 2:** horizontal only. It carries the source and drain bars inside each device and
-  the channel tracks (pitch 0.8 um). In each channel the Z- mirrors' nodes (dmn dmp spm smn
-  spo smo nn pm) and the outputs (x zp zn) take the lowest tracks, nearest the devices.
+  guard rings' bottom metal. A resistor string's join between neighbouring segments.
+- **Metal 2:** horizontal only. It carries the source and drain bars inside each device, the
+  channel tracks (pitch 0.8 um) and an interleaved string's joins over the other strings'
+  heads. In each channel the Z- mirrors' nodes (dmn dmp spm smn spo smo nn pm) and the
+  outputs (x zp zn) take the lowest tracks, nearest the devices.
 - **Metal 3:** vertical only. It carries one column from each terminal up to its net's
   track, the spine's trunks (pitch 0.7 um) and the local trunks. The ports' slots in the
   spine are vdd vss pd_n ib o, one empty, x, two empty, zp, two empty, zn, one empty.
-- **Local trunks.** dmn, dmp (the Z- mirrors' gates) and op, vab, ptc, ptc2, nrep (the X
-  loop) leave the spine: each rises on a metal-3 trunk at the first x from a preferred one
-  (beside its devices) that is 0.7 um clear of every other net's column and local trunk over
-  its height; the script prints where each went.
+- **Local trunks.** dmn, dmp (the Z- mirrors' gates), rnd, rno (the NMOS Z- mirror's
+  degeneration, R3 to R4) and op, vab, ptc, ptc2, nrep (the X loop) leave the spine: each
+  rises on a metal-3 trunk at the first x from a preferred one that is 0.7 um clear of every
+  other net's column and local trunk over its height; the preferred x lies between the net's
+  columns in its lowest and its highest channel (where their spans overlap, in the overlap),
+  and a trunk that comes within 0.7 um of a column of its own net takes that column's x. The
+  script prints where each went (dmn at x 13.35, between MPMC's drain at 11.1 and MNMIC's
+  at 15.4; op at 79.25, beside MAB's drain at 80.1).
 - **Source and drain strips.** In every multi-finger device (not the dummies) with fingers of
   2 um or more, the generator's metal 1 (and its contacts to the local interconnect) covers
   the source strips over their upper 60 % and the drain strips over their lower 60 %, where
   the bars (at +-W/4) take them; neighbouring source and drain strips face each other on
   metal 1 over a fifth of the finger instead of all of it.
-- **Metal 4:** only CC's top plate, which goes up to its track.
+- **Metal 4:** only CC's top plate, which goes up to its track. CC sits next to MPTC and
+  MSP1, so that op's track ends there.
 
 A device's terminals always leave upwards, into the channel above its row. A net used in
-more than one row, or a port, gets a spine trunk (34 trunks) unless it is one of the seven on
-local trunks. A source on the row's rail is
-tied to the guard ring inside its device.
+more than one row, or a port, gets a spine trunk (40 trunks: the ports and 32 nets) unless
+it is one of the nine on local trunks. A source on the row's rail is tied to the guard ring
+inside its device, and so is a resistor's vss end at a bottom head.
 
 Every MOS keeps the kit generator's own guard ring. The PMOS rows also get one n-well over
 the whole row.
 
-Long resistors are straight segments in series, joined by metal 1 at alternate ends. One
-generator call draws each bank, and the summed L equals the schematic's:
+Long resistors are straight segments in series. One generator call draws each bank (all its
+segments of one length), and each string's segments add to the schematic's L (the script
+prints every sum); a bank's segment length divides its strings' L and is chosen so that the
+banks of a row end near one height:
 
-| resistors | drawn as | total L (um) |
-|---|---|---|
-| RPX, RPZ, RPM | 7 x 31 | 217 |
-| RNX, RNZ, RNN | 5 x 32 | 160 |
-| RD1, RCNO | 10 x 32 | 320 |
-| RCPO | 14 x 31 | 434 |
-| RND, RNO, RPD, RPO | 5 x 21.7 | 108.5 |
-| RCN, RCP | 13 x 26 | 338 |
+| resistors | W | drawn as | total L (um) |
+|---|---|---|---|
+| RPX, RPZ, RPM | 1.41 | 10 x 29 | 290 |
+| RCPO | 1.41 | 20 x 31.1 | 622 |
+| RNX, RNZ, RNN | 1.41 | 5 x 32 | 160 |
+| RD1, RCNO | 1.41 | 10 x 32 | 320 |
+| RCN | 1.41 | 25 x 33.68 | 842 |
+| RCP | 1.41 | 8 x 42.25 | 338 |
+| RPD, RPO | 1.41 | 5 x 21.7 | 108.5 |
+| RMPD, RPAB, RP3, RP4 | 1.41 | 10 x 43.4 | 434 |
+| RND, RNO | 2.85 | 16 x 27.5 | 440 |
+| RNB, RND2 | 2.85 | 4 x 27.5 | 110 |
+| RPT, RPT2 | 2.85 | 2 x 36 | 72 |
+
+A string of an odd number of segments starts at the bottom head of its first and ends at
+the top head of its last; one of an even number starts and ends at top heads, so that the
+signal end of nearly every string is on a top head, next to the channel.
 
 ### Matching
 
@@ -377,47 +475,61 @@ Z- X Z+ X Z- (D M X Z X M D).
 - **Quadratic gradient.** Because X sits next to Z+, a quadratic gradient moves the 0.5
   ratio (one Z+ unit against two X units) by one squared unit-step. The order X M Z M X
   would move it by four. The Z- to X ratio moves by three in either order.
-- **Resistors.** The degeneration resistors of each side form one bank in the same order,
-  with a dummy segment at each end.
-- **Dummies.** Dummy transistors have the units' size (PMOS W 120 L 0.18 nf 8; NMOS W 64
+- **Unit resistors.** The degeneration resistors of each side form one bank in the same
+  order as the units (M X Z X M, each string a block of neighbouring segments), with a
+  dummy segment at each end.
+- **Matched pairs and the vbo mirror.** RND and RNO (the NMOS Z- mirror), RNB and RND2 (the
+  sinks), RPT and RPT2 (the sources) are interleaved ABBA, and the four 100 kohm resistors
+  of the vbo mirror (RMPD RPAB RP3 RP4) ABCDDCBA, each bank with a dummy segment at each
+  end. Every string of such a bank has its centroid on the bank's centre (the script
+  computes it and stops if one is off), so a linear gradient along the row cancels in each
+  ratio. A string runs through its segments left to right, joined on metal 2 at a height of
+  its own in the heads (two strings at -0.45 and +0.45 um from the heads' centre, four at
+  -0.72, -0.24, 0.24, 0.72) where the join passes over another string's heads, on metal 1
+  between neighbouring segments. All segments of a bank have one orientation. RPD and RPO
+  (the PMOS Z- mirror, 25 kohm) stay side by side, five segments each.
+- **Dummies.** Dummy transistors have the units' size (PMOS W 240 L 0.18 nf 16; NMOS W 64
   L 0.5 nf 2). Every terminal of a dummy transistor or dummy segment is tied to the rail.
+- Not matched by placement: MPT against MPT2 and MNB against MND2 (side by side, L 4, as
+  before; their new degeneration carries their match).
 
 ### What was run
 
-These checks ran on the script's output at the commit that added this section. They used
-Magic 8.3.629 and netgen 1.5.321, from a work loop in build/ (not committed).
+On this layout, with Magic 8.3.629 and netgen 1.5.321; block 3 alone from a scratch script in
+/tmp (not committed) with the Makefile's drc and lvs commands on lapsyn_ddcc_out and the
+Makefile's LVS_PREP (read from the Makefile by make):
 
 - **DRC.** Magic DRC, style drc(full), on the flattened cell: 0 errors.
-- **Extraction warnings.** Magic reports 24 "device missing 1 terminal" warnings. These are
-  the tied-off dummies, whose source and drain are one net.
-- **LVS, as extracted.** netgen LVS of the flat extraction (`extract all; ext2spice lvs`)
-  against block 3's schematic netlist, with the kit's netgen setup, does not match. The only
-  differences are the tied-off dummies: one PMOS, one NMOS and one resistor more after
-  parallel merging, each with every pin on vdd or vss.
-- **LVS, dummies left out.** With the 24 devices whose pins are all one net left out of the
-  extracted netlist, netgen reports "Circuits match uniquely", with all eight pins equivalent.
-  - That run adds one line to the kit's netgen setup. It equates Magic's
-    sky130_fd_pr__res_high_po_1p41 (no w) with the schematic's sky130_fd_pr__res_high_po
-    (W 1.41) and leaves w out of that comparison.
-  - signoff's own LVS (group drawn) drops shorted dummies itself. It has not been run on
-    this block: the core's configuration does not exist yet.
-- **Not run.** KLayout DRC, extraction of capacitance and the benches on the extracted
-  block were not run.
+- **LVS.** netgen against build/netlist/lapsyn_ddcc_out.spice (subckt lapsyn_ddcc_out), the
+  kit's sky130A_setup.tcl: "Circuits match uniquely", no property errors. 522 extracted
+  devices, 474 after LVS_PREP drops the 48 tied-off dummies (36 MOS fingers, 12 resistor
+  segments), merged to 90 (30 PMOS, 32 NMOS, 27 resistors, the cap), 60 nets, eight pins.
+- **LVS bites.** In a scratch copy, RCN drawn as 25 x 33.3 (832.5 um against 842, 1.13 %
+  short): property error on RCN. A second copy with the RND/RNO bank as ABBA x7 then ABBB
+  (RND 15 segments, RNO 17): property errors on both (6.45 % and 6.06 %); the script's
+  centroid check, added after it, now stops such a bank before it is drawn.
+- **The core.** `make layout drc`: 0 errors. `make lvs`: "Circuits match uniquely" with
+  property errors in block 2 only (MA1 MA2 MB1 MB2 drawn W 15 against the W 30 of block 2's
+  schematic since d2699c7; block 2's layout is another branch's); every device of block 3
+  and of the array matched with its properties.
+- Block 3's own wiring capacitance and its effect on the X loop and the Z- pole: the
+  section "Block 3 revised" above.
+- **Not run.** KLayout DRC, signoff on the core, `make pex` with its benches.
 
-Cell bounding box (after the wiring-capacitance changes below): x -28.99 to 156.885 um, y
--0.18 to 244.86 um, about 185.9 x 245.0 um. The pins are 0.34 x 1.0 um metal-3 rectangles at
-the top edge, each `port make`:
+Cell bounding box: x -33.19 to 158.835 um, y -0.18 to 347.26 um, 192.0 x 347.4 um (66,717
+um2; before the revision 185.9 x 245.0 um, 45,547 um2). The pins are 0.34 x 1.0 um metal-3
+rectangles at the top edge, each `port make`:
 
 | port | x (um) | y (um) |
 |---|---|---|
-| vdd | -1.670 to -1.330 | 243.86 to 244.86 |
-| vss | -2.370 to -2.030 | 243.86 to 244.86 |
-| pd_n | -3.070 to -2.730 | 243.86 to 244.86 |
-| ib | -3.770 to -3.430 | 243.86 to 244.86 |
-| o | -4.470 to -4.130 | 243.86 to 244.86 |
-| x | -5.870 to -5.530 | 243.86 to 244.86 |
-| zp | -7.970 to -7.630 | 243.86 to 244.86 |
-| zn | -10.070 to -9.730 | 243.86 to 244.86 |
+| vdd | -1.670 to -1.330 | 346.26 to 347.26 |
+| vss | -2.370 to -2.030 | 346.26 to 347.26 |
+| pd_n | -3.070 to -2.730 | 346.26 to 347.26 |
+| ib | -3.770 to -3.430 | 346.26 to 347.26 |
+| o | -4.470 to -4.130 | 346.26 to 347.26 |
+| x | -5.870 to -5.530 | 346.26 to 347.26 |
+| zp | -7.970 to -7.630 | 346.26 to 347.26 |
+| zn | -10.070 to -9.730 | 346.26 to 347.26 |
 
 The script prints the bounding box and the pins each time it runs.
 
@@ -435,11 +547,44 @@ The script prints the bounding box and the pins each time it runs.
    as an extra net. Cause: the script sorted the bars' y positions without their x
    positions, so each y was paired with the other bar's x. Fix: pair each y with its own x.
 
+Redrawing for the revised schematic (commit 8f38773):
+
+5. **Via-2 spacing at a local trunk (1 DRC error).** nrep's trunk landed 0.35 um from a
+   column of its own net, and their two via-2 cuts came too close. Cause: the trunk's search
+   kept 0.7 um from other nets only. Fix: a trunk within 0.7 um of a column of its own net
+   takes that column's x.
+6. **The outputs' trunks past a resistor row.** The first floorplan put the new resistors of
+   R6's and R7's devices in a row above R7: the ports' trunks ran 100 um further, x (block 3
+   alone, scratch extraction) went from 40.2 to 53.6 fF and zp, zn alike, and the block's top
+   edge, with the core's channel, rose by 100 um. Fix: that row at the bottom (R0).
+7. **The outputs' tracks lengthened by the wider units.** With the units first in R4 and R5,
+   as before, the 27 um wider PMOS units pushed the cascodes, and x, zp and zn's tracks in
+   both channels, 27 um further from the spine: x 47.7 fF against 40.2 before the revision,
+   x to zp 13.3 fF against 9.7. Fix: cascodes and Z- mirrors first, units after them (x 29.5
+   fF, x to zp 5.3 fF).
+8. **Two Tcl errors in the script.** Comments written inside the braced list of rows became
+   list words ("expected floating-point number"); the centroid check summed a joined string
+   inside a braced expr ("non-numeric string"). Fix: the comments above the list; the sum as
+   a loop.
+
 ### Open
 
-- **Area.** About 40,000 um2. The resistors, 4,069 um of W 1.41 in 150 segments, take two
-  full rows. The spine carries 18 nets only to join resistors to their transistors in
-  other rows. A tighter floorplan would put each bank next to its transistors and let rows
-  reach the channel below them too.
-- **Dummies in netgen.** Plain netgen keeps the tied-off dummies. The core's LVS has to drop
-  them, as signoff's does, or count them.
+- **Area.** 66,717 um2 (bounding box). The resistors, 6,645 um of W 1.41 and 1,244 um of
+  W 2.85 in 254 segments (12 of them dummies), take four of the eight rows; in the core the
+  block reaches 116 um below block 2 and leaves 114.6 x 116 um empty there. The spine
+  carries 32 nets, 25 of them only to join resistors to their transistors in other rows.
+- **pm and px.** The PMOS units' drains' wiring grew with the units (pm 46 to 75 fF, px 45
+  to 79 fF in the core); the common-centroid row of five W 240 units is 72 um wide.
+- **The PMOS units' resistors** are side by side in the units' order, not interleaved (as
+  before).
+- **Models of the drawn resistors.** The extraction names the kit's fixed-width models
+  (res_high_po_1p41, _2p85), one a segment; block 2's note above found a segmented string
+  3.6 % above the schematic's one resistor at W 1.41. Block 3's strings (2 to 25 segments of
+  21.7 to 43.4 um) were not measured that way.
+- **Tried, not kept:** RND's and RNO's signal ends at their bank's left end, nearer their
+  mirror: rnd and rno 8 fF lower, dmp 1.4 fF higher (block 3's extraction); with block 3
+  drawn and the rest as schematics, fp 20.70 against 20.67 MHz at ss_cold and pm_x 66.3
+  against 66.5 deg at ff_cold.
+- **Not reached on this branch:** the whole core's benches with block 2's layout current
+  (its pairs are W 15 against W 30 in its schematic); fp at ss_cold on the whole core was
+  20.45 MHz with that stale block 2, against the plan of 20.
