@@ -6,7 +6,8 @@ synthetic inductor: one modified dual-output differential difference current con
 (MDO-DDCC), two matched resistors and a grounded capacitor, Leq = 2 C R1 R2, after
 "Lossy/Lossless Floating/Grounded Inductance Simulation Using One DDCC" (Radioengineering,
 2012), section 2. A tank capacitor Ct and a series resistor Rt complete it:
-f0 = 1 / (2 pi sqrt(2 C R1 R2 Ct)), C = Ct = 10 pF, R near 116 kohm, filter Q near 6.
+f0 = 1 / (2 pi sqrt(2 C R1 R2 Ct)), C = Ct = 10 pF, R near 116 kohm, filter Q near 5.5
+(set by Rt and a deliberate, ratio-stable inductor loss, so that Q stays under 7 over mismatch).
 Supply 1.62 to 1.98 V, -40 to 105 C; the chip powers it only during each measurement burst,
 and a wake-up sequencer brings it up: it settles within 41 us of enable at every corner.
 
@@ -17,7 +18,10 @@ the filter is measured on its capacitance-only extraction, the other blocks as s
 Verilog-A model of the MDO-DDCC tracks the transistors' centre frequency within 0.9 % at every
 corner. An in-band overload that would latch the MDO-DDCC is detected at x and released
 through the precharge by the sequencer (doc/overload-release.md). Every binding row is met at
-the five corners and in mismatch; the noise stretch row is not (signoff/pending). The
+the five corners and in mismatch, and the filter's Q, the inductor's loss and in-tune THD hold
+with 3 sigma of margin on 30 mismatch samples (the yield revision, doc/ddcc-headroom.md); the
+noise stretch row is not met, and the long Monte Carlo runs are not yet rerun on the revised
+core (signoff/pending). The
 datasheet is doc/datasheet.md.
 
 ## Block diagram
@@ -44,7 +48,7 @@ datasheet is doc/datasheet.md.
 | 5 | lapsyn_vmid | res_high_po mid-rail divider, folded flipped-voltage follower with a loop amplifier | xschem/lapsyn_vmid.sch |
 | - | lapsyn_pre | NMOS switches tying t and a to vmid | xschem/lapsyn_pre.sch |
 | - | lapsyn_ovd | overload detector: x above 0.8 vdd raises ovd (comparator, res_high_po divider off in power-down) | xschem/lapsyn_ovd.sch |
-| - | lapsyn_core | blocks 2 and 3 with R1 (71 units) and R2 (69 units); o and oi as ports; the drawn block | spice/lapsyn_core.spice, spice/lapsyn_r.spice; layout/lapsyn_core.tcl |
+| - | lapsyn_core | blocks 2 and 3 with R1 (71.5 units) and R2 (69 units); o and oi as ports; the drawn block | spice/lapsyn_core.spice, spice/lapsyn_r.spice; layout/lapsyn_core.tcl |
 | - | lapsyn | the filter: core, C, Ct, Rt, blocks 1, 4, 5, pre, the detector, the X-loop probe between o and oi | spice/lapsyn.spice |
 | - | lapsyn_seq | wake-up sequencer: pd_ref_n and pre, pd_core_n at 30 us, pre low at 40 us, rdy at 120 us; ovd after the wake re-runs the pre phase | rtl/lapsyn_seq.sv |
 | - | lapsyn_ddcc (model) | Verilog-A model of the MDO-DDCC, its parameters from the core alone at each corner | model/lapsyn_ddcc.va, spice/lapsyn_model.spice |
@@ -59,54 +63,63 @@ long Monte Carlo runs in doc/sweep-mc/.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/lapsyn.toml` on 2026-12-24 (the
-overload release merged; SIGNOFF PASS for the judged rows, with the noise stretch row missed
-and the long mismatch runs' misses listed in signoff/pending). The long mismatch runs are in
-doc/sweep-mc/summary.md: every locked row's limit is missed there by some samples (filter Q
-above 7 in 23 of 200 at tt). Source: "extracted" is the drawn core's capacitance-only extraction (signoff's, from
-build/layout/lapsyn_core.gds) with the other blocks as schematics; "model" is the Verilog-A
-model against that; the sequencer's rows are the RTL, its gate netlist and the stock OpenROAD
-flow. Corners as the specification's check names them (tt 1.8 V 27 C; ss_cold, ss_hot 1.62 V
-with high R and C; ff_cold, ff_hot 1.98 V with low R and C); mismatch rows are 30 fixed-seed
-samples at tt. `signoff run signoff/lapsyn_core.toml` (the core alone: Magic and KLayout DRC,
-LVS, extraction, its row, the layout fault) ends SIGNOFF PASS.
+Every figure below is from one run of `signoff run signoff/lapsyn.toml` on 2026-12-24 on the
+yield revision (blocks 2 and 3 resized, R2/R1 = 69/71.5, the core redrawn; its spec check
+passed 28 of 28 items; the run was stopped during its faults check to free the machine for CI,
+whose run of the same commit judges the faults). Source: "extracted" is the drawn core's
+capacitance-only extraction (signoff's, from build/layout/lapsyn_core.gds) with the other
+blocks as schematics; "model" is the Verilog-A model against that; the sequencer's rows are the
+RTL, its gate netlist and the stock OpenROAD flow. Corners as the specification's check names
+them (tt 1.8 V 27 C; ss_cold, ss_hot 1.62 V with high R and C; ff_cold, ff_hot 1.98 V with low
+R and C); mismatch rows are 30 fixed-seed samples at tt (and at ss_cold where named).
+`signoff run signoff/lapsyn_core.toml` (the core alone: Magic and KLayout DRC, LVS,
+extraction, its row, the layout fault) ends SIGNOFF PASS on the same core. The long Monte Carlo
+runs in doc/sweep-mc/ are of the core before the revision (signoff/pending, sweep_mc_yield).
 
-| row | limit | tt | worst (where) | source | status |
-|---|---|---|---|---|---|
-| f0_typical (ac.f0_khz) | 90 to 110 kHz | 94.22 | - | extracted | met |
-| f0_untrimmed (ac.f0_khz) | 70 to 130 kHz | 94.22 | 71.79 (ss_hot), 126.4 (ff_cold) | extracted | met |
-| q_filter (ac.q) | 3.5 to 7 | - | 6.12 (ss_hot) to 6.53 (ff_cold) | extracted | met |
-| q_inductor (lind.ql) | at least 10 | - | 17.9 (ff_hot) | extracted | met |
-| q_inductor_mc (lind.ql) | at least 8, 30 samples | - | 15.3 (sample 27) | extracted | met |
-| no_oscillation_mc (wake.osc_mvpp) | at most 1 mV, 30 samples | - | 1.2e-06 (sample 14) | extracted | met |
-| wake_settle (wake.t_settle_us) | at most 150 us | 40.8 | 40.8 (ss_cold) | extracted | met |
-| wake_settle_mc, project (wake.t_settle_us) | at most 150 us, 30 samples | - | 72.6 (sample 18) | extracted | met |
-| wake_no_false_ovd, project (wake.ovd_trips) | 0 | 0 | 0 | extracted | met |
-| idd_enabled (wake.idd_ua) | at most 150 uA | 126.5 | - | extracted | met |
-| thd (thd.thd_db) | at most -40 dB | -46.7 | -46.7 (tt) | extracted | met |
-| thd_in_tune, project (thd_intune.thd_db) | at most -40 dB | - | -41.9 (ss, 1.62 V, -40 C, typical R and C) | extracted | met |
-| pm_x_loop (pmx.pm_deg) | at least 50 deg | - | 55.3 (ff_cold) | extracted | met |
-| pm_out_buffer (pmo.pm_deg) | at least 50 deg | - | 66.2 (ff_hot) | schematic (block 4 alone) | met |
-| pm_vmid (pmv.pm_deg) | at least 50 deg | - | 74.5 (ff_cold) | extracted | met |
-| bias_startup (bias.t_start_us) | at most 30 us | - | 0.095 (ss_hot) | schematic (block 1 alone) | met |
-| model_f0 (model.f0_err_pct) | at most 3 % | - | 0.89 (ss_cold) | model against extracted | met |
-| ovl_recovery, project (ovl.amp_err_pct) | at most 2 % | - | 0.0013 (ss_hot) | extracted | met |
-| ovl_in_tune, project (ovl_intune.amp_err_pct) | at most 2 % | - | 2.4e-06 | extracted | met |
-| ovl_residue, project (ovl.resid_err_mv) | at most 1 mV | - | 0.057 (ff_cold) | extracted | met |
-| ovl_residue_in_tune, project (ovl_intune.resid_err_mv) | at most 1 mV | - | 0.031 | extracted | met |
-| seq_bench (seq.failures) | 0 | 0 | - | RTL, gate netlist, XSPICE netlist, around the model | met |
-| seq_route (flow.violations) | 0 | 0 | - | OpenROAD, sky130hd | met |
-| seq_setup, seq_hold (flow) | at least 0 ns | - | 48.0, 0.107 ns | OpenROAD, slow and fast | met |
-| ipd_fast_hot, stretch (pd.ipd_na) | at most 500 nA | - | 202 (ff_hot) | extracted | met |
-| noise_out, stretch (noise.vn_uvrms) | at most 100 uV | 1012 | - | extracted | missed |
+| row | limit | worst (where) | source | status |
+|---|---|---|---|---|
+| f0_typical (ac.f0_khz) | 90 to 110 kHz | 94.14 (tt) | extracted | met |
+| f0_untrimmed (ac.f0_khz) | 70 to 130 kHz | 71.87 (ss_hot) to 125.9 | extracted | met |
+| q_filter (ac.q) | 3.5 to 7 | 5.46 to 5.91 (ff_cold) | extracted | met |
+| q_filter_3s, project (ac.q) | mean +- 3 sigma in 3.5 to 7, tt and ss_cold | 4.69 to 6.37 | extracted | met |
+| q_inductor (lind.ql) | at least 10 | 13.3 (ff_hot) | extracted | met |
+| q_inductor_mc (lind.ql) | at least 8, 30 samples | 11.8 (sample 21) | extracted | met |
+| loss_3s, project (lind.loss) | mean +- 3 sigma in 0 to 0.125, tt and ss_cold | 0.040 to 0.098 (ss_cold) | extracted | met |
+| no_oscillation_mc (wake.osc_mvpp) | at most 1 mV, 30 samples | 1.5e-06 | extracted | met |
+| wake_settle (wake.t_settle_us) | at most 150 us | 40.8 | extracted | met |
+| wake_settle_mc, project | at most 150 us, 30 samples | 66.6 (sample 8) | extracted | met |
+| wake_no_false_ovd, project (wake.ovd_trips) | 0 | 0 | extracted | met |
+| idd_enabled (wake.idd_ua) | at most 150 uA | 128.0 (tt) | extracted | met |
+| thd (thd.thd_db) | at most -40 dB | -49.1 (ff_cold) | extracted | met |
+| thd_in_tune, project (thd_intune.thd_db) | at most -40 dB | -45.2 | extracted | met |
+| thd_in_tune_mc, project | at most -40 dB, 30 samples | -41.4 (sample 15) | extracted | met |
+| pm_x_loop (pmx.pm_deg) | at least 50 deg | 59.9 (ss_hot) | extracted | met |
+| pm_out_buffer (pmo.pm_deg) | at least 50 deg | 66.2 (ff_hot) | schematic (block 4 alone) | met |
+| pm_vmid (pmv.pm_deg) | at least 50 deg | 74.5 (ff_cold) | extracted | met |
+| bias_startup (bias.t_start_us) | at most 30 us | 0.095 (ss_hot) | schematic (block 1 alone) | met |
+| model_f0 (model.f0_err_pct) | at most 3 % | 1.36 (ss_cold) | model against extracted | met |
+| ovl_recovery, project (ovl.amp_err_pct) | at most 2 % | 0.00035 (ss_cold) | extracted | met |
+| ovl_in_tune, project | at most 2 % | 5.7e-05 | extracted | met |
+| ovl_residue, project (ovl.resid_err_mv) | at most 1 mV | 0.026 | extracted | met |
+| ovl_residue_in_tune, project | at most 1 mV | 0.027 | extracted | met |
+| seq_bench (seq.failures) | 0 | 0 | RTL, gate netlist, XSPICE netlist, around the model | met |
+| seq_route (flow.violations) | 0 | 0 | OpenROAD, sky130hd | met |
+| seq_setup, seq_hold (flow) | at least 0 ns | 48.0, 0.107 ns | OpenROAD, slow and fast | met |
+| ipd_fast_hot, stretch (pd.ipd_na) | at most 500 nA | 202 (ff_hot) | extracted | met |
+| noise_out, stretch (noise.vn_uvrms) | at most 100 uV | 668 (tt) | extracted | missed |
+
+The datasheet (doc/datasheet.md) is of the run before the revision and was not regenerated here.
 
 Everything not met or not built stands in signoff/pending, with its reason. The planted
-faults are caught: no_startup and no_startup_ref (wake_settle, bias_startup), broken_f0q (the
+faults, each of which signoff's faults check must see caught: no_startup and no_startup_ref (wake_settle, bias_startup), broken_f0q (the
 scripts' tests), no_async_clear and one_flop_sync (seq_bench), small_miller_cap in block 4
 (pm_out_buffer; it also moves the model's buffer pole), seq_ignores_ovd (ovl_recovery and
 seq_bench), ovd_vth_shorted (ovl_recovery), and in the core's layout r2_unit_dropped (LVS,
-signoff/lapsyn_core.toml). doc/crossings.md has the block benches at the crossings of the
-specification's ranges (schematic, before the drawn core).
+signoff/lapsyn_core.toml; run and caught on this revision). The filter's faults were not run
+in the signoff run above; CI runs them on this commit. doc/crossings.md has the block benches
+at the crossings of the specification's ranges (schematic; the core's on the yield revision).
+`CORNER=.. TEMP=.. VDD=.. tclsh scripts/budget.tcl -jobs N` gives sigma(1/QL) term by term
+(doc/benches.md); benches/noise_floor.sp the tank's passive noise floor.
 
 ## Use
 
