@@ -278,3 +278,29 @@ schematic, the five corners of the specification's check unless named.
     body's resistance is stepped by ngspice's alter on the netlist as it is, and the script
     fails unless the deck's nominal 1/QL equals lind's and the last run, with every device
     restored, equals the first.
+48. **A wider linear range made in-tune THD over mismatch worse.** Block 2's degeneration at
+    150 kohm (I R up by half) took three failing in-tune seeds from -35 to -39 dB down to -31.8
+    to -35.5 dB; at 70 kohm they rose to -40.1 to -43.1 dB (thd, ss, 1.62 V, -40 C, typical R
+    and C, MC=mismatch, schematic). Cause: the failing samples were not compressing in the
+    pairs; their X offset (about 30 mV on t and a) took the split tails to VDSAT at the crest
+    (seed 16: 61 mV against 45). Fix: the pairs at W 30, whose lower VGS gives the tails 20 mV;
+    with the lower Q, -48.9 to -41.4 dB on 30 samples. The 70 kohm variant also cost X-loop
+    margin (52.3 deg at ff_cold) and was dropped.
+49. **One whole unit of R2 was too much loss.** R2/R1 = 68/71 gave 1/QL +0.042 and 0.102 at
+    ss_hot: QL 9.8 against the locked 10 (lind, schematic). Fix: R1 of 71.5 units (a half unit
+    at its end) and the unit shortened to L 5.85 to keep f0: +0.024, QL 12.2 at ss_hot.
+50. **Block 3: wider units with the compensation unchanged lost the X loop's gain and margin.**
+    W 360 units over 100 kohm left MAB 0.087 V at ss -40 C (the units' wells at vdd add body
+    effect, 14 mV of |VGS| per 64 mV of source drop) and gave pmx three crossings; widening
+    alone dropped the loop's notch gain from 2.46 to 1.44 and fc from 5.8 to 3.6 MHz, which
+    doubled the bias terms of the budget. Fix: W 240 over 67 kohm, degeneration sized to the
+    |VGS| saved with the body effect counted, CC cut from 15 x 15 to 5 x 5 um so that op's
+    capacitance and the crossing stay; MAB keeps 0.12 V.
+51. **The MNB/MND2 degeneration cost in-tune THD 1.1 dB** (-42.1 to -41.0 on block 3 alone,
+    schematic) with a higher Q and fundamental. Kept for the noise and the offset (DR27); the
+    lower Q of the new deliberate loss took the in-tune point to -45.8 dB.
+52. **Block 3's first floorplan ran x, zp and zn 100 um further** (x 40 to 54 fF) with the new
+    resistor row on top, and the wider units pushed the outputs out (x 47.7 fF). Fix: that row at
+    the bottom, the cascodes and Z- mirrors before the units beside the spine (x 29.5 fF in the
+    block); block 3 placed with its top level with block 2's, which kept the channel low
+    (doc/layout.md).
