@@ -252,7 +252,7 @@ layout-png: $(GDS) build/leaf/lapsyn_tank/lapsyn_tank.gds $(TOP_GDS)
 # ---- the datasheet ---------------------------------------------------------------------
 # scripts/datasheet.tcl writes doc/datasheet.md and doc/datasheet/*.png from the finished
 # signoff run in DS_RUN (`signoff run signoff/lapsyn.toml` first) and its own plot runs in
-# build/datasheet, which take the header and cells (the core's extraction) of that run. The
+# build/datasheet, which take the header and cells (each leaf's extraction) of that run. The
 # model's THD plot takes the card that make model writes at tt; the layout's picture, the GDS.
 DS_RUN ?= build/signoff/lapsyn
 .PHONY: datasheet

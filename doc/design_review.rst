@@ -327,3 +327,7 @@ Lesser findings: the README gives the model's f0 error as the run gives it and i
 mismatch as measured (mean + 3 sigma of the 30 samples); doc/crossings.md has its core table's
 header row back; the reasons of the new rows in the sign-off configuration and the header of
 scripts/sweep_mc.tcl cite the specification and the design review.
+
+Documents: the README, the datasheet and the trim's page say that the trim search's 1.1 % holds
+at its own corner with each leaf extracted alone, that a part's own error adds to its drift,
+and what vmid may carry.

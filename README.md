@@ -13,7 +13,9 @@ measurement burst, and a wake-up sequencer brings it up: it settles within 41 us
 every corner (clock 4 MHz), within 68 us on 30 mismatch samples at tt, and at ss_cold with
 the clock 20 % fast.
 A five-bit capacitor trim switches equal binary fractions of C and Ct, so that f0 moves and Q
-stays: the trim search puts f0 within 1.1 % of 100 kHz at every corner (doc/trim.md).
+stays: the trim search finds, at the corner where it runs, a code within 1.1 % of 100 kHz (each
+leaf extracted alone); a code found at 27 C and held moves with temperature (datasheet, Drift of
+a trimmed part).
 
 Every block is at transistor level, and every leaf block is drawn by a short Magic Tcl script
 (layout/), with its own configuration that checks Magic's and KLayout's DRC, LVS and a

@@ -4,9 +4,10 @@ The plan is the architecture's ("Beyond the specification", Trim) and the design
 findings DR28 to DR32: C (a to vmid) and Ct (t to vmid) switched by equal fractions, so that
 f0 = 1/(2 pi sqrt(2 C R1 R2 Ct)) scales as 1/C and Q stays; five bits trim[4:0]; the reset
 code 16 keeps the untrimmed centring. This page has the banks, the switches and their figures.
-Every figure is from the schematic core (`make netlist`; `env CORNER=.. TEMP=.. VDD=.. [RC=..]
-TRIM=N tclsh scripts/run.tcl BENCH`, one ngspice thread a run), run on 2026-12-25 on the
-yield revision's core; nothing here is extracted. The trim search bench, its rows and the
+Every run before the last section ("Resized for the drawn tank", which names its own) is on the
+schematic core (`make netlist`; `env CORNER=.. TEMP=.. VDD=.. [RC=..] TRIM=N tclsh
+scripts/run.tcl BENCH`, one ngspice thread a run), run on 2026-12-25 on the yield revision's
+core; a figure from a drawn cell's extraction says so. The trim search bench, its rows and the
 sequencer's trim register are not part of this page.
 
 ## Banks (lapsyn_tank, xschem/lapsyn_tank.sch)
@@ -132,14 +133,13 @@ The wake at codes 0, 5, 29 and 31 (tt, ss -40 C, ff -40 C) settles in 40.8 us as
 reset code. The model (make model): f0_err_pct 0.452 % at tt, 1.388 % at ss, -40 C, 1.62 V
 (0.451 and 1.381 before); 2.0 % at ss, -40 C, code 5 (not a row).
 
-## Not done
+## Open
 
-The top's wiring and its extraction (the switches and the precharge are drawn, each in a
-deep n-well with its p-well on vmid: the layout page, "The trim's switches" and "The
-precharge"; the capacitor array is drawn as lapsyn_tank: the layout page, lapsyn_tank, has its
-extraction and the filter's f0 and range on it); the sequencer's trim register (benches/lib/seq_loop.spice drives trim0..trim4
-from trim_code's bits for now); the trim search bench and its rows; a trim made at 27 C and
-kept over temperature.
+Built outside this page since: the trim search bench and its rows, the sequencer's trim
+register, the whole filter's drawing, and the drift of a part trimmed at 27 C and held (the
+datasheet, Drift of a trimmed part). Open: the trim's rows are judged with each leaf extracted
+alone, without the wiring between the leaves, which lowers f0 (signoff/pending, rows trim and
+drawing).
 
 ## Resized for the drawn tank
 
@@ -149,8 +149,9 @@ range f0(0)/f0(31) fell to 1.916 at tt, under the 1.95 that the plan asks (DR29)
 reset code fell to 92.26 kHz at tt and 70.32 kHz at ss_hot, 0.45 % above the untrimmed row's
 70 kHz. With C(code) = A + code e read off that extraction (A = 6.91 pF, e = 0.204 pF), a
 range of 1.97 or more with C(16) 2.3 % lower needs e 1.5 % larger at least and A 0.3 pF
-smaller: dC 10.45 um (e up 3 %), C0 27.58 um (6.15 pF). On the whole extraction (every leaf
-drawn, `signoff sim signoff/lapsyn.toml ac` and `trim`, --samples 0): f0 at the reset code
+smaller: dC 10.45 um (e up 3 %), C0 27.58 um (6.15 pF). With every leaf drawn, each leaf
+extracted alone (`signoff sim signoff/lapsyn.toml ac` and `trim`, --samples 0; not the whole
+filter's extraction: the wiring between the leaves is not in these runs): f0 at the reset code
 94.04 kHz at tt (Q 5.683), 71.69 kHz at ss_hot, 125.92 kHz at ff_cold; the trim at tt finds
 code 13, 100.27 kHz (0.27 %), range 142.01/71.66 = 1.982, Q 5.765, QL 14.69, THD -45.9 dB.
 The other corners' range is the trim bench's in the signoff run.
