@@ -29,7 +29,7 @@
 # output in its run.out) instead of running them again, for a change of the text or the plots.
 # Each transistor run takes the corner's header and the cells from the signoff run's own
 # folder of the same bench and corner (RUN/spec/BENCH/CORNER: header.spice, cells.spice,
-# which hold the core's extraction that signoff made), so that the plots show the very
+# which hold the leaves' extractions that signoff made), so that the plots show the very
 # netlists whose figures the table gives. The layout's picture is drawn from
 # build/top/lapsyn.gds (the whole filter) by doc/layout/lapsyn_core_png.py ($PYTHON_EXE, KLayout);
 # gnuplot draws the rest.
@@ -270,6 +270,17 @@ proc source_of {bench where} {
     return "extracted: [join $ext {, }]; schematic: [join $sch {, }]"
 }
 
+# source_of in the datasheet's prose ("each leaf extracted alone": every leaf from its own
+# extraction, without the wiring between leaves), and the short form for a plot's title
+proc leafwords {bench where} {
+    string map {{every cell extracted} {each leaf extracted alone}
+        {extracted core} {the core's extraction, the other leaves' schematics}} [source_of $bench $where]
+}
+proc leaftitle {bench where} {
+    string map {{each leaf extracted alone} {each leaf extracted}
+        {the core's extraction, the other leaves' schematics} {extracted core}} [leafwords $bench $where]
+}
+
 set rowlines {}
 set stretch {}
 foreach row $table {
@@ -311,7 +322,7 @@ set pins {
     vss {"ground" "ground of the filter and of every block"}
     in {"input" "filter input, at vmid in DC; the rows drive it from vmid through 10 kohm"}
     out {"output" "filter output from the output buffer (block 4), near vmid in DC; the rows load it with 2 pF"}
-    vmid {"output" "the signal ground, vdd/2, from block 5; every grounded element of the filter returns to it"}
+    vmid {"output" "the signal ground, vdd/2, from block 5; every grounded element of the filter returns to it; load: high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate"}
     pd_ref_n {"input" "enable of the reference and vmid (blocks 1 and 5), active high; from lapsyn_seq"}
     pd_core_n {"input" "enable of the MDO-DDCC and the output buffer (blocks 2, 3, 4), active high; from lapsyn_seq"}
     pre {"input" "precharge: high ties t and a (never x) to vmid during the wake-up; from lapsyn_seq"}
@@ -674,7 +685,7 @@ foreach c $corners {
     lappend aclegend $cn [list $f0 $q [need $f gain_db ac_$cn]]
     lappend pl "'[file join [rundir ac_$cn] ac.txt]' skip 1 using 1:(20*log10(\$2)) with lines lw 2 title '$cn ([dict get $c vdd] V, [dict get $c temp] C): f0 [format %.1f $f0] kHz, Q [format %.2f $q]'"
 }
-gnuplot ac_corners "set title 'lapsyn: gain from in to out at the five corners (extracted core)'
+gnuplot ac_corners "set title 'lapsyn: gain from in to out at the five corners ([leaftitle ac tt])'
 set xlabel 'frequency (Hz)'; set ylabel 'gain (dB)'
 $logf
 set xrange \[1e4:1e6\]; set yrange \[-40:5\]
@@ -693,7 +704,7 @@ set arrow from 40,-40 to 2000,-40 nohead dt 2 lc rgb 'red'
 set label 'row thd: at most -40 dB' at 45,-37 tc rgb 'red'
 plot '$out/model_thd.dat' using 1:2 with linespoints lw 2 pt 7 title 'model (Verilog-A): THD', \
      '' using 1:3 with linespoints dt 3 pt 6 title 'model: residue (bins that are no harmonic)', \
-     '-' using 1:2 with points pt 5 ps 2 lc rgb 'black' title 'transistors, extracted core, 200 mVpp: [format %.1f $tr_thd] dB'
+     '-' using 1:2 with points pt 5 ps 2 lc rgb 'black' title 'transistors, [leaftitle thd tt], 200 mVpp: [format %.1f $tr_thd] dB'
 200 $tr_thd
 e"
 
@@ -709,7 +720,7 @@ foreach {k lab y} {seq_ref_us "pd_ref_n and pre rise" 0.55 seq_core_us "pd_core_
     append labels "set label '$lab' at $wk($k), graph $y offset 0.5,0 font ',8'\n"
 }
 set ts [expr {$en_us + $wk(t_settle_us)}]
-gnuplot wake "set multiplot layout 2,1 title 'lapsyn: wake-up at tt, en at 10 us (extracted core)'
+gnuplot wake "set multiplot layout 2,1 title 'lapsyn: wake-up at tt, en at 10 us ([leaftitle wake tt])'
 set xlabel 'time (us)'; set grid
 set xrange \[0:150\]
 $marks
@@ -741,7 +752,7 @@ foreach f $lfr l $lleq {
 }
 set leq100 ""
 foreach f $lfr l $lleq { if {$f <= 1e5} { set leq100 $l } }
-gnuplot ql_frequency "set title 'lapsyn: synthetic-inductor Q and inductance against frequency, tt (extracted core)'
+gnuplot ql_frequency "set title 'lapsyn: synthetic-inductor Q and inductance against frequency, tt ([leaftitle lind tt])'
 set xlabel 'frequency (Hz)'; set ylabel 'QL = Im Z / Re Z'; set y2label 'Leq (mH)'
 $logf
 set xrange \[1e4:1e6\]
@@ -844,7 +855,7 @@ lappend d "The chip powers the filter only during each measurement burst. A wake
     "(lapsyn_seq, synthesisable SystemVerilog on the logic supply) starts the reference and vmid," \
     "holds the tank's nodes at vmid while they settle, enables the MDO-DDCC and the buffer at 30 us," \
     "releases the tank at 40 us and raises rdy at 120 us. In the signoff run of this datasheet the" \
-    "leaf cells simulated were: [string map {{every cell extracted} {each leaf's own extraction}} [string map {{extracted core} {the core's extraction, the other leaves' schematics}} [source_of ac tt]]] (its ac run at tt). Every leaf is drawn, C, Ct," \
+    "leaf cells simulated were: [leafwords ac tt] (its ac run at tt). Every leaf is drawn, C, Ct," \
     "their trim banks and Rt as lapsyn_tank, and the whole filter too (layout/lapsyn.tcl). A Verilog-A" \
     "model of the MDO-DDCC (OpenVAF) stands in for the core in system simulation." ""
 
@@ -861,6 +872,7 @@ lappend d "| quantity | value |" "|---|---|"
 lappend d "| supply vdd (and the sequencer's vdig) | 1.62 to 1.98 V |" \
     "| temperature | -40 to 105 C |" \
     "| load on out | 2 pF |" \
+    "| load on vmid | high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate |" \
     "| source | in driven from vmid through 10 kohm in every bench of the whole filter |" \
     "| input used by the rows | small signal (ac, noise); 200 mVpp at 100 kHz (thd, thd_in_tune); quiet input (wake); a 50 us burst of 1.8 Vpp at the tank's f0, then 200 mVpp (ovl) |" \
     "| clock of the sequencer | 3.2 to 4.8 MHz (4 MHz nominal; rows wake_fast_clock and wake_fast_clock_ovd run the wake at 4.8 MHz) |" \
@@ -900,10 +912,13 @@ lappend d "The twelve largest single sources (a source of the core: the extracte
 lappend d "## Drift of a trimmed part" ""
 lappend d "A part trimmed at 27 C and held over temperature: the trim search (scripts/trim.tcl) at tt," \
     "[format %g $ttvdd] V, 27 C with each pairing of resistors and capacitors finds the code; the ac bench then runs at" \
-    "that code at -40, 27 and 105 C (plot runs build/datasheet/drift_trim_RC and drift_ac_RC_T, on the" \
-    "cells of the signoff run's ac folder at tt: extracted core). f0 in kHz, its error from 100 kHz" \
+    "that code and [format %g $ttvdd] V at -40, 27 and 105 C (plot runs build/datasheet/drift_trim_RC and drift_ac_RC_T, on the" \
+    "cells of the signoff run's ac folder at tt: [leafwords ac tt]). f0 in kHz, its error from 100 kHz" \
     "and the filter's Q at each temperature; printed, not judged by any row (trim_f0 judges the" \
-    "search at each corner)." "" \
+    "search at each corner). A part's own error at 27 C, up to half a step (1.6 %: half the largest" \
+    "step between neighbouring codes, at tt on the schematic: the trim's page \"The five-bit capacitor trim\"," \
+    "section \"Range and step\"), adds to the drift from 27 C, so the worst error holds for these" \
+    "three codes only." "" \
     "| R and C | code | error at 27 C by the search (%) | f0 at -40 C | f0 at 27 C | f0 at 105 C | worst error (%) |" \
     "|---|---|---|---|---|---|---|" {*}$driftlines ""
 
@@ -912,27 +927,27 @@ set acruns [join [lmap c $corners {string cat "build/datasheet/ac_" [dict get $c
 lappend d "!\[AC response at the five corners\](datasheet/ac_corners.png)" "" \
     "**AC response, in to out, at the five corners.** Plot runs $acruns (benches/ac.sp through" \
     "scripts/run.tcl, each with the header and cells of the signoff run's ac folder of its corner);" \
-    "source: extracted core. f0 and Q in the key are scripts/f0q.tcl's, as the ac bench prints" \
+    "source: [join [lsort -unique [lmap c $corners {leafwords ac [dict get $c name]}]] {; }]. f0 and Q in the key are scripts/f0q.tcl's, as the ac bench prints" \
     "them (tt: [format %.2f [lindex $ac_tt 0]] kHz, Q [format %.3f [lindex $ac_tt 1]])." ""
 lappend d "!\[THD against input amplitude\](datasheet/thd_amplitude.png)" "" \
     "**THD against input amplitude at 100 kHz, tt.** The model: plot run build/datasheet/model_thd_tt" \
     "(benches/model_thd.sp, the filter with the Verilog-A MDO-DDCC, the card that make model wrote" \
     "in build/model/tt_27_1.8 from $modelcore), THD from scripts/thd.tcl over the last 10 of 35" \
     "periods as the thd bench takes it; the dotted curve is the residue, the bins that are no" \
-    "harmonic. The transistors: plot run build/datasheet/thd_tt (benches/thd.sp, extracted core)," \
+    "harmonic. The transistors: plot run build/datasheet/thd_tt (benches/thd.sp, [leafwords thd tt])," \
     "[format %.1f $tr_thd] dB at 200 mVpp, where the model gives [format %.1f $model_thd200] dB: the model's large-signal" \
     "terms (the pairs' tanh, the X stage's drive limit) distort far less than the transistors, and" \
     "its THD is no stand-in for theirs.[expr {[llength $resid_over] ? " At [join $resid_over { and }] mVpp the model's residue exceeds its harmonics: its output there is no distorted copy of the tone, and the THD figure means nothing." : ""}]" ""
 lappend d "!\[Wake-up\](datasheet/wake.png)" "" \
     "**Wake-up at tt.** Plot run build/datasheet/wake_tt (benches/wake.sp: vdd steady, en at 10 us," \
     "the enables at the edges of the sequencer's RTL, run first in Icarus through d_cosim; quiet" \
-    "input); source: extracted core. The grey lines are" \
+    "input); source: [leafwords wake tt]. The grey lines are" \
     "the sequencer's edges, the red line the last exit from the 1 % band about the settled level" \
     "([format %.3f $wk(level_v)] V): [format %.1f $wk(t_settle_us)] us after en; supply current [format %.1f $wk(idd_ua)] uA, the mean over 500 to 600 us." ""
 lappend d "!\[QL against frequency\](datasheet/ql_frequency.png)" "" \
     "**Synthetic-inductor Q and inductance against frequency, tt.** Plot run" \
     "build/datasheet/lind_sweep_tt (benches/lind_sweep.sp: the circuit of the lind bench, swept" \
-    "10 kHz to 1 MHz; 1 A AC into t, QL = Im Z / Re Z signed); source: extracted core. QL at 100 kHz:" \
+    "10 kHz to 1 MHz; 1 A AC into t, QL = Im Z / Re Z signed); source: [leafwords lind tt]. QL at 100 kHz:" \
     "[format %.2f $ql100], Leq [format %.0f $leq100] mH.[expr {$fsr eq "" ? " Im Z stays positive up to 1 MHz." : " The inductor resonates with the capacitance at t near [format %.0f [expr {$fsr / 1e3}]] kHz, where Im Z turns negative; QL means nothing near and above it."}]" ""
 lappend d "!\[Mismatch histogram of QL\](datasheet/ql_histogram.png)" "" \
     "**QL at 100 kHz over mismatch, tt.** From $mcsrc. Mean [format %.2f $mean], sigma [format %.2f $sd], least [format %.2f $qmin], greatest [format %.2f $qmax]." ""
