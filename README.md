@@ -38,8 +38,10 @@ sample of CI's 30, but its spread is wide: their mean + 3 sigma is -39.2 dB (mea
 sigma 2.0; worst sample -40.4 dB); the 100 of make sweep-mc (core extracted, before the other
 leaves were drawn) give -39.7 dB (worst -41.0). Trimmed to 100 kHz at ss_cold, 3 of make
 sweep-mc's 100 samples miss -40 dB by up to 0.95 dB (signoff/pending, sweep_mc_trimmed). The
-noise stretch row is not met. The datasheet is doc/datasheet.md (of CI's run of commit
-17d1432, every leaf extracted, with the drift of a trimmed part over temperature).
+noise stretch row is not met. The datasheet is doc/datasheet.md (make datasheet at commit
+fe031d4 on its own signoff run, SIGNOFF PASS, every leaf extracted: every row's figure as in CI's
+run of commit 17d1432; with the drift of a trimmed part over temperature and the load allowed on
+vmid).
 
 ## Block diagram
 

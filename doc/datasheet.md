@@ -1,9 +1,9 @@
 <!-- written by scripts/datasheet.tcl (make datasheet) from the signoff run in build/signoff/lapsyn and the plot runs in build/datasheet; do not edit -->
 # lapsyn: 100 kHz band-pass filter, datasheet
 
-Generated 2026-12-25 06:44 UTC from git commit 17d1432 with uncommitted changes in scripts/datasheet.tcl.
+Generated 2026-12-25 15:00 UTC from git commit fe031d4.
 
-Rows: the signoff run in build/signoff/lapsyn (report.json of 2026-12-25 05:56 UTC, verdict SIGNOFF PASS). Plots:
+Rows: the signoff run in build/signoff/lapsyn (report.json of 2026-12-25 14:44 UTC, verdict SIGNOFF PASS). Plots:
 this generator's plot runs in build/datasheet, made after that run with its netlists (each
 caption names its run). Figures are from the transistors with the drawn leaves' extractions
 (capacitance only, each leaf alone: the row's source says which) unless a row or a caption
@@ -28,7 +28,7 @@ The chip powers the filter only during each measurement burst. A wake-up sequenc
 (lapsyn_seq, synthesisable SystemVerilog on the logic supply) starts the reference and vmid,
 holds the tank's nodes at vmid while they settle, enables the MDO-DDCC and the buffer at 30 us,
 releases the tank at 40 us and raises rdy at 120 us. In the signoff run of this datasheet the
-leaf cells simulated were: each leaf's own extraction (its ac run at tt). Every leaf is drawn, C, Ct,
+leaf cells simulated were: each leaf extracted alone (its ac run at tt). Every leaf is drawn, C, Ct,
 their trim banks and Rt as lapsyn_tank, and the whole filter too (layout/lapsyn.tcl). A Verilog-A
 model of the MDO-DDCC (OpenVAF) stands in for the core in system simulation.
 
@@ -42,7 +42,7 @@ The filter (spice/lapsyn.spice, subcircuit lapsyn):
 | vss | ground | ground of the filter and of every block |
 | in | input | filter input, at vmid in DC; the rows drive it from vmid through 10 kohm |
 | out | output | filter output from the output buffer (block 4), near vmid in DC; the rows load it with 2 pF |
-| vmid | output | the signal ground, vdd/2, from block 5; every grounded element of the filter returns to it |
+| vmid | output | the signal ground, vdd/2, from block 5; every grounded element of the filter returns to it; load: high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate |
 | pd_ref_n | input | enable of the reference and vmid (blocks 1 and 5), active high; from lapsyn_seq |
 | pd_core_n | input | enable of the MDO-DDCC and the output buffer (blocks 2, 3, 4), active high; from lapsyn_seq |
 | pre | input | precharge: high ties t and a (never x) to vmid during the wake-up; from lapsyn_seq |
@@ -74,6 +74,7 @@ The sequencer (rtl/lapsyn_seq.sv, module lapsyn_seq, on the logic supply vdig):
 | supply vdd (and the sequencer's vdig) | 1.62 to 1.98 V |
 | temperature | -40 to 105 C |
 | load on out | 2 pF |
+| load on vmid | high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate |
 | source | in driven from vmid through 10 kohm in every bench of the whole filter |
 | input used by the rows | small signal (ac, noise); 200 mVpp at 100 kHz (thd, thd_in_tune); quiet input (wake); a 50 us burst of 1.8 Vpp at the tank's f0, then 200 mVpp (ovl) |
 | clock of the sequencer | 3.2 to 4.8 MHz (4 MHz nominal; rows wake_fast_clock and wake_fast_clock_ovd run the wake at 4.8 MHz) |
@@ -189,10 +190,13 @@ on the same nets, the units or fingers of one schematic device):
 
 A part trimmed at 27 C and held over temperature: the trim search (scripts/trim.tcl) at tt,
 1.8 V, 27 C with each pairing of resistors and capacitors finds the code; the ac bench then runs at
-that code at -40, 27 and 105 C (plot runs build/datasheet/drift_trim_RC and drift_ac_RC_T, on the
-cells of the signoff run's ac folder at tt: extracted core). f0 in kHz, its error from 100 kHz
+that code and 1.8 V at -40, 27 and 105 C (plot runs build/datasheet/drift_trim_RC and drift_ac_RC_T, on the
+cells of the signoff run's ac folder at tt: each leaf extracted alone). f0 in kHz, its error from 100 kHz
 and the filter's Q at each temperature; printed, not judged by any row (trim_f0 judges the
-search at each corner).
+search at each corner). A part's own error at 27 C, up to half a step (1.6 %: half the largest
+step between neighbouring codes, at tt on the schematic: the trim's page "The five-bit capacitor trim",
+section "Range and step"), adds to the drift from 27 C, so the worst error holds for these
+three codes only.
 
 | R and C | code | error at 27 C by the search (%) | f0 at -40 C | f0 at 27 C | f0 at 105 C | worst error (%) |
 |---|---|---|---|---|---|---|
@@ -206,7 +210,7 @@ search at each corner).
 
 **AC response, in to out, at the five corners.** Plot runs build/datasheet/ac_tt, build/datasheet/ac_ss_cold, build/datasheet/ac_ss_hot, build/datasheet/ac_ff_cold, build/datasheet/ac_ff_hot (benches/ac.sp through
 scripts/run.tcl, each with the header and cells of the signoff run's ac folder of its corner);
-source: extracted core. f0 and Q in the key are scripts/f0q.tcl's, as the ac bench prints
+source: each leaf extracted alone. f0 and Q in the key are scripts/f0q.tcl's, as the ac bench prints
 them (tt: 94.04 kHz, Q 5.683).
 
 ![THD against input amplitude](datasheet/thd_amplitude.png)
@@ -215,7 +219,7 @@ them (tt: 94.04 kHz, Q 5.683).
 (benches/model_thd.sp, the filter with the Verilog-A MDO-DDCC, the card that make model wrote
 in build/model/tt_27_1.8 from the schematic core), THD from scripts/thd.tcl over the last 10 of 35
 periods as the thd bench takes it; the dotted curve is the residue, the bins that are no
-harmonic. The transistors: plot run build/datasheet/thd_tt (benches/thd.sp, extracted core),
+harmonic. The transistors: plot run build/datasheet/thd_tt (benches/thd.sp, each leaf extracted alone),
 -49.3 dB at 200 mVpp, where the model gives -74.4 dB: the model's large-signal
 terms (the pairs' tanh, the X stage's drive limit) distort far less than the transistors, and
 its THD is no stand-in for theirs. At 1600 mVpp the model's residue exceeds its harmonics: its output there is no distorted copy of the tone, and the THD figure means nothing.
@@ -224,7 +228,7 @@ its THD is no stand-in for theirs. At 1600 mVpp the model's residue exceeds its 
 
 **Wake-up at tt.** Plot run build/datasheet/wake_tt (benches/wake.sp: vdd steady, en at 10 us,
 the enables at the edges of the sequencer's RTL, run first in Icarus through d_cosim; quiet
-input); source: extracted core. The grey lines are
+input); source: each leaf extracted alone. The grey lines are
 the sequencer's edges, the red line the last exit from the 1 % band about the settled level
 (0.896 V): 40.8 us after en; supply current 130.6 uA, the mean over 500 to 600 us.
 
@@ -232,7 +236,7 @@ the sequencer's edges, the red line the last exit from the 1 % band about the se
 
 **Synthetic-inductor Q and inductance against frequency, tt.** Plot run
 build/datasheet/lind_sweep_tt (benches/lind_sweep.sp: the circuit of the lind bench, swept
-10 kHz to 1 MHz; 1 A AC into t, QL = Im Z / Re Z signed); source: extracted core. QL at 100 kHz:
+10 kHz to 1 MHz; 1 A AC into t, QL = Im Z / Re Z signed); source: each leaf extracted alone. QL at 100 kHz:
 14.62, Leq 280 mH. The inductor resonates with the capacitance at t near 457 kHz, where Im Z turns negative; QL means nothing near and above it.
 
 ![Mismatch histogram of QL](datasheet/ql_histogram.png)
@@ -241,7 +245,7 @@ build/datasheet/lind_sweep_tt (benches/lind_sweep.sp: the circuit of the lind be
 
 ![The drawn filter](datasheet/layout.png)
 
-**The drawn filter (lapsyn, layout/lapsyn.tcl).** build/top/lapsyn.gds (make layout, 2026-12-25 04:54 UTC) drawn by
+**The drawn filter (lapsyn, layout/lapsyn.tcl).** build/top/lapsyn.gds (make layout, 2026-12-25 13:53 UTC) drawn by
 doc/layout/lapsyn_core_png.py (KLayout, the kit's layer colours): wells, diffusion, poly, the
 resistor marker and metal 1 to 4 (the supply ring's metal-5 straps do not show). The core at the
 right with its guard ring, the tank (MIM array and Rt) at the top left, the reference, vmid, the
@@ -254,15 +258,17 @@ simulate each leaf's extraction; the whole filter's extraction is judged for f0 
 
 signoff/pending as it stands at this commit, quoted; each row names what is open and why:
 
-> noise_out                       stretch row missed: 668 uVrms over 50 to 150 kHz at tt (extracted core, signoff run of the yield revision; limit 100; 1012 before it). The passive floor with an ideal MDO-DDCC at C = Ct = 10 pF is 104 uV (benches/noise_floor.sp, tt): the row lies under it. Its cure is a later architecture (a larger Ct/C and an input noise under about 40 nV/sqrt(Hz); design-review finding DR27, doc/ddcc-headroom.md).
+> noise_out                       stretch row missed: 666 uVrms over 50 to 150 kHz at tt (CI's signoff run of commit 17d1432, every leaf extracted; 668 with the core alone extracted; limit 100; 1012 before the yield revision). The passive floor with an ideal MDO-DDCC at C = Ct = 10 pF is 104 uV (benches/noise_floor.sp, tt): the row lies under it. Its cure is a later architecture (a larger Ct/C and an input noise under about 40 nV/sqrt(Hz); design-review finding DR27, doc/ddcc-headroom.md).
 >
 > review_ddcc                     open findings of the reviews (doc/design_review.rst), on the drawn core's extraction: the Z- mirrors' pole fp near 20 MHz at ss_cold on the drawn block 3 (plan: 20 MHz; doc/layout.md); f0 near 72 kHz at ss_hot (limit 70) with the crossings run on the schematic only (doc/crossings.md); X offset (passes); the model's Q reads several % off the transistors' (model_f0 judges f0 only); the detector's offset not simulated in mismatch; R1's half unit (0.7 % of R1) lies within netgen's 1 % tolerance on resistor length, so LVS cannot see it missing (the loss rows would).
 >
 > x_loop_bandwidth                the X loop's unity-gain frequency is 2.52 MHz at ss_cold and 3.01 MHz at tt on the extracted core (pmx, design-review finding DR38) against the plan's 10 MHz: its -f/fc term takes 0.03 to 0.04 off the inductor's 1/QL at today's f0 and about a third more once the trim moves f0 to 100 kHz. No row of the specification judges the bandwidth; the trimmed rows (q_trimmed, ql_trimmed) judge its effect once the trim is built. Next: weigh a wider X loop against pmx's margin.
 >
-> trim                            the five-bit capacitor trim (design-review findings DR28 to DR32) is built and drawn: the banks in lapsyn_tank, lapsyn_trim and lapsyn_pre (each its own configuration), the sequencer's register, the search bench trim and its rows, the fault trim_bit3_c_only; C0 and dC resized for the drawn tank (range f0(0)/f0(31) 1.982 at tt with every leaf extracted, against 1.916 before and the plan's 1.95; the other corners' range is the trim bench's in the signoff run). Still open: make sweep-mc's trimmed points (100 samples at tt and ss_cold at the code found on the nominal part) are running on the core before the tank's resize and are not yet recorded; the top level's wiring, not drawn, will add capacitance to a, t and the switched nodes. The drift of a part trimmed at 27 C over -40 to 105 C is printed in the datasheet (doc/datasheet.md, from CI's run of commit 34c98f3, tank as schematic: at most -4.8 % at 105 C with high R and C), not judged, as the plan says.
+> trim                            the five-bit capacitor trim (design-review findings DR28 to DR32) is built and drawn: the banks in lapsyn_tank, lapsyn_trim and lapsyn_pre (each its own configuration), the sequencer's register, the search bench trim and its rows, the fault trim_bit3_c_only; C0 and dC resized for the drawn tank: the range f0(0)/f0(31) is 1.955 (ff_cold) to 2.008 (ss_hot) with every leaf extracted in CI's signoff run of commit 17d1432 (1.916 at tt before the resize; the plan asks 1.95). Still open: the wiring between the leaves (the drawn top, signoff/lapsyn_top.toml) lowers f0 by 0.6 % at tt and is not in the trim's rows; at ff_cold the range has 0.3 % of margin before it. make sweep-mc's trimmed points: row sweep_mc_trimmed. The drift of a part trimmed at 27 C over -40 to 105 C is printed in the datasheet, not judged, as the plan says.
 >
 > drawing                         the drawing of the whole filter (architecture, "Beyond the specification", Drawing): every leaf is drawn with its own configuration, and the whole filter (layout/lapsyn.tcl) passes DRC and LVS in signoff/lapsyn_top.toml with f0 93.45 kHz at tt on its whole extraction. Still open: the rows of signoff/lapsyn.toml are judged with each leaf extracted alone, not on the whole extraction with the wiring between leaves (which lowers f0 by 0.6 % and Q by 1.2 % at tt: ss_hot 71.29 kHz, ff_cold 125.06 kHz, separate runs); make drc lvs pex check and extract the core only (each leaf and the top through its configuration); the top's supply grid is a ring with no straps across the leaves, and no IR drop was computed; 44 % of its bounding box is filled.
 >
-> ci_time                         CI took 47.7 min on a loaded machine (load average 12 to 19 on 8 cores) against the 30 it should take (design-review finding DR36): the filter's spec check 27.8 min, its faults check 16.0 min, whose longest fault (trim_bit3_c_only) reruns the trim search at five corners one after another. Being done: the sequencer's bench and the trim search run their independent simulations at once; the closing CI run of this session gives the time on the whole tree.
+> ci_time                         CI takes 41.3 min on an idle 8-core machine (its run on commit 0388ff2, clean clone, empty HOME) against the 30 it should take (design-review finding DR36): the filter's spec check 24.7 min is CPU-bound (200 run-minutes over 8 jobs: thd_in_tune_mc 49, wake 34, model 24, ac 22, trim 21.5, the sequencer's bench 13.8 in one run); its faults check 12.9 min, set by the faults that rerun the trim search and the model at five corners one after another. Done so far: the wake's step limit (DR36), the drawn cells' configurations side by side, the trim search two bisection levels a batch with lind beside thd (252 to 144 s at tt), the sequencer's bench runs its xspice and model parts at once. Next: model.tcl's model_par (about 250 s a corner) as concurrent decks, and the wake and thd decks' own cost.
+>
+> sweep_mc_trimmed                make sweep-mc's trimmed points (doc/sweep-mc/trimmed-tt, trimmed-ss_cold; 100 fixed-seed mismatch samples each at the code the trim search finds on the nominal part; the core's extraction with the other blocks as schematics, the tank at its first sizes, commit 763e419): tt_trim 100 of 100 samples meet q_trimmed, ql_trimmed and thd_trimmed (3 sigma of 1/Q 0.153 to 0.194, of 1/QL 0.048 to 0.089); ss_cold_trim 97 of 100: seeds 75, 85 and 95 miss thd_trimmed (-39.66, -39.51, -39.05 dB against -40; mean -43.0 dB, sigma 1.83, mean + 3 sigma -37.5). The pairs' linear range at ss, -40 C with the whole swing at 100 kHz (design-review finding DR32's 2.2 dB of nominal margin) is short on mismatch; a fix is a design change of block 2 (more degeneration or tail current against noise and idd), reviewed before it is built. Attempts recorded: 1 (this run).
 
