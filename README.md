@@ -204,7 +204,10 @@ configurations side by side 1.1 min, the filter's signoff run 37.6 min: its spec
 min (200 run-minutes over 8 jobs: thd_in_tune_mc's 31 runs 49, wake's 65 runs 34, model 24,
 ac 22, the trim search 21.5, the sequencer's bench 13.8 in one run) and its faults check 12.9
 min (the planted faults side by side, each rerunning its row at five corners one after
-another). That is over the 30 minutes CI should take (signoff/pending, row ci_time).
+another). Its run on commit 30fd1b3 (clean clone, empty HOME, 8 cores, no other job) took 53.2
+min on another machine and passed: the filter's spec check 33.9 min, its faults check 15.5 min; a signoff
+run of the same tree there outside CI took 34.6 and 15.1. That is over the 30 minutes CI should
+take (signoff/pending, row ci_time).
 
 ## Layout of the tree
 
