@@ -277,8 +277,7 @@ proc leafwords {bench where} {
         {extracted core} {the core's extraction, the other leaves' schematics}} [source_of $bench $where]
 }
 proc leaftitle {bench where} {
-    string map {{each leaf extracted alone} {each leaf extracted}
-        {the core's extraction, the other leaves' schematics} {extracted core}} [leafwords $bench $where]
+    string map {{every cell extracted} {each leaf extracted}} [source_of $bench $where]
 }
 
 set rowlines {}
@@ -315,14 +314,17 @@ foreach row $table {
 }
 
 # ---------------------------------------------------------------- pins
+# what vmid may carry: its buffer's inner loop is compensated for the filter's own load there
+set vmidload "high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate"
 set top [slurp spice/lapsyn.spice]
 if {![regexp -line {^\.subckt\s+lapsyn\s+(.*)$} $top -> ports]} { fail "spice/lapsyn.spice: no .subckt lapsyn" }
-set pins {
+# ($vmidload the one substitution)
+set pins [subst -nocommands -nobackslashes {
     vdd {"supply" "analog supply, 1.62 to 1.98 V"}
     vss {"ground" "ground of the filter and of every block"}
     in {"input" "filter input, at vmid in DC; the rows drive it from vmid through 10 kohm"}
     out {"output" "filter output from the output buffer (block 4), near vmid in DC; the rows load it with 2 pF"}
-    vmid {"output" "the signal ground, vdd/2, from block 5; every grounded element of the filter returns to it; load: high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate"}
+    vmid {"output" "the signal ground, vdd/2, from block 5; every grounded element of the filter returns to it; load: $vmidload"}
     pd_ref_n {"input" "enable of the reference and vmid (blocks 1 and 5), active high; from lapsyn_seq"}
     pd_core_n {"input" "enable of the MDO-DDCC and the output buffer (blocks 2, 3, 4), active high; from lapsyn_seq"}
     pre {"input" "precharge: high ties t and a (never x) to vmid during the wake-up; from lapsyn_seq"}
@@ -332,7 +334,7 @@ set pins {
     trim2 {"input" "capacitor trim, bit 2: 4 units each"}
     trim3 {"input" "capacitor trim, bit 3: 8 units each"}
     trim4 {"input" "capacitor trim, bit 4: 16 units each; the reset code 16 (trim4 alone) is the code of every untrimmed row (C = Ct = 10 pF)"}
-}
+}]
 if {[lsort $ports] ne [lsort [dict keys $pins]]} {
     fail "spice/lapsyn.spice's ports ($ports) are not the datasheet's ([dict keys $pins])"
 }
@@ -872,7 +874,7 @@ lappend d "| quantity | value |" "|---|---|"
 lappend d "| supply vdd (and the sequencer's vdig) | 1.62 to 1.98 V |" \
     "| temperature | -40 to 105 C |" \
     "| load on out | 2 pF |" \
-    "| load on vmid | high-impedance inputs only, at most 2 pF (the vmid bench's load); never decouple vmid, since a capacitor there makes its buffer's loop ring, and a large one makes it oscillate |" \
+    "| load on vmid | $vmidload |" \
     "| source | in driven from vmid through 10 kohm in every bench of the whole filter |" \
     "| input used by the rows | small signal (ac, noise); 200 mVpp at 100 kHz (thd, thd_in_tune); quiet input (wake); a 50 us burst of 1.8 Vpp at the tank's f0, then 200 mVpp (ovl) |" \
     "| clock of the sequencer | 3.2 to 4.8 MHz (4 MHz nominal; rows wake_fast_clock and wake_fast_clock_ovd run the wake at 4.8 MHz) |" \
